@@ -1,0 +1,14 @@
+* ocd_dbuf_1: domino buffer, Z = A during evaluate
+
+.SUBCKT ocd_dbuf_1 Z CLK A VDD VSS
+*.PININFO CLK:I A:I Z:O VDD:B VSS:B
+* precharge and keeper
+MP0 X CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP1 X Z VDD VDD sg13_lv_pmos m=1 w=300.00n l=300.00n ng=1
+* n-tree and foot
+MN0 X A F VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MN1 F CLK VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+* output inverter, skewed for a fast rising Z
+MP2 Z X VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MN2 Z X VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+.ENDS

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The findings R1 to R11 come from the review of the plan before any design work. Each row
+gives the failing case, its severity, the fix taken, and the test or run that covers it.
+Where that test belongs to a part that is not built yet, the row says so, and the part's
+rows stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ocd_modl4_1 with GENk and PROPk both high: PROP conducts backwards and G1 rises
+       where the function says 0 (about 58 % of the 512 vectors).
+     - serious
+     - The locked limits declare ``legal`` with no GENk and PROPk together. The datasheet
+       will state that PROP is A xor B, and the Verilog model gives X for an illegal input.
+     - signoff logic on ocd_modl4_1 and a Verilog test of the illegal input. Not built yet
+       (ocd_modl4_1 is open in ``signoff/pending``).
+   * - R2
+     - The charge-sharing error row compared a keeperless prediction with a cell that has
+       its keeper, so it could never pass on a sound cell.
+     - serious
+     - The bench makes a keeperless copy for the comparison, the error is taken against the
+       larger of the droop and 50 mV, and only the margin above VM gates.
+     - The calculator's test against the worked example and a second ngspice simulation,
+       and the share rows. Not built yet (``brief:study:charge_calculator``).
+   * - R3
+     - Under a layout fault the benches could probe only labelled nets, and X and F had no
+       labels.
+     - serious
+     - X and F are labelled on Metal1 as net names without a pin shape.
+     - ``signoff extract`` names them ``x`` and ``f`` in ocd_dbuf_1 and ocd_dor4_1, and
+       signoff lvs matches 5 and 8 ports (run of 2026-12-20).
+   * - R4
+     - A hold on the falling CLK edge has no failing side, so no search finds a boundary.
+     - serious
+     - The hold is ``hold_rising`` with a fall constraint.
+     - signoff arcs and the characteriser's own hold comparison. Not built yet (the
+       Liberty is open as ``ocdom:liberty``).
+   * - R5
+     - 85 arcs at 49 points and two corners with bisected constraint tables do not fit
+       CI's time.
+     - serious
+     - Seven loads in one deck, scalar constraints with several offsets per deck and a
+       fixed number of rounds, a 10 ps step, budgets in core-minutes.
+     - A timed ocd_modl4_1 corner and a CI run on two cores. Not built yet.
+   * - R6
+     - An unseeded operating point puts a sound OR cell with its keeper at X = 0.44 V.
+     - serious
+     - The hold bench reaches the state by a transient and seeds ``.nodeset`` X = VDD,
+       Z = 0, with rshunt of 1e13 ohm or more.
+     - hold_margin rows of ocd_dor4_1 and ocd_dor8_1. Not built yet
+       (``ocdom:spec:*ocd_dor4_1*``).
+   * - R7
+     - Removing the precharge of X0 in ocd_modl4_1 is not caught, because X0 drives no
+       output.
+     - serious
+     - The fault removes the precharge of X2, and the share bench discharges every node in
+       a real evaluation first.
+     - Fault ``modl_precharge_removed``. Not built yet.
+   * - R8
+     - The keeperless droop time of a stacked cell has no value, because the leakage
+       changes sign, and a failed measure would void the gating rows.
+     - minor
+     - A separate ``leak_<cell>`` bench with ``reached`` and ``applies`` flags and its
+       searching measures in ``may_fail``.
+     - leak rows of ocd_dand2_1 and ocd_dor4_1. Not built yet.
+   * - R9
+     - The clock-rate study showed domino ahead only for wide-OR chains.
+     - serious
+     - The study names both chains and reports losses too.
+     - The release 3 rate bench. Not built yet (``brief:study:clock_rate``).
+   * - R10
+     - The AO22 area bound was not a whole number of sites.
+     - minor
+     - 16.3296 um2.
+     - The row area_ocd_dao22_1 in the locked limits.
+   * - R11
+     - The platform's Metal2 tracks every 0.42 um miss most pins on the 0.48 um grid.
+     - minor
+     - The block will use its own MAKE_TRACKS (0.48 um in x, 0.42 um in y), and every pin
+       is crossed by a track of that grid.
+     - ``tests/test_template.py`` on every built cell. The routed block is not built yet
+       (``ocdom:routed``).
+
+Second review
+-------------
+
+The second review of the plan gave four more cases. Each was run in the shortest
+simulation that shows it, on the extracted netlists of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by

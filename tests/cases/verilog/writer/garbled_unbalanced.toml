@@ -1,0 +1,5 @@
+# function with an unclosed parenthesis
+name = "ocd_dor2_1"
+function = "(A | B"
+inputs = ["CLK", "A", "B"]
+outputs = ["Z"]

@@ -1,0 +1,4 @@
+# no outputs
+name = "ocd_dor2_1"
+function = "A | B"
+inputs = ["CLK", "A", "B"]

@@ -1,0 +1,67 @@
+# OCDOM
+
+OCDOM is a library of clocked domino cells for IHP SG13G2 at 1.2 V. It gives a datapath
+faster carry and wide-OR paths than the static gates of sg13g2_stdcell, and it sits in the
+same rows, the same flow and the same sign-off as the kit's cells. Every cell is drawn by a
+generator in this repository, checked with the kit's own DRC and LVS decks, and extracted
+with Magic.
+
+## Setting up and building
+
+On a machine with the tools below, two commands do everything from a fresh clone:
+
+    make          # Python venv, layouts (build/gds), LEF and Verilog views (build/)
+    make test     # the project's own tests (pytest and Icarus Verilog)
+
+The sign-off is `signoff run signoff/ocdom.toml` (also `make signoff`). Only its last line
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is still on the list
+of open items in `signoff/pending`, which is not a sign-off.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, logic, Liberty and spec checks |
+| Python 3.11 with venv | generators, LEF and Verilog writers, tests (`requirements.txt`, installed by `make`) |
+| KLayout 0.30 (Python module `klayout`) | drawing and reading layout |
+| Icarus Verilog | tests of the Verilog models |
+| Yosys | a read test of the Verilog models |
+| Magic, Netgen, ngspice 45 | used by `signoff` |
+| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models, DRC and LVS decks, the kit's cells |
+
+The Makefile and every script set `PDK=ihp-sg13g2` themselves, because the machines here
+set `PDK` to another kit. `.ci/run` installs the Debian packages it needs, builds from
+source, runs `make test` and the whole sign-off, and prints the open items.
+
+## Layout route
+
+The cells are drawn with `klayout.db` on our own template (`tech/template.toml`). The stack
+named first for this library, c4m-flexcell on PDKMaster, cannot meet the template's 3.78 um
+row. `studies/flexcell_template/` holds the script (`make -C studies/flexcell_template`)
+and a report of its run.
+
+## Cells
+
+| Cell | Function during evaluate | Sites | Area (um2) | Static equivalent |
+|---|---|---|---|---|
+| ocd_dbuf_1 | Z = A | 5 | 9.072 | sg13g2_buf_1, 4 sites |
+| ocd_dor4_1 | Z = A \| B \| C \| D | 8 | 14.515 | sg13g2_or4_1, 8 sites |
+
+Areas are the LVS figures of `signoff run signoff/ocdom.toml` of 2026-12-20, which agree
+with the width in sites times the 3.78 um row. ocd_dbuf_1 is one site wider than
+sg13g2_buf_1, so it misses the stretch bound `area_ocd_dbuf_1`.
+
+A domino cell precharges its dynamic node X while CLK is low and evaluates while CLK is
+high. Z is the function ANDed with CLK. Once Z has risen it stays high until CLK falls, so an
+input must never fall while CLK is high.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `tech/template.toml` | the template numbers |
+| `cells/<cell>/` | `layout.py`, the hand-written schematic `<cell>.cdl`, and `cell.toml` |
+| `ocdom/` | drawing helpers, LEF and Verilog writers, template check |
+| `lef/`, `verilog/` | committed views, rebuilt and compared by signoff |
+| `signoff/` | `ocdom.toml`, the locked `ocdom.limits.toml`, and `pending` |
+| `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere |
+| `studies/` | studies and their reports |
+| `doc/` | design notes and the design review table |
