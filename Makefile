@@ -7,9 +7,9 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds lef verilog views test signoff extract clean
+.PHONY: all gds lef extract lib verilog views test signoff clean
 
-all: gds lef verilog
+all: gds lef lib verilog
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -26,19 +26,31 @@ build/gds/%.gds: cells/%/layout.py cells/%/cell.toml ocdom/layout/__init__.py te
 lef: gds | $(PYTHON)
 	$(PYTHON) -m ocdom.lef build/gds build/lef
 
-verilog: | $(PYTHON)
-	$(PYTHON) -m ocdom.verilog build/verilog
+# extraction and characterisation
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/ocdom_tt.lib build/lib/ocdom_ss.lib
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl
+	signoff extract signoff/ocdom.toml $*
+
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(wildcard cells/*/cell.toml) ocdom/characterise.py ocdom/liberty.py | $(PYTHON)
+	$(PYTHON) -m ocdom.characterise --cells $(CELLS) --out build/lib
+
+verilog: $(LIBS) | $(PYTHON)
+	$(PYTHON) -m ocdom.verilog build/verilog --liberty build/lib/ocdom_tt.lib
 
 # copy rebuilt views over the committed ones
-views: lef verilog
+views: lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-test: all | $(PYTHON)
+test: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
-
-extract: gds
-	signoff extract signoff/ocdom.toml
 
 signoff: all
 	signoff run signoff/ocdom.toml

@@ -42,15 +42,19 @@ rows stay in ``signoff/pending``.
      - A hold on the falling CLK edge has no failing side, so no search finds a boundary.
      - serious
      - The hold is ``hold_rising`` with a fall constraint.
-     - signoff arcs and the characteriser's own hold comparison. Not built yet (the
-       Liberty is open as ``ocdom:liberty``).
+     - signoff liberty and arcs on ocd_dbuf_1 and ocd_dor4_1 at tt and ss (signoff notes
+       that it does not simulate these constraints), and
+       ``tests/test_second_simulation.py``, which compares one hold and one setup with a
+       second simulation.
    * - R5
      - 85 arcs at 49 points and two corners with bisected constraint tables do not fit
        CI's time.
      - serious
      - Seven loads in one deck, scalar constraints with several offsets per deck and a
        fixed number of rounds, a 10 ps step, budgets in core-minutes.
-     - A timed ocd_modl4_1 corner and a CI run on two cores. Not built yet.
+     - ``doc/characterisation.md``: 228 runs for two cells at two corners took 9.4
+       core-minutes (run of 2026-12-20). The timed ocd_modl4_1 corner and the CI run on two
+       cores are not done yet.
    * - R6
      - An unseeded operating point puts a sound OR cell with its keeper at X = 0.44 V.
      - serious

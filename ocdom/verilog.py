@@ -223,6 +223,33 @@ def render_module(cell, specify=()):
     return "\n".join(lines)
 
 
+def specify_lines(cell, library):
+    """Path delays at the second slew and load of the typical tables, constraints as written."""
+    from ocdom import liberty
+
+    group = library.one("cell", cell["name"])
+    lines = ["specify"]
+    for output in cell["outputs"]:
+        rise = liberty.values(liberty.arc(group, output, "CLK", "rising_edge").one("cell_rise"))[1][1]
+        fall = liberty.values(liberty.arc(group, output, "CLK", "falling_edge").one("cell_fall"))[1][1]
+        lines.append(f"\t(CLK => {output}) = ({rise:.3f}, {fall:.3f});")
+        for pin in cell["inputs"][1:]:
+            delay = liberty.values(liberty.arc(group, output, pin, "combinational").one("cell_rise"))[1][1]
+            lines.append(f"\t({pin} => {output}) = ({delay:.3f}, {delay:.3f});")
+    for pin in cell["inputs"][1:]:
+        limits = {}
+        for kind in ("setup", "hold"):
+            found = [timing for timing in group.one("pin", pin).find("timing")
+                     if timing.attributes.get("related_pin") == "CLK"
+                     and timing.attributes.get("timing_type") == f"{kind}_rising"]
+            if len(found) != 1:
+                raise liberty.LibertyError(f"cell {cell['name']}: expected one {kind}_rising on {pin}")
+            limits[kind] = found[0].one("fall_constraint").attributes["values"][0].strip()
+        lines.append(f"\t$setuphold(posedge CLK, negedge {pin}, {limits['setup']}, {limits['hold']});")
+    lines.append("endspecify")
+    return lines
+
+
 def write_atomic(path, text):
     temporary = path.with_name(f".{path.name}.tmp")
     temporary.write_text(text)
@@ -233,7 +260,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ocdom.verilog")
     parser.add_argument("outdir", type=Path)
     parser.add_argument("--cells", type=Path, default=REPO / "cells")
+    parser.add_argument("--liberty", type=Path, help="typical Liberty for the specify blocks")
     args = parser.parse_args(argv)
+
+    library = None
+    if args.liberty:
+        from ocdom import liberty
+        try:
+            library = liberty.read(args.liberty)
+        except liberty.LibertyError as error:
+            sys.exit(f"ocdom.verilog: {error}")
 
     sources = sorted(args.cells.glob("*/cell.toml"))
     if not sources:
@@ -245,7 +281,14 @@ def main(argv=None):
             cell = read_cell(source)
         except CellError as error:
             sys.exit(f"ocdom.verilog: {display_path(source)}: {error}")
-        texts[cell["name"]] = render_module(cell)
+        specify = ()
+        if library is not None:
+            from ocdom import liberty
+            try:
+                specify = specify_lines(cell, library)
+            except liberty.LibertyError as error:
+                sys.exit(f"ocdom.verilog: {display_path(source)}: {error}")
+        texts[cell["name"]] = render_module(cell, specify)
 
     args.outdir.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():

@@ -15,5 +15,13 @@ module ocd_dbuf_1 (Z, CLK, A);
 	assign Z_held = CLK & (A | Z_held);
 	buf (Z, Z_held);
 
+	// Timing
+
+	specify
+		(CLK => Z) = (0.196, 0.272);
+		(A => Z) = (0.195, 0.195);
+		$setuphold(posedge CLK, negedge A, -0.0494792, 0.0606771);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -18,5 +18,19 @@ module ocd_dor4_1 (Z, CLK, A, B, C, D);
 	assign Z_held = CLK & (A | B | C | D | Z_held);
 	buf (Z, Z_held);
 
+	// Timing
+
+	specify
+		(CLK => Z) = (0.207, 0.333);
+		(A => Z) = (0.196, 0.196);
+		(B => Z) = (0.196, 0.196);
+		(C => Z) = (0.196, 0.196);
+		(D => Z) = (0.196, 0.196);
+		$setuphold(posedge CLK, negedge A, -0.0589193, 0.0684896);
+		$setuphold(posedge CLK, negedge B, -0.0589193, 0.0684896);
+		$setuphold(posedge CLK, negedge C, -0.0585937, 0.0684896);
+		$setuphold(posedge CLK, negedge D, -0.0592448, 0.0688151);
+	endspecify
+
 endmodule
 `endcelldefine

@@ -1,0 +1,667 @@
+"""Characteriser: Liberty for the OCDOM domino cells from our own ngspice runs.
+
+Every run is one ngspice deck on the netlist that `signoff extract` writes, with up to
+seven copies of the cell (one per load of a table row, or one per state or offset), in
+its own folder and on one thread. A pool of workers runs the decks. Waveforms come back
+through wrdata and are measured here, so every figure has one definition in this file.
+"""
+
+import argparse
+import concurrent.futures
+import itertools
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+from ocdom.verilog import CellError, read_cell
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+KIT_LIBERTY = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+STEP = 10e-12
+DELAY_LEVEL = 0.5
+SLEW_LEVELS = (0.2, 0.8)
+LOW_OK = 0.1
+HIGH_OK = 0.9
+SEARCH_OFFSETS = 7
+SEARCH_ROUNDS = 4
+SETUP_RANGE = (-0.5e-9, 0.5e-9)
+HOLD_RANGE = (-0.3e-9, 0.7e-9)
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+# corners and table indices
+
+def read_corners(limits=ROOT / "signoff" / "ocdom.limits.toml"):
+    data = tomllib.loads(pathlib.Path(limits).read_text())
+    corners = {}
+    for corner in data.get("corner", []):
+        corners[corner["name"]] = {"name": corner["name"], "process": corner["process"],
+                                   "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
+    if not corners:
+        raise CharacterisationError(f"{limits}: no [[corner]]")
+    return corners
+
+
+def read_kit_indices(path=KIT_LIBERTY):
+    text = pathlib.Path(path).read_text()
+    match = re.search(r"lu_table_template\s*\(\s*TIMING_DELAY_7x7ds1\s*\)\s*\{(.*?)\}", text, re.S)
+    if not match:
+        raise CharacterisationError(f"{path}: no template TIMING_DELAY_7x7ds1")
+    body = match.group(1)
+    indices = []
+    for key in ("index_1", "index_2"):
+        found = re.search(key + r'\s*\(\s*"([^"]*)"\s*\)', body)
+        if not found:
+            raise CharacterisationError(f"{path}: TIMING_DELAY_7x7ds1 has no {key}")
+        indices.append([float(value) for value in found.group(1).split(",")])
+    slews, loads = indices
+    if len(slews) != 7 or len(loads) != 7:
+        raise CharacterisationError(f"{path}: expected 7 by 7 indices")
+    return [value * 1e-9 for value in slews], [value * 1e-12 for value in loads]
+
+
+# cells and functions
+
+def evaluate(node, values):
+    kind, value = node
+    if kind == "pin":
+        return values[value]
+    if kind == "not":
+        return not evaluate(value, values)
+    if kind == "and":
+        return all(evaluate(child, values) for child in value)
+    return any(evaluate(child, values) for child in value)
+
+
+def load_cell(name):
+    try:
+        cell = read_cell(ROOT / "cells" / name / "cell.toml")
+    except CellError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
+    cell["data"] = cell["inputs"][1:]
+    return cell
+
+
+def subckt_ports(netlist, name):
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise CharacterisationError(f"{netlist}: no .subckt {name}")
+    return match.group(1).split()
+
+
+def states_where(cell, output, wanted):
+    function = cell["functions"][output]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(cell["data"])):
+        values = dict(zip(cell["data"], bits))
+        if evaluate(function, values) == wanted:
+            states.append(values)
+    return states
+
+
+def sensitising_states(cell, output, pin):
+    function = cell["functions"][output]
+    others = [name for name in cell["data"] if name != pin]
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, bits))
+        if not evaluate(function, {**values, pin: 0}) and evaluate(function, {**values, pin: 1}):
+            states.append(values)
+    return states
+
+
+def slowest(candidates):
+    """The candidate with the largest delay; ties keep the first."""
+    if not candidates:
+        raise CharacterisationError("no candidate state to choose from")
+    best = None
+    for state, delay in candidates:
+        if delay is None or math.isnan(delay):
+            raise CharacterisationError(f"state {state} has no delay")
+        if best is None or delay > best[1]:
+            best = (state, delay)
+    return best[0]
+
+
+# waveforms
+
+def ramp(level_from, level_to, start, slew):
+    return [(start, level_from), (start + slew / (SLEW_LEVELS[1] - SLEW_LEVELS[0]), level_to)]
+
+
+def pwl(points, vdd):
+    if len(points) == 1:
+        points = points + [(1e-3, points[0][1])]
+    text = " ".join(f"{time:.6e} {level * vdd:.6g}" for time, level in points)
+    return f"PWL({text})"
+
+
+def crossing(times, values, level, rising, after=0.0):
+    for index in range(1, len(times)):
+        if times[index] < after:
+            continue
+        low, high = values[index - 1], values[index]
+        if rising and low < level <= high or not rising and low > level >= high:
+            fraction = (level - low) / (high - low)
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    return None
+
+
+def integral(times, values, start, stop):
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = times[index - 1], times[index]
+        if right <= start or left >= stop:
+            continue
+        a, b = max(left, start), min(right, stop)
+        span = right - left
+        va = values[index - 1] + (values[index] - values[index - 1]) * (a - left) / span
+        vb = values[index - 1] + (values[index] - values[index - 1]) * (b - left) / span
+        total += 0.5 * (va + vb) * (b - a)
+    return total
+
+
+def mean(times, values, start, stop):
+    return integral(times, values, start, stop) / (stop - start)
+
+
+# ngspice
+
+def deck_text(title, cell, corner, netlist, copies, tstop, columns, options=""):
+    """copies: list of (pins, load) where pins maps each input to a list of (time, level)."""
+    vdd = corner["vdd"]
+    ports = subckt_ports(netlist, cell["name"])
+    lines = [f"* {title}",
+             f".lib cornerMOSlv.lib mos_{corner['process']}",
+             f".include {netlist}",
+             f".temp {corner['temp']:g}",
+             f".option rshunt=1e13 {options}".rstrip(),
+             "VSS vss 0 0"]
+    for index, (pins, load) in enumerate(copies):
+        nets = {"VDD": f"vdd{index}", "VSS": "vss"}
+        lines.append(f"Vdd{index} vdd{index} 0 {vdd:g}")
+        for pin in cell["inputs"]:
+            nets[pin] = f"{pin.lower()}{index}"
+            lines.append(f"V{pin.lower()}{index} {nets[pin]} 0 {pwl(pins[pin], vdd)}")
+        for output in cell["outputs"]:
+            nets[output] = f"{output.lower()}{index}"
+            lines.append(f"C{output.lower()}{index} {nets[output]} 0 {load:.6e}")
+        lines.append(f"X{index} {' '.join(nets[port] for port in ports)} {cell['name']}")
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran {STEP:.3e} {tstop:.6e} 0 {STEP:.3e}",
+              f"wrdata waves.txt {' '.join(columns)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, text):
+    folder = pathlib.Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    if shutil.which("ngspice") is None:
+        raise CharacterisationError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacterisationError(f"{folder}: ngspice exited {result.returncode}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.I) and "warning" not in line.lower():
+            raise CharacterisationError(f"{folder}: ngspice says: {line.strip()}")
+    return read_waves(folder / "waves.txt")
+
+
+def read_waves(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise CharacterisationError(f"{path}: waveform file is empty")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise CharacterisationError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            for name, field in zip(names, fields):
+                columns[name].append(float(field))
+        except ValueError:
+            raise CharacterisationError(f"{path}:{number}: not a number in {line!r}") from None
+    return columns
+
+
+# jobs
+
+def run_folder(job):
+    parts = [job["corner"]["name"], job["cell"]["name"], job["kind"]] + [str(part) for part in job.get("tag", ())]
+    return ROOT / "build" / "char" / "_".join(parts)
+
+
+def clock_stimulus(cell, state, slew, hold_ns):
+    """CLK rises at 0.5 ns and falls hold_ns later; data inputs sit at state."""
+    start = 0.5e-9
+    rise = ramp(0, 1, start, slew)
+    fall_start = rise[-1][0] + hold_ns
+    fall = ramp(1, 0, fall_start, slew)
+    pins = {"CLK": [(0, 0)] + rise + fall}
+    for pin in cell["data"]:
+        pins[pin] = [(0, state[pin])]
+    return pins, start, fall_start, fall[-1][0]
+
+
+def edge_measure(times, stimulus, output, start, rising, vdd, after):
+    t_in = crossing(times, stimulus, DELAY_LEVEL * vdd, rising, after)
+    t_out = crossing(times, output, DELAY_LEVEL * vdd, rising, after)
+    low = crossing(times, output, SLEW_LEVELS[0 if rising else 1] * vdd, rising, after)
+    high = crossing(times, output, SLEW_LEVELS[1 if rising else 0] * vdd, rising, after)
+    if None in (t_in, t_out, low, high):
+        raise CharacterisationError("an edge did not cross its threshold")
+    return t_out - t_in, high - low
+
+
+def supply_energy(times, current, vdd, start, stop, baseline):
+    # ngspice gives the current into the source's plus node, so a supply shows it negative
+    charge = -integral(times, current, start, stop)
+    return vdd * (charge - baseline * (stop - start))
+
+
+def job_clock(job):
+    cell, corner, slew = job["cell"], job["corner"], job["slew"]
+    vdd = corner["vdd"]
+    settle = 8e-9 + 3 * slew
+    copies, timing = [], None
+    for load in job["loads"]:
+        pins, start, fall_start, fall_end = clock_stimulus(cell, job["state"], slew, settle)
+        copies.append((pins, load))
+        timing = (start, fall_start, fall_end)
+    start, fall_start, fall_end = timing
+    tstop = fall_end + settle
+    output = cell["outputs"][0]
+    columns = ["v(clk0)"] + [f"v({output.lower()}{k})" for k in range(len(copies))] + \
+              [f"i(vdd{k})" for k in range(len(copies))]
+    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} CLK arcs", cell, corner,
+                                                   job["netlist"], copies, tstop, columns))
+    times, clock = waves["time"], waves["v(clk0)"]
+    rows = []
+    for k, load in enumerate(job["loads"]):
+        z = waves[f"v({output.lower()}{k})"]
+        current = waves[f"i(vdd{k})"]
+        rise_delay, rise_slew = edge_measure(times, clock, z, start, True, vdd, 0)
+        fall_delay, fall_slew = edge_measure(times, clock, z, start, False, vdd, fall_start - 1e-12)
+        high_leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
+        low_leak = -mean(times, current, tstop - 0.5e-9, tstop)
+        rise_energy = supply_energy(times, current, vdd, start, fall_start, high_leak) - load * vdd ** 2
+        fall_energy = supply_energy(times, current, vdd, fall_start, tstop, low_leak)
+        rows.append({"rise_delay": rise_delay, "rise_slew": rise_slew, "fall_delay": fall_delay,
+                     "fall_slew": fall_slew, "rise_energy": rise_energy, "fall_energy": fall_energy})
+    return rows
+
+
+def job_input(job):
+    cell, corner, slew, pin = job["cell"], job["corner"], job["slew"], job["pin"]
+    vdd = corner["vdd"]
+    settle = 8e-9 + 3 * slew
+    clock_rise = ramp(0, 1, 0.5e-9, job["clock_slew"])
+    start = clock_rise[-1][0] + 0.5e-9
+    data_rise = ramp(0, 1, start, slew)
+    fall_start = data_rise[-1][0] + settle
+    clock_fall = ramp(1, 0, fall_start, job["clock_slew"])
+    data_fall_start = clock_fall[-1][0] + 0.5e-9
+    tstop = data_fall_start + 1e-9
+    copies = []
+    for load in job["loads"]:
+        pins = {"CLK": [(0, 0)] + clock_rise + clock_fall}
+        for name in cell["data"]:
+            pins[name] = [(0, job["state"].get(name, 0))]
+        pins[pin] = [(0, 0)] + data_rise + ramp(1, 0, data_fall_start, slew)
+        copies.append((pins, load))
+    output = cell["outputs"][0]
+    columns = [f"v({pin.lower()}0)"] + [f"v({output.lower()}{k})" for k in range(len(copies))] + \
+              [f"i(vdd{k})" for k in range(len(copies))]
+    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {pin} arc", cell, corner,
+                                                   job["netlist"], copies, tstop, columns))
+    times, data = waves["time"], waves[f"v({pin.lower()}0)"]
+    rows = []
+    for k, load in enumerate(job["loads"]):
+        z = waves[f"v({output.lower()}{k})"]
+        current = waves[f"i(vdd{k})"]
+        delay, transition = edge_measure(times, data, z, start, True, vdd, 0)
+        leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
+        energy = supply_energy(times, current, vdd, start, fall_start, leak) - load * vdd ** 2
+        rows.append({"rise_delay": delay, "rise_slew": transition, "rise_energy": energy})
+    return rows
+
+
+def job_states(job):
+    """One copy per candidate state at a middle slew and load; returns rise and fall delays."""
+    cell, corner = job["cell"], job["corner"]
+    vdd = corner["vdd"]
+    copies, timing = [], None
+    for state in job["states"]:
+        if job["pin"] is None:
+            pins, start, fall_start, _ = clock_stimulus(cell, state, job["slew"], 6e-9)
+        else:
+            pins = {"CLK": [(0, 0)] + ramp(0, 1, 0.5e-9, job["slew"])}
+            start = pins["CLK"][-1][0] + 0.5e-9
+            for name in cell["data"]:
+                pins[name] = [(0, state.get(name, 0))]
+            pins[job["pin"]] = [(0, 0)] + ramp(0, 1, start, job["slew"])
+            fall_start = None
+        copies.append((pins, job["load"]))
+        timing = (start, fall_start)
+    start, fall_start = timing
+    tstop = (fall_start or start) + 8e-9
+    output = cell["outputs"][0]
+    trigger = "clk" if job["pin"] is None else job["pin"].lower()
+    columns = [f"v({trigger}{k})" for k in range(len(copies))] + \
+              [f"v({output.lower()}{k})" for k in range(len(copies))]
+    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} side states", cell, corner,
+                                                   job["netlist"], copies, tstop, columns))
+    times = waves["time"]
+    result = []
+    for k, state in enumerate(job["states"]):
+        stimulus, z = waves[f"v({trigger}{k})"], waves[f"v({output.lower()}{k})"]
+        rise, _ = edge_measure(times, stimulus, z, start, True, vdd, 0)
+        fall = None
+        if fall_start is not None:
+            fall, _ = edge_measure(times, stimulus, z, start, False, vdd, fall_start - 1e-12)
+        result.append((state, rise, fall))
+    return result
+
+
+def constraint_works(kind, times, z, vdd, clock_fall_start):
+    window = [value for time, value in zip(times, z) if time <= clock_fall_start]
+    if kind == "setup":
+        return max(window) < LOW_OK * vdd
+    return window[-1] > HIGH_OK * vdd
+
+
+def job_constraint(job):
+    """Offsets side by side: setup offset = CLK 50 % minus data 50 %, hold the reverse."""
+    cell, corner, kind, pin = job["cell"], job["corner"], job["kind"], job["pin"]
+    vdd = corner["vdd"]
+    slew, load = job["slew"], job["load"]
+    clock_start = 1.0e-9
+    clock_rise = ramp(0, 1, clock_start, slew)
+    clock_mid = clock_start + slew / 0.6 * DELAY_LEVEL
+    clock_fall_start = clock_rise[-1][0] + 3e-9
+    clock_fall = ramp(1, 0, clock_fall_start, slew)
+    tstop = clock_fall[-1][0] + 0.5e-9
+    copies = []
+    for offset in job["offsets"]:
+        data_mid = clock_mid - offset if kind == "setup" else clock_mid + offset
+        data_start = data_mid - slew / 0.6 * DELAY_LEVEL
+        pins = {"CLK": [(0, 0)] + clock_rise + clock_fall}
+        for name in cell["data"]:
+            pins[name] = [(0, 0)]
+        pins[pin] = [(0, 1)] + ramp(1, 0, data_start, slew)
+        copies.append((pins, load))
+    output = cell["outputs"][0]
+    columns = [f"v({output.lower()}{k})" for k in range(len(copies))]
+    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {kind} of {pin}", cell, corner,
+                                                   job["netlist"], copies, tstop, columns))
+    return [constraint_works(kind, waves["time"], waves[f"v({output.lower()}{k})"], vdd, clock_fall_start)
+            for k in range(len(copies))]
+
+
+def first_bracket(offsets, works):
+    """The pair of neighbouring offsets between which the cell starts to work."""
+    if len(offsets) != len(works) or len(offsets) < 2:
+        raise CharacterisationError("a search round needs matching offsets and results")
+    if not works[-1]:
+        raise CharacterisationError(f"the cell does not work even at {offsets[-1] * 1e12:.1f} ps")
+    if works[0]:
+        raise CharacterisationError(f"the cell works already at {offsets[0] * 1e12:.1f} ps")
+    return narrow(offsets[0], offsets[-1], offsets[1:-1], works[1:-1])
+
+
+def narrow(low, high, offsets, works):
+    """Between a failing low and a working high, the bracket around the first working offset."""
+    if len(offsets) != len(works):
+        raise CharacterisationError("a search round needs matching offsets and results")
+    points = [low] + list(offsets) + [high]
+    for index, good in enumerate(works, start=1):
+        if good:
+            return points[index - 1], points[index]
+    return points[-2], high
+
+
+def inner(low, high, count=SEARCH_OFFSETS):
+    return [low + (high - low) * k / (count + 1) for k in range(1, count + 1)]
+
+
+def spread(low, high, count=SEARCH_OFFSETS):
+    return [low + (high - low) * k / (count - 1) for k in range(count)]
+
+
+def job_capacitance(job):
+    """Charge over swing: each input toggles in its own copy, CLK low for data pins."""
+    cell, corner = job["cell"], job["corner"]
+    vdd, slew = corner["vdd"], job["slew"]
+    rise = ramp(0, 1, 1e-9, slew)
+    fall = ramp(1, 0, rise[-1][0] + 2e-9, slew)
+    tstop = fall[-1][0] + 2e-9
+    copies = []
+    for pin in cell["inputs"]:
+        pins = {name: [(0, 0)] for name in cell["inputs"]}
+        pins[pin] = [(0, 0)] + rise + fall
+        copies.append((pins, job["load"]))
+    columns = [f"i(v{pin.lower()}{k})" for k, pin in enumerate(cell["inputs"])]
+    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} pin capacitance", cell, corner,
+                                                   job["netlist"], copies, tstop, columns))
+    times = waves["time"]
+    result = {}
+    for k, pin in enumerate(cell["inputs"]):
+        current = waves[f"i(v{pin.lower()}{k})"]
+        charge_rise = -integral(times, current, rise[0][0], fall[0][0])
+        charge_fall = integral(times, current, fall[0][0], tstop)
+        result[pin] = (charge_rise / vdd, charge_fall / vdd)
+    return result
+
+
+def leakage_states(cell):
+    states = []
+    for clock in (0, 1):
+        for level in (0, 1):
+            states.append({"CLK": clock, **{pin: level for pin in cell["data"]}})
+    return states
+
+
+def job_leakage(job):
+    """Each state reached by a transient (precharge first), then the mean power of all sources."""
+    cell, corner = job["cell"], job["corner"]
+    vdd = corner["vdd"]
+    copies = []
+    for state in job["states"]:
+        pins = {pin: [(0, state[pin])] for pin in cell["data"]}
+        pins["CLK"] = [(0, 0)] + (ramp(0, 1, 1e-9, job["slew"]) if state["CLK"] else [])
+        copies.append((pins, job["load"]))
+
+    # Gear integration, because the trapezoidal rule rings by 0.4 uA from step to step in
+    # the evaluated state, far above its leakage
+    tstop = 20e-9
+    columns = [f"i(vdd{k})" for k in range(len(copies))]
+    columns += [f"i(v{pin.lower()}{k})" for k in range(len(copies)) for pin in cell["inputs"]]
+    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} leakage", cell, corner,
+                                                   job["netlist"], copies, tstop, columns,
+                                                   options="method=gear"))
+    times = waves["time"]
+    result = []
+    for k, state in enumerate(job["states"]):
+        power = -vdd * mean(times, waves[f"i(vdd{k})"], tstop - 5e-9, tstop)
+        for pin in cell["inputs"]:
+            power -= state[pin] * vdd * mean(times, waves[f"i(v{pin.lower()}{k})"], tstop - 5e-9, tstop)
+        result.append((state, power))
+    return result
+
+
+# planning and running
+
+JOBS = {"clock": job_clock, "input": job_input, "states": job_states,
+        "setup": job_constraint, "hold": job_constraint,
+        "capacitance": job_capacitance, "leakage": job_leakage}
+
+
+def run_job(job):
+    return JOBS[job["kind"]](job)
+
+
+class Progress:
+    def __init__(self, planned):
+        self.planned = planned
+        self.done = 0
+
+    def step(self, count=1):
+        self.done += count
+        print(f"characterise: {self.done} of {self.planned} runs", flush=True)
+
+
+def characterise(cell_names, corner_names, workers):
+    corners = read_corners()
+    slews, loads = read_kit_indices()
+    cells = {name: load_cell(name) for name in cell_names}
+    netlists = {}
+    for name in cell_names:
+        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+        if not netlist.is_file():
+            raise CharacterisationError(f"{netlist}: no extracted netlist (run make extract)")
+        netlists[name] = netlist
+    contexts = [(cells[name], corners[corner]) for name in cell_names for corner in corner_names]
+
+    planned = 0
+    for cell, _ in contexts:
+        data = len(cell["data"])
+        planned += 1 + 2 * 7 + data * (1 + 7) + 2 * data * SEARCH_ROUNDS + 2
+    progress = Progress(planned)
+    results = {(cell["name"], corner["name"]): {"cell": cell, "corner": corner, "inputs": {}}
+               for cell, corner in contexts}
+
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        def run_all(jobs):
+            futures = [pool.submit(run_job, job) for job in jobs]
+            answers = []
+            for future in futures:
+                answers.append(future.result())
+                progress.step()
+            return answers
+
+        # side states
+        jobs = []
+        for cell, corner in contexts:
+            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
+                    "slew": slews[3], "load": loads[3]}
+            output = cell["outputs"][0]
+            jobs.append({**base, "kind": "states", "pin": None, "tag": ("clock",),
+                         "states": states_where(cell, output, True)})
+            for pin in cell["data"]:
+                jobs.append({**base, "kind": "states", "pin": pin, "tag": (pin,),
+                             "states": sensitising_states(cell, output, pin)})
+        for job, answer in zip(jobs, run_all(jobs)):
+            entry = results[(job["cell"]["name"], job["corner"]["name"])]
+            if job["pin"] is None:
+                entry["clock_rise_state"] = slowest([(state, rise) for state, rise, _ in answer])
+                entry["clock_fall_state"] = slowest([(state, fall) for state, _, fall in answer])
+            else:
+                entry["inputs"][job["pin"]] = {"state": slowest([(state, rise) for state, rise, _ in answer])}
+
+        # tables, pin capacitance and leakage
+        jobs = []
+        for cell, corner in contexts:
+            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
+                    "slew": slews[0], "load": loads[0]}
+            jobs.append({**base, "kind": "capacitance"})
+            jobs.append({**base, "kind": "leakage", "states": leakage_states(cell)})
+        for cell, corner in contexts:
+            entry = results[(cell["name"], corner["name"])]
+            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "loads": loads}
+            for index, slew in enumerate(slews):
+                for edge in ("rise", "fall"):
+                    jobs.append({**base, "kind": "clock", "slew": slew, "edge": edge,
+                                 "state": entry[f"clock_{edge}_state"], "tag": (edge, index)})
+                for pin in cell["data"]:
+                    jobs.append({**base, "kind": "input", "slew": slew, "pin": pin, "clock_slew": slews[0],
+                                 "state": entry["inputs"][pin]["state"], "tag": (pin, index)})
+        for job, answer in zip(jobs, run_all(jobs)):
+            entry = results[(job["cell"]["name"], job["corner"]["name"])]
+            if job["kind"] in ("capacitance", "leakage"):
+                entry[job["kind"]] = answer
+            elif job["kind"] == "clock":
+                entry.setdefault(f"clock_{job['edge']}", {})[job["tag"][1]] = answer
+            else:
+                entry["inputs"][job["pin"]].setdefault("rows", {})[job["tag"][1]] = answer
+
+        # constraints, searched in rounds
+        searches = []
+        for cell, corner in contexts:
+            for pin in cell["data"]:
+                for kind, span in (("setup", SETUP_RANGE), ("hold", HOLD_RANGE)):
+                    searches.append({"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
+                                     "kind": kind, "pin": pin, "slew": slews[0], "load": loads[0],
+                                     "bracket": span})
+        for round_number in range(SEARCH_ROUNDS):
+            jobs = []
+            for search in searches:
+                offsets = spread(*search["bracket"]) if round_number == 0 else inner(*search["bracket"])
+                jobs.append({**search, "offsets": offsets, "tag": (search["pin"], round_number)})
+            for search, job, works in zip(searches, jobs, run_all(jobs)):
+                if round_number == 0:
+                    search["bracket"] = first_bracket(job["offsets"], works)
+                else:
+                    search["bracket"] = narrow(*search["bracket"], job["offsets"], works)
+        for search in searches:
+            entry = results[(search["cell"]["name"], search["corner"]["name"])]
+            entry["inputs"][search["pin"]][search["kind"]] = search["bracket"][1]
+
+    # clock tables need the state of each edge only
+    for entry in results.values():
+        rise, fall = entry.pop("clock_rise"), entry.pop("clock_fall")
+        entry["clock"] = {index: [{**{key: value for key, value in rise[index][k].items() if key.startswith("rise")},
+                                   **{key: value for key, value in fall[index][k].items() if key.startswith("fall")}}
+                                  for k in range(len(loads))] for index in range(len(slews))}
+    return results, slews, loads
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ocdom.characterise")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--out", default="build/lib")
+    args = parser.parse_args(argv)
+    from ocdom import liberty
+    try:
+        results, slews, loads = characterise(args.cells, args.corners, args.workers)
+        for corner in args.corners:
+            entries = [results[(name, corner)] for name in args.cells]
+            liberty.write(pathlib.Path(args.out) / f"ocdom_{corner}.lib", corner, entries, slews, loads)
+    except CharacterisationError as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

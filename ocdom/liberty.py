@@ -1,0 +1,335 @@
+"""Liberty writer for the characterised OCDOM cells, in the kit's units and thresholds."""
+
+import pathlib
+import re
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TEMPLATE = tomllib.loads((ROOT / "tech" / "template.toml").read_text())
+
+OPERATOR = {"and": "&", "or": "|"}
+PRECEDENCE = {"or": 1, "and": 2, "not": 3, "pin": 4}
+
+
+def expression(node, context=0):
+    kind, value = node
+    if kind == "pin":
+        text = value
+    elif kind == "not":
+        text = "!" + expression(value, PRECEDENCE["not"])
+    else:
+        text = OPERATOR[kind].join(expression(child, PRECEDENCE[kind]) for child in value)
+    return f"({text})" if PRECEDENCE[kind] < context else text
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def ns(seconds):
+    return number(seconds * 1e9)
+
+
+def pf(farads):
+    return number(farads * 1e12)
+
+
+def pj(joules):
+    return number(joules * 1e12)
+
+
+def table(name, template, rows, key, scale, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{"]
+    values = []
+    for index in sorted(rows):
+        values.append('"' + ", ".join(scale(row[key]) for row in rows[index]) + '"')
+    lines.append(f"{pad}  values ( \\")
+    lines.append(",  \\\n".join(f"{pad}    {row}" for row in values) + " \\")
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def when(state, inputs):
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in inputs)
+
+
+def cell_area(cell_toml):
+    site = TEMPLATE["site"]
+    height = TEMPLATE["double"]["height"] if cell_toml.get("height") == "double" else site["height"]
+    return cell_toml["sites"] * site["width"] * height
+
+
+def cell_group(entry):
+    cell = entry["cell"]
+    toml = tomllib.loads((ROOT / "cells" / cell["name"] / "cell.toml").read_text())
+    output = cell["outputs"][0]
+    leakage = entry["leakage"]
+    lines = [f"  cell ({cell['name']}) {{",
+             f"    area : {number(cell_area(toml))};",
+             f"    cell_leakage_power : {number(sum(power for _, power in leakage) / len(leakage) * 1e12)};"]
+    for state, power in leakage:
+        lines += ["    leakage_power () {",
+                  f"      value : {number(power * 1e12)};",
+                  f'      when : "{when(state, cell["inputs"])}";',
+                  "    }"]
+
+    # inputs
+    for pin in cell["inputs"]:
+        rise, fall = entry["capacitance"][pin]
+        lines += [f"    pin ({pin}) {{",
+                  '      direction : "input";']
+        if pin == "CLK":
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {pf((rise + fall) / 2)};",
+                  f"      rise_capacitance : {pf(rise)};",
+                  f"      fall_capacitance : {pf(fall)};"]
+        if pin != "CLK":
+            data = entry["inputs"][pin]
+            for kind in ("setup", "hold"):
+                lines += ["      timing () {",
+                          '        related_pin : "CLK";',
+                          f"        timing_type : {kind}_rising;",
+                          "        fall_constraint (scalar) {",
+                          f'          values ("{ns(data[kind])}");',
+                          "        }",
+                          "      }"]
+        lines.append("    }")
+
+    # output
+    function = expression(("and", [("pin", "CLK"), cell["functions"][output]]))
+    lines += [f"    pin ({output}) {{",
+              '      direction : "output";',
+              f'      function : "{function}";',
+              "      max_capacitance : 0.3;",
+              "      timing () {",
+              '        related_pin : "CLK";',
+              "        timing_type : rising_edge;"]
+    lines += table("cell_rise", "delay_7x7", entry["clock"], "rise_delay", ns, 8)
+    lines += table("rise_transition", "delay_7x7", entry["clock"], "rise_slew", ns, 8)
+    lines += ["      }",
+              "      timing () {",
+              '        related_pin : "CLK";',
+              "        timing_type : falling_edge;"]
+    lines += table("cell_fall", "delay_7x7", entry["clock"], "fall_delay", ns, 8)
+    lines += table("fall_transition", "delay_7x7", entry["clock"], "fall_slew", ns, 8)
+    lines.append("      }")
+    for pin in cell["data"]:
+        rows = entry["inputs"][pin]["rows"]
+        lines += ["      timing () {",
+                  f'        related_pin : "{pin}";',
+                  "        timing_sense : positive_unate;",
+                  "        timing_type : combinational;"]
+        lines += table("cell_rise", "delay_7x7", rows, "rise_delay", ns, 8)
+        lines += table("rise_transition", "delay_7x7", rows, "rise_slew", ns, 8)
+        lines.append("      }")
+    lines += ["      internal_power () {",
+              '        related_pin : "CLK";']
+    lines += table("rise_power", "energy_7x7", entry["clock"], "rise_energy", pj, 8)
+    lines += table("fall_power", "energy_7x7", entry["clock"], "fall_energy", pj, 8)
+    lines.append("      }")
+    for pin in cell["data"]:
+        rows = entry["inputs"][pin]["rows"]
+        lines += ["      internal_power () {",
+                  f'        related_pin : "{pin}";']
+        lines += table("rise_power", "energy_7x7", rows, "rise_energy", pj, 8)
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
+
+
+def header(name, corner, slews, loads):
+    index_1 = ", ".join(ns(value) for value in slews)
+    index_2 = ", ".join(pf(value) for value in loads)
+    return [f"/* Generated by ocdom/characterise.py from build/extracted netlists, corner {corner['name']} */",
+            f"library ({name}) {{",
+            "  delay_model : table_lookup;",
+            "  capacitive_load_unit (1,pf);",
+            '  current_unit : "1uA";',
+            '  leakage_power_unit : "1pW";',
+            '  pulling_resistance_unit : "1kohm";',
+            '  time_unit : "1ns";',
+            '  voltage_unit : "1V";',
+            "  default_cell_leakage_power : 0;",
+            "  default_fanout_load : 1;",
+            "  default_inout_pin_cap : 0.006;",
+            "  default_input_pin_cap : 0.006;",
+            "  default_leakage_power_density : 0;",
+            "  default_max_capacitance : 0.3;",
+            "  default_max_fanout : 8;",
+            f"  default_max_transition : {ns(slews[-1])};",
+            "  default_output_pin_cap : 0;",
+            "  input_threshold_pct_fall : 50;",
+            "  input_threshold_pct_rise : 50;",
+            "  nom_process : 1;",
+            f"  nom_temperature : {number(corner['temp'])};",
+            f"  nom_voltage : {number(corner['vdd'])};",
+            "  output_threshold_pct_fall : 50;",
+            "  output_threshold_pct_rise : 50;",
+            "  slew_derate_from_library : 1;",
+            "  slew_lower_threshold_pct_fall : 20;",
+            "  slew_lower_threshold_pct_rise : 20;",
+            "  slew_upper_threshold_pct_fall : 80;",
+            "  slew_upper_threshold_pct_rise : 80;",
+            f"  operating_conditions ({name}) {{",
+            "    process : 1;",
+            f"    temperature : {number(corner['temp'])};",
+            f"    voltage : {number(corner['vdd'])};",
+            "  }",
+            f"  default_operating_conditions : {name};",
+            "  lu_table_template (delay_7x7) {",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{index_1}");',
+            f'    index_2 ("{index_2}");',
+            "  }",
+            "  power_lut_template (energy_7x7) {",
+            "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{index_1}");',
+            f'    index_2 ("{index_2}");',
+            "  }"]
+
+
+def write(path, corner_name, entries, slews, loads):
+    corner = entries[0]["corner"]
+    name = f"ocdom_{corner_name}"
+    lines = header(name, corner, slews, loads)
+    for entry in entries:
+        lines += cell_group(entry)
+    lines.append("}")
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
+    print(f"wrote {path}")
+
+
+# reading
+
+class LibertyError(Exception):
+    pass
+
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+
+
+def tokens(text):
+    for match in TOKEN.finditer(text):
+        token = match.group(0)
+        if token.isspace() or token.startswith("/*") or token.startswith("//") or token == "\\\n":
+            continue
+        yield token
+    yield None
+
+
+class Group:
+    def __init__(self, kind, args):
+        self.kind = kind
+        self.args = args
+        self.attributes = {}
+        self.groups = []
+
+    def find(self, kind, name=None):
+        return [group for group in self.groups
+                if group.kind == kind and (name is None or group.args[:1] == [name])]
+
+    def one(self, kind, name=None):
+        found = self.find(kind, name)
+        if len(found) != 1:
+            label = f"{kind} ({name})" if name else kind
+            raise LibertyError(f"{self.kind} ({', '.join(self.args)}): expected one {label}, found {len(found)}")
+        return found[0]
+
+
+def parse(text, where="liberty"):
+    stream = tokens(text)
+    current = [next(stream)]
+
+    def take():
+        token = current[0]
+        current[0] = next(stream)
+        return token
+
+    def expect(value):
+        token = take()
+        if token != value:
+            raise LibertyError(f"{where}: expected {value!r}, found {token!r}")
+
+    def arguments():
+        expect("(")
+        values = []
+        while current[0] != ")":
+            if current[0] is None:
+                raise LibertyError(f"{where}: unclosed argument list")
+            token = take()
+            if token != ",":
+                values.append(token.strip('"'))
+        expect(")")
+        return values
+
+    def group(kind, args):
+        node = Group(kind, args)
+        expect("{")
+        while current[0] != "}":
+            if current[0] is None:
+                raise LibertyError(f"{where}: group {kind} is not closed")
+            name = take()
+            if current[0] == ":":
+                take()
+                value = take()
+                if value is None:
+                    raise LibertyError(f"{where}: attribute {name} has no value")
+                node.attributes[name] = value.strip('"')
+                if current[0] == ";":
+                    take()
+            elif current[0] == "(":
+                args = arguments()
+                if current[0] == "{":
+                    node.groups.append(group(name, args))
+                else:
+                    node.attributes.setdefault(name, args)
+                    if current[0] == ";":
+                        take()
+            else:
+                raise LibertyError(f"{where}: unexpected {current[0]!r} after {name!r}")
+        expect("}")
+        return node
+
+    kind = take()
+    if kind != "library":
+        raise LibertyError(f"{where}: does not start with a library group")
+    library = group(kind, arguments())
+    if current[0] is not None:
+        raise LibertyError(f"{where}: text after the library group")
+    return library
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
+    return parse(path.read_text(), str(path))
+
+
+def values(table):
+    rows = table.attributes.get("values")
+    if not rows:
+        raise LibertyError(f"{table.kind}: no values")
+    try:
+        return [[float(value) for value in row.split(",")] for row in rows]
+    except ValueError:
+        raise LibertyError(f"{table.kind}: values are not numbers") from None
+
+
+def arc(cell, output, related, timing_type):
+    pin = cell.one("pin", output)
+    found = [timing for timing in pin.find("timing")
+             if timing.attributes.get("related_pin") == related
+             and timing.attributes.get("timing_type", "combinational") == timing_type]
+    if len(found) != 1:
+        raise LibertyError(f"cell {cell.args[0]}: expected one {timing_type} arc from {related} to {output}, "
+                           f"found {len(found)}")
+    return found[0]

@@ -1,0 +1,100 @@
+"""Evaluate delays of our cells beside the worst edge of their static equivalents.
+
+Both Liberty files use the kit's 7 by 7 indices, so a point is a pair of table indices and
+no interpolation is needed. Prints a Markdown table.
+"""
+
+import argparse
+import pathlib
+import sys
+import tomllib
+
+from ocdom import liberty
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_LIB = pathlib.Path("/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+KIT_CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+
+def index_values(library, template):
+    group = library.one("lu_table_template", template)
+    return [[float(value) for value in group.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
+
+
+def static_worst(library, name, slew_index, load_index):
+    """Largest rise or fall delay over every combinational arc of a static cell."""
+    cell = library.one("cell", name)
+    worst = None
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            if timing.attributes.get("timing_type", "combinational") != "combinational":
+                continue
+            for table in ("cell_rise", "cell_fall"):
+                for group in timing.find(table):
+                    value = liberty.values(group)[slew_index][load_index]
+                    if worst is None or value > worst:
+                        worst = value
+    if worst is None:
+        raise liberty.LibertyError(f"cell {name}: no combinational arc")
+    return worst
+
+
+def domino_delays(library, name, slew_index, load_index):
+    """Slowest data input to Z rise, and CLK to Z rise."""
+    cell = library.one("cell", name)
+    toml = tomllib.loads((ROOT / "cells" / name / "cell.toml").read_text())
+    output = toml["outputs"][0]
+    data = max(liberty.values(liberty.arc(cell, output, pin, "combinational").one("cell_rise"))[slew_index][load_index]
+               for pin in toml["inputs"][1:])
+    clock = liberty.values(liberty.arc(cell, output, "CLK", "rising_edge").one("cell_rise"))[slew_index][load_index]
+    return data, clock
+
+
+def rows(cells, corners, points, ours_dir, kit_dir):
+    result = []
+    for corner in corners:
+        ours = liberty.read(pathlib.Path(ours_dir) / f"ocdom_{corner}.lib")
+        kit = liberty.read(pathlib.Path(kit_dir) / KIT_CORNERS[corner])
+        slews, loads = index_values(ours, "delay_7x7")
+        if [slews, loads] != index_values(kit, "TIMING_DELAY_7x7ds1"):
+            raise liberty.LibertyError(f"{corner}: our indices differ from the kit's")
+        for name in cells:
+            equivalent = tomllib.loads((ROOT / "cells" / name / "cell.toml").read_text())["static_equivalent"]
+            for slew_index, load_index in points:
+                data, clock = domino_delays(ours, name, slew_index, load_index)
+                static = static_worst(kit, equivalent, slew_index, load_index)
+                result.append({"corner": corner, "cell": name, "equivalent": equivalent,
+                               "slew": slews[slew_index], "load": loads[load_index],
+                               "data": data, "clock": clock, "static": static})
+    return result
+
+
+def markdown(table):
+    lines = ["| Corner | Cell | Slew (ns) | Load (pF) | Input to Z (ps) | CLK to Z (ps) | Static equivalent | Worst edge (ps) | Domino faster |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in table:
+        faster = "yes" if max(row["data"], row["clock"]) < row["static"] else "no"
+        lines.append(f"| {row['corner']} | {row['cell']} | {row['slew']:g} | {row['load']:g} | "
+                     f"{row['data'] * 1000:.0f} | {row['clock'] * 1000:.0f} | {row['equivalent']} | "
+                     f"{row['static'] * 1000:.0f} | {faster} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ocdom.speed")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--lib", default="lib")
+    parser.add_argument("--kit", default=str(KIT_LIB))
+    args = parser.parse_args(argv)
+    try:
+        table = rows(args.cells, args.corners, [(0, 1), (1, 2)], args.lib, args.kit)
+    except (liberty.LibertyError, OSError, KeyError) as error:
+        print(f"speed: error: {error}", file=sys.stderr)
+        return 1
+    print(markdown(table))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,7 +10,7 @@ with Magic.
 
 On a machine with the tools below, two commands do everything from a fresh clone:
 
-    make          # Python venv, layouts (build/gds), LEF and Verilog views (build/)
+    make          # venv, layouts, LEF, extraction, Liberty (ngspice) and Verilog views in build/
     make test     # the project's own tests (pytest and Icarus Verilog)
 
 The sign-off is `signoff run signoff/ocdom.toml` (also `make signoff`). Only its last line
@@ -45,7 +45,9 @@ and a report of its run.
 | ocd_dbuf_1 | Z = A | 5 | 9.072 | sg13g2_buf_1, 4 sites |
 | ocd_dor4_1 | Z = A \| B \| C \| D | 8 | 14.515 | sg13g2_or4_1, 8 sites |
 
-Areas are the LVS figures of `signoff run signoff/ocdom.toml` of 2026-12-20, which agree
+Delays, energy and the run budget are in `doc/characterisation.md`. ocd_dor4_1 evaluates
+about 35 % faster than sg13g2_or4_1, and ocd_dbuf_1 is about 40 % slower than
+sg13g2_buf_1. Areas are the LVS figures of `signoff run signoff/ocdom.toml` of 2026-12-20, which agree
 with the width in sites times the 3.78 um row. ocd_dbuf_1 is one site wider than
 sg13g2_buf_1, so it misses the stretch bound `area_ocd_dbuf_1`.
 
@@ -59,8 +61,8 @@ input must never fall while CLK is high.
 |---|---|
 | `tech/template.toml` | the template numbers |
 | `cells/<cell>/` | `layout.py`, the hand-written schematic `<cell>.cdl`, and `cell.toml` |
-| `ocdom/` | drawing helpers, LEF and Verilog writers, template check |
-| `lef/`, `verilog/` | committed views, rebuilt and compared by signoff |
+| `ocdom/` | drawing helpers, LEF, Liberty and Verilog writers, characteriser, template check |
+| `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by signoff (`make views` copies them from build/) |
 | `signoff/` | `ocdom.toml`, the locked `ocdom.limits.toml`, and `pending` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere |
 | `studies/` | studies and their reports |
