@@ -32,7 +32,8 @@ LIBS := build/lib/ocdom_tt.lib build/lib/ocdom_ss.lib
 
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl
+.SECONDEXPANSION:
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/ocdom.toml $*
 
 lib: $(LIBS)
