@@ -109,3 +109,43 @@ simulation that shows it, on the extracted netlists of 2026-12-20.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - C1
+     - A charge-sharing droop to just above VM leaves Z near VM, and a domino receiver's
+       NMOS might conduct and trigger falsely.
+     - serious
+     - None needed for the cells built so far. A receiver with its input held at VM
+       through a 4.4 ns evaluation kept X at 1.08 V (ocd_dbuf_1, tt) and 0.99 V
+       (ocd_dor4_1, ss) and Z at 0, because its keeper holds X. The share and hold benches,
+       when built, will still load Z with the most sensitive domino input and fail if that
+       receiver's output rises.
+     - ``studies/review_cases`` (``receiver_dbuf_tt.sp``, ``receiver_dor4_ss.sp``). The
+       benches are not built yet (``ocdom:spec:*`` rows).
+   * - C2
+     - A CLK low phase shorter than the precharge lets a false evaluation after a true one
+       read 1, and timing analysis has no check for it.
+     - serious
+     - Every CLK pin has ``min_pulse_width_low``, searched on the largest load with a
+       false evaluation after a true one, and ``min_pulse_width_high``, searched with a
+       true evaluation that must pass 90 % of VDD. The Verilog models carry both as
+       ``$width``.
+     - ``studies/review_cases/short_precharge_dor4_ss.sp`` (30 ps low: Z = 1.08 V, wrong;
+       200 ps: Z = 7 mV), and the pulse widths in ``lib/``.
+   * - C3
+     - Nothing compares the carry cell with the static carry path it must beat.
+     - serious
+     - The case holds at the trial sizes: at schematic level CI to G4 took 1265 ps (tt)
+       and 2213 ps (ss) against 762 and 1217 ps for four chained sg13g2_a21o_1. With the
+       foot, CI and PROP1 to PROP4 at 1.28 um it took 552 and 910 ps, faster than the
+       static chain. ocd_modl4_1 must be drawn with that wide chain, and the comparison
+       repeated after extraction.
+     - ``studies/carry_speed`` (run of 2026-12-20). The cell is not built yet
+       (``ocdom:*:ocd_modl4_1*``).
+   * - C4
+     - The dual-rail legal rule leaves out both rails low at the CLK rise, which domino
+       drivers produce, so the worst charge-sharing event is never searched.
+     - serious
+     - Not built yet. The calculator, the share bench and the input arcs of ocd_dxor2_1
+       must allow both rails low at the CLK rise and then one rail of each pair rising in
+       either order. The locked ``legal`` rule stays as it is.
+     - ocd_dxor2_1 and its benches are open in ``signoff/pending``
+       (``ocdom:*:ocd_dxor2_1*``, ``ocdom:spec:*ocd_dxor2_1*``).

@@ -35,6 +35,7 @@ SEARCH_OFFSETS = 7
 SEARCH_ROUNDS = 4
 SETUP_RANGE = (-0.5e-9, 0.5e-9)
 HOLD_RANGE = (-0.3e-9, 0.7e-9)
+PULSE_RANGE = (0.0, 1.0e-9)
 
 
 class CharacterisationError(Exception):
@@ -400,7 +401,11 @@ def constraint_works(kind, times, z, vdd, clock_fall_start):
 
 
 def job_constraint(job):
-    """Offsets side by side: setup offset = CLK 50 % minus data 50 %, hold the reverse."""
+    """Offsets side by side: setup offset = CLK 50 % minus data 50 %, hold the reverse.
+
+    The other inputs sit at the pin's slowest sensitising state, so the function follows
+    the pin under test.
+    """
     cell, corner, kind, pin = job["cell"], job["corner"], job["kind"], job["pin"]
     vdd = corner["vdd"]
     slew, load = job["slew"], job["load"]
@@ -416,7 +421,7 @@ def job_constraint(job):
         data_start = data_mid - slew / 0.6 * DELAY_LEVEL
         pins = {"CLK": [(0, 0)] + clock_rise + clock_fall}
         for name in cell["data"]:
-            pins[name] = [(0, 0)]
+            pins[name] = [(0, job["state"].get(name, 0))]
         pins[pin] = [(0, 1)] + ramp(1, 0, data_start, slew)
         copies.append((pins, load))
     output = cell["outputs"][0]
@@ -425,6 +430,48 @@ def job_constraint(job):
                                                    job["netlist"], copies, tstop, columns))
     return [constraint_works(kind, waves["time"], waves[f"v({output.lower()}{k})"], vdd, clock_fall_start)
             for k in range(len(copies))]
+
+
+def job_pulse(job):
+    """CLK pulse widths side by side, 50 % to 50 %, each judged by the evaluation after it.
+
+    Low: a true evaluation, then a precharge of the given width during which the data
+    fall, then a false evaluation, whose Z must end below 10 % of VDD. High: a true
+    evaluation of the given width, whose Z must pass 90 % of VDD.
+    """
+    cell, corner, kind = job["cell"], job["corner"], job["kind"]
+    vdd, slew, load = corner["vdd"], job["slew"], job["load"]
+    full = slew / (SLEW_LEVELS[1] - SLEW_LEVELS[0])
+    copies, judge_from = [], []
+    for width in job["offsets"]:
+        pins = {}
+        if kind == "pulse_low":
+            first_rise = ramp(0, 1, 0.5e-9, slew)
+            fall_start = first_rise[-1][0] + 4e-9
+            second_start = fall_start + width
+            pins["CLK"] = [(0, 0)] + first_rise + ramp(1, 0, fall_start, slew) + ramp(0, 1, second_start, slew)
+            for name in cell["data"]:
+                level = job["state"][name]
+                pins[name] = [(0, level)] + (ramp(1, 0, fall_start, slew) if level else [])
+            judge_from.append(second_start + full)
+        else:
+            rise_start = 1.0e-9
+            pins["CLK"] = [(0, 0)] + ramp(0, 1, rise_start, slew) + ramp(1, 0, rise_start + width, slew)
+            for name in cell["data"]:
+                pins[name] = [(0, job["state"][name])]
+            judge_from.append(rise_start)
+        copies.append((pins, load))
+    tstop = max(judge_from) + 8e-9 + 3 * slew
+    output = cell["outputs"][0]
+    columns = [f"v({output.lower()}{k})" for k in range(len(copies))]
+    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {kind}", cell, corner,
+                                                   job["netlist"], copies, tstop, columns))
+    times = waves["time"]
+    works = []
+    for k, start in enumerate(judge_from):
+        z = [value for time, value in zip(times, waves[f"v({output.lower()}{k})"]) if time >= start]
+        works.append(z[-1] < LOW_OK * vdd if kind == "pulse_low" else max(z) > HIGH_OK * vdd)
+    return works
 
 
 def first_bracket(offsets, works):
@@ -522,6 +569,7 @@ def job_leakage(job):
 
 JOBS = {"clock": job_clock, "input": job_input, "states": job_states,
         "setup": job_constraint, "hold": job_constraint,
+        "pulse_low": job_pulse, "pulse_high": job_pulse,
         "capacitance": job_capacitance, "leakage": job_leakage}
 
 
@@ -554,7 +602,7 @@ def characterise(cell_names, corner_names, workers):
     planned = 0
     for cell, _ in contexts:
         data = len(cell["data"])
-        planned += 1 + 2 * 7 + data * (1 + 7) + 2 * data * SEARCH_ROUNDS + 2
+        planned += 1 + 2 * 7 + data * (1 + 7) + 2 * (data + 1) * SEARCH_ROUNDS + 2
     progress = Progress(planned)
     results = {(cell["name"], corner["name"]): {"cell": cell, "corner": corner, "inputs": {}}
                for cell, corner in contexts}
@@ -620,7 +668,13 @@ def characterise(cell_names, corner_names, workers):
                 for kind, span in (("setup", SETUP_RANGE), ("hold", HOLD_RANGE)):
                     searches.append({"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
                                      "kind": kind, "pin": pin, "slew": slews[0], "load": loads[0],
+                                     "state": results[(cell["name"], corner["name"])]["inputs"][pin]["state"],
                                      "bracket": span})
+            entry = results[(cell["name"], corner["name"])]
+            for kind, load in (("pulse_low", loads[-1]), ("pulse_high", loads[0])):
+                searches.append({"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
+                                 "kind": kind, "pin": "CLK", "slew": slews[0], "load": load,
+                                 "state": entry["clock_rise_state"], "bracket": PULSE_RANGE})
         for round_number in range(SEARCH_ROUNDS):
             jobs = []
             for search in searches:
@@ -633,7 +687,10 @@ def characterise(cell_names, corner_names, workers):
                     search["bracket"] = narrow(*search["bracket"], job["offsets"], works)
         for search in searches:
             entry = results[(search["cell"]["name"], search["corner"]["name"])]
-            entry["inputs"][search["pin"]][search["kind"]] = search["bracket"][1]
+            if search["pin"] == "CLK":
+                entry[search["kind"]] = search["bracket"][1]
+            else:
+                entry["inputs"][search["pin"]][search["kind"]] = search["bracket"][1]
 
     # clock tables need the state of each edge only
     for entry in results.values():

@@ -81,7 +81,9 @@ def cell_group(entry):
         lines += [f"    pin ({pin}) {{",
                   '      direction : "input";']
         if pin == "CLK":
-            lines.append("      clock : true;")
+            lines += ["      clock : true;",
+                      f"      min_pulse_width_high : {ns(entry['pulse_high'])};",
+                      f"      min_pulse_width_low : {ns(entry['pulse_low'])};"]
         lines += [f"      capacitance : {pf((rise + fall) / 2)};",
                   f"      rise_capacitance : {pf(rise)};",
                   f"      fall_capacitance : {pf(fall)};"]

@@ -21,22 +21,70 @@ def index_values(library, template):
     return [[float(value) for value in group.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
 
 
-def static_worst(library, name, slew_index, load_index):
-    """Largest rise or fall delay over every combinational arc of a static cell."""
+def interpolate(table, index_1, index_2, x, y):
+    """Bilinear within the grid, linear beyond its last interval."""
+    def locate(index, value):
+        for k in range(len(index) - 2):
+            if value <= index[k + 1]:
+                return k
+        return len(index) - 2
+
+    i, j = locate(index_1, x), locate(index_2, y)
+    tx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    ty = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    low = table[i][j] + (table[i][j + 1] - table[i][j]) * ty
+    high = table[i + 1][j] + (table[i + 1][j + 1] - table[i + 1][j]) * ty
+    return low + (high - low) * tx
+
+
+def arcs(library, name):
+    """Every combinational arc of a static cell: (sense, {edge: (delay, transition)} tables)."""
     cell = library.one("cell", name)
-    worst = None
+    found = []
     for pin in cell.find("pin"):
         for timing in pin.find("timing"):
             if timing.attributes.get("timing_type", "combinational") != "combinational":
                 continue
-            for table in ("cell_rise", "cell_fall"):
-                for group in timing.find(table):
-                    value = liberty.values(group)[slew_index][load_index]
-                    if worst is None or value > worst:
-                        worst = value
-    if worst is None:
+            tables = {}
+            for edge in ("rise", "fall"):
+                if timing.find(f"cell_{edge}"):
+                    tables[edge] = (liberty.values(timing.one(f"cell_{edge}")),
+                                    liberty.values(timing.one(f"{edge}_transition")))
+            found.append((timing.attributes.get("timing_sense", "positive_unate"), tables))
+    if not found:
         raise liberty.LibertyError(f"cell {name}: no combinational arc")
-    return worst
+    return found
+
+
+def input_capacitance(library, name):
+    cell = library.one("cell", name)
+    values = [float(pin.attributes["capacitance"]) for pin in cell.find("pin")
+              if pin.attributes.get("direction") == "input"]
+    if not values:
+        raise liberty.LibertyError(f"cell {name}: no input capacitance")
+    return max(values)
+
+
+def static_worst(library, names, slew, load, grid):
+    """Largest rise or fall delay through a chain of static cells, each driving the next."""
+    if isinstance(names, str):
+        names = [names]
+    index_1, index_2 = grid
+    paths = [(0.0, slew, edge) for edge in ("rise", "fall")]
+    for position, name in enumerate(names):
+        stage_load = load if position == len(names) - 1 else input_capacitance(library, names[position + 1])
+        following = []
+        for delay, transition, edge in paths:
+            for sense, tables in arcs(library, name):
+                out_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+                if out_edge not in tables:
+                    continue
+                delays, transitions = tables[out_edge]
+                following.append((delay + interpolate(delays, index_1, index_2, transition, stage_load),
+                                  interpolate(transitions, index_1, index_2, transition, stage_load),
+                                  out_edge))
+        paths = following
+    return max(delay for delay, _, _ in paths)
 
 
 def domino_delays(library, name, slew_index, load_index):
@@ -62,11 +110,15 @@ def rows(cells, corners, points, ours_dir, kit_dir):
             equivalent = tomllib.loads((ROOT / "cells" / name / "cell.toml").read_text())["static_equivalent"]
             for slew_index, load_index in points:
                 data, clock = domino_delays(ours, name, slew_index, load_index)
-                static = static_worst(kit, equivalent, slew_index, load_index)
+                static = static_worst(kit, equivalent, slews[slew_index], loads[load_index], (slews, loads))
                 result.append({"corner": corner, "cell": name, "equivalent": equivalent,
                                "slew": slews[slew_index], "load": loads[load_index],
                                "data": data, "clock": clock, "static": static})
     return result
+
+
+def equivalent_name(names):
+    return names if isinstance(names, str) else " and ".join(names)
 
 
 def markdown(table):
@@ -75,7 +127,7 @@ def markdown(table):
     for row in table:
         faster = "yes" if max(row["data"], row["clock"]) < row["static"] else "no"
         lines.append(f"| {row['corner']} | {row['cell']} | {row['slew']:g} | {row['load']:g} | "
-                     f"{row['data'] * 1000:.0f} | {row['clock'] * 1000:.0f} | {row['equivalent']} | "
+                     f"{row['data'] * 1000:.0f} | {row['clock'] * 1000:.0f} | {equivalent_name(row['equivalent'])} | "
                      f"{row['static'] * 1000:.0f} | {faster} |")
     return "\n".join(lines)
 

@@ -246,6 +246,11 @@ def specify_lines(cell, library):
                 raise liberty.LibertyError(f"cell {cell['name']}: expected one {kind}_rising on {pin}")
             limits[kind] = found[0].one("fall_constraint").attributes["values"][0].strip()
         lines.append(f"\t$setuphold(posedge CLK, negedge {pin}, {limits['setup']}, {limits['hold']});")
+    clock = group.one("pin", "CLK").attributes
+    for edge, key in (("posedge", "min_pulse_width_high"), ("negedge", "min_pulse_width_low")):
+        if key not in clock:
+            raise liberty.LibertyError(f"cell {cell['name']}: CLK has no {key}")
+        lines.append(f"\t$width({edge} CLK, {clock[key]});")
     lines.append("endspecify")
     return lines
 

@@ -132,4 +132,16 @@ def test_liberty_reader_fails_on_missing_file(tmp_path):
 def test_static_worst_takes_the_largest_edge_in_either_order():
     for name in ("small_first.lib", "large_first.lib"):
         library = liberty.read(CASES / name)
-        assert speed.static_worst(library, "two_arcs", 0, 0) == pytest.approx(0.3)
+        assert speed.static_worst(library, "two_arcs", 0.1, 0.1, ([0.1, 0.2], [0.1, 0.2])) == pytest.approx(0.3)
+
+
+def test_interpolate_between_and_beyond_the_grid():
+    table = [[0.0, 1.0], [2.0, 3.0]]
+    assert speed.interpolate(table, [0.0, 1.0], [0.0, 1.0], 0.5, 0.5) == pytest.approx(1.5)
+    assert speed.interpolate(table, [0.0, 1.0], [0.0, 1.0], 2.0, 0.0) == pytest.approx(4.0)
+
+
+def test_chained_static_path_adds_the_stages():
+    library = liberty.read(CASES / "chain.lib")
+    # inverting first stage: its rise (0.2) feeds the second stage's fall (0.1), its fall (0.05) the rise (0.4)
+    assert speed.static_worst(library, ["first", "second"], 0.1, 0.1, ([0.1, 0.2], [0.1, 0.2])) == pytest.approx(0.45)

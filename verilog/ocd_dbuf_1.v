@@ -21,6 +21,8 @@ module ocd_dbuf_1 (Z, CLK, A);
 		(CLK => Z) = (0.196, 0.272);
 		(A => Z) = (0.195, 0.195);
 		$setuphold(posedge CLK, negedge A, -0.0494792, 0.0606771);
+		$width(posedge CLK, 0.0725911);
+		$width(negedge CLK, 0.0660807);
 	endspecify
 
 endmodule

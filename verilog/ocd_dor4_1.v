@@ -30,6 +30,8 @@ module ocd_dor4_1 (Z, CLK, A, B, C, D);
 		$setuphold(posedge CLK, negedge B, -0.0589193, 0.0684896);
 		$setuphold(posedge CLK, negedge C, -0.0585937, 0.0684896);
 		$setuphold(posedge CLK, negedge D, -0.0592448, 0.0688151);
+		$width(posedge CLK, 0.0758464);
+		$width(negedge CLK, 0.0843099);
 	endspecify
 
 endmodule

@@ -1,0 +1,72 @@
+"""ocd_dao22_1 layout: domino AND-OR 2-2 in 8 sites.
+
+The front (inverter, foot, precharge, vertical keeper) comes from ocdom.layout.domino.
+The two stacks meet at X in the middle, so A1 and B1, the pins for the latest signals,
+sit next to X. F is on both outer ends and joined below, and the stack nodes NA and NB
+are contacted for their labels.
+
+    N strip:  Z | inv | VSS | foot | F | A2 | NA | A1 | X | B1 | NB | B2 | F
+"""
+
+import sys
+import tomllib
+import pathlib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+
+from ocdom.layout import ROOT  # noqa: E402
+from ocdom.layout.domino import DominoFront, FIRST_INPUT_X, MID_X, PAD_ROWS, PITCH  # noqa: E402
+
+HERE = pathlib.Path(__file__).resolve().parent
+CELL = tomllib.loads((HERE / "cell.toml").read_text())
+DEVICES = CELL["devices"]
+
+GATES = ("A2", "A1", "B1", "B2")
+GATE_X = {name: FIRST_INPUT_X + k * PITCH for k, name in enumerate(GATES)}
+X_CONTACT = FIRST_INPUT_X + 1.5 * PITCH
+STACK_NODES = {"NA": FIRST_INPUT_X + 0.5 * PITCH, "NB": FIRST_INPUT_X + 2.5 * PITCH}
+F_CONTACTS = (MID_X, FIRST_INPUT_X + 3.5 * PITCH)
+
+# input contacts and pins: (contact x, row, pin span, track)
+PADS = {"A2": (1.825, PAD_ROWS[0], (1.715, 2.09), 1.92),
+        "A1": (2.25, PAD_ROWS[1], (2.12, 2.48), 2.40),
+        "B1": (2.76, PAD_ROWS[0], (2.60, 2.96), 2.88),
+        "B2": (3.27, PAD_ROWS[1], (3.14, 3.50), 3.36)}
+
+
+def draw(path):
+    width = DEVICES["foot"]["w"]
+    assert {DEVICES[f"tree_{name}"]["w"] for name in GATES} == {width}
+    front = DominoFront(CELL["name"], CELL["sites"], DEVICES, width)
+    front.draw(n_right=F_CONTACTS[1] + 0.15, x_end=X_CONTACT + 0.13)
+    cell = front.cell
+
+    # stack gates and their contacts
+    for name, (pad_x, row, _, _) in PADS.items():
+        front.input_gate(GATE_X[name], row, pad_x)
+
+    # X between the stacks
+    front.x_strap(X_CONTACT, 0.99)
+
+    # F on both ends, joined below the stacks
+    for x in F_CONTACTS:
+        cell.contact(x, 0.65)
+        cell.box("metal1", x - 0.13, 0.44, x + 0.13, 0.73)
+    cell.box("metal1", F_CONTACTS[0] - 0.13, 0.44, F_CONTACTS[1] + 0.13, 0.60)
+    cell.label("F", 2.0, 0.52)
+
+    # stack nodes: label pads above the F bus
+    for name, x in STACK_NODES.items():
+        cell.contact(x, 0.96)
+        cell.box("metal1", x - 0.13, 0.78, x + 0.13, 1.14)
+        cell.label(name, x, 0.96)
+
+    # pins
+    for name, (_, row, (left, right), track) in PADS.items():
+        cell.pin(name, left, row - 0.13, right, row + 0.13, label_at=(track, row))
+
+    cell.write(path)
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "gds" / f"{CELL['name']}.gds")

@@ -1,0 +1,38 @@
+* ocd_modl4_1 trial: Manchester carry chain, Gk = GENk | (PROPk & G(k-1)), G0 = CI
+
+.SUBCKT ocd_modl4_1_trial G1 G2 G3 G4 CLK CI GEN1 GEN2 GEN3 GEN4 PROP1 PROP2 PROP3 PROP4 VDD VSS
+*.PININFO CLK:I CI:I GEN1:I GEN2:I GEN3:I GEN4:I PROP1:I PROP2:I PROP3:I PROP4:I G1:O G2:O G3:O G4:O VDD:B VSS:B
+* precharge
+MPRE0 X0 CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MPRE1 X1 CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MPRE2 X2 CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MPRE3 X3 CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MPRE4 X4 CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+* keepers
+MKEEP1 X1 G1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=240.00n ng=1
+MKEEP2 X2 G2 VDD VDD sg13_lv_pmos m=1 w=300.00n l=240.00n ng=1
+MKEEP3 X3 G3 VDD VDD sg13_lv_pmos m=1 w=300.00n l=240.00n ng=1
+MKEEP4 X4 G4 VDD VDD sg13_lv_pmos m=1 w=300.00n l=240.00n ng=1
+* carry chain
+MCI X0 CI F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MPROP1 X1 PROP1 X0 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MPROP2 X2 PROP2 X1 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MPROP3 X3 PROP3 X2 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MPROP4 X4 PROP4 X3 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* generate
+MGEN1 X1 GEN1 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MGEN2 X2 GEN2 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MGEN3 X3 GEN3 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MGEN4 X4 GEN4 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* foot
+MFOOT F CLK VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* output inverters, skewed for a fast rising G
+MOUTP1 G1 X1 VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MOUTN1 G1 X1 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MOUTP2 G2 X2 VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MOUTN2 G2 X2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MOUTP3 G3 X3 VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MOUTN3 G3 X3 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MOUTP4 G4 X4 VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MOUTN4 G4 X4 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+.ENDS

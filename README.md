@@ -35,21 +35,30 @@ source, runs `make test` and the whole sign-off, and prints the open items.
 
 The cells are drawn with `klayout.db` on our own template (`tech/template.toml`). The stack
 named first for this library, c4m-flexcell on PDKMaster, cannot meet the template's 3.78 um
-row. `studies/flexcell_template/` holds the script (`make -C studies/flexcell_template`)
-and a report of its run.
+row. Its canvas draws both rails and their tap rows inside the cell box, and in the run of
+2026-12-20 its inverter failed the kit's DRC on Gat.c, pSD.i, Cnt.f, CntB.*, M1.c1 and
+LU.a, with VDD and VSS on one net through tap contacts on the gate poly.
+`studies/flexcell_template/` holds the script (`make -C studies/flexcell_template run`)
+and the report of that run, including what it could not settle about a domino cell.
 
 ## Cells
 
 | Cell | Function during evaluate | Sites | Area (um2) | Static equivalent |
 |---|---|---|---|---|
 | ocd_dbuf_1 | Z = A | 5 | 9.072 | sg13g2_buf_1, 4 sites |
+| ocd_dand2_1 | Z = A & B | 6 | 10.886 | sg13g2_and2_1, 5 sites |
+| ocd_dao22_1 | Z = (A1 & A2) \| (B1 & B2) | 8 | 14.515 | sg13g2_a22oi_1 and sg13g2_inv_1, 9 sites |
 | ocd_dor4_1 | Z = A \| B \| C \| D | 8 | 14.515 | sg13g2_or4_1, 8 sites |
 
 Delays, energy and the run budget are in `doc/characterisation.md`. ocd_dor4_1 evaluates
-about 35 % faster than sg13g2_or4_1, and ocd_dbuf_1 is about 40 % slower than
-sg13g2_buf_1. Areas are the LVS figures of `signoff run signoff/ocdom.toml` of 2026-12-20, which agree
+about 35 % faster than sg13g2_or4_1. ocd_dbuf_1 is about 40 % slower than sg13g2_buf_1,
+and ocd_dand2_1 and ocd_dao22_1 about 30 % slower than their static equivalents, for the
+reason given there. In ocd_dand2_1 and ocd_dao22_1 the pin named first in each series pair
+(A, A1, B1) sits at the top of its stack, next to X, for the latest-arriving signal.
+Areas are the LVS figures of `signoff run signoff/ocdom.toml` of 2026-12-20, which agree
 with the width in sites times the 3.78 um row. ocd_dbuf_1 is one site wider than
-sg13g2_buf_1, so it misses the stretch bound `area_ocd_dbuf_1`.
+sg13g2_buf_1 and ocd_dand2_1 one site wider than sg13g2_and2_1, so both miss their
+stretch area bounds (`tests/misses.md`).
 
 A domino cell precharges its dynamic node X while CLK is low and evaluates while CLK is
 high. Z is the function ANDed with CLK. Once Z has risen it stays high until CLK falls, so an

@@ -18,10 +18,20 @@ OpenSTA session. Input edges are straight ramps.
 | input to Z rising | `combinational`, positive unate, rise tables only | CLK high, the slowest sensitising state of the other inputs |
 | input to CLK | `setup_rising`, fall constraint, scalar | the input falls before CLK rises, and Z must stay below 10 % of VDD through the evaluate phase |
 | input to CLK | `hold_rising`, fall constraint, scalar | the input is high when CLK rises, and Z must end the evaluate phase above 90 % of VDD |
+| CLK low | `min_pulse_width_low` | a true evaluation, a precharge of that width during which the data fall, then a false evaluation whose Z must end below 10 % of VDD, on the largest load (0.3 pF) |
+| CLK high | `min_pulse_width_high` | a true evaluation of that width whose Z must pass 90 % of VDD, on the smallest load (1 fF) |
 
-Each setup or hold is searched with seven offsets side by side in one deck, for four
+In the setup and hold runs the other inputs sit at the pin's slowest sensitising state,
+so that the function follows the pin under test (B high while A is searched in
+ocd_dand2_1). The high pulse is taken on the smallest load because on a larger one it
+would only repeat the CLK to Z delay, which timing analysis already holds against the
+capturing register. The low pulse is what a false evaluation after a true one needs, and
+no timing check covers it otherwise (review case C2 in `doc/design_review.rst`).
+
+Each setup, hold or pulse width is searched with seven offsets side by side in one deck, for four
 rounds: the first spans -0.5 to 0.5 ns (setup) or -0.3 to 0.7 ns (hold), and each later
-round places seven offsets inside the bracket that the last one found. The value written
+round places seven offsets inside the bracket that the last one found (pulse widths
+from 0 to 1 ns). The value written
 is the working end of the final bracket, about 0.3 ps from the boundary. Constraints are
 taken at the smallest index slew (18.6 ps) on CLK and data and the smallest load (1 fF).
 
@@ -43,14 +53,15 @@ thread, and a time step of 10 ps, which moved the CLK to Z delays of ocd_dbuf_1 
 | Cells | Corners | Runs | Wall time on 8 cores | Core-minutes |
 |---|---|---|---|---|
 | ocd_dbuf_1, ocd_dor4_1 | tt, ss | 228 | 2 min 22 s | 9.4 |
+| ocd_dbuf_1, ocd_dand2_1, ocd_dao22_1, ocd_dor4_1 (pulse widths added) | tt, ss | 552 | 2 min 42 s | 18.8 |
 
-The figures are from `make && make views && make test` on 2026-12-20 (`time` of the whole
-command, whose characterisation dominates; user plus system time). A run of one
-seven-copy deck took 2.5 core-seconds on average.
+The figures are from `make && make views` (the first row also ran `make test`) on
+2026-12-20, `time` of the whole command, whose characterisation dominates (user plus
+system time). A run of one seven-copy deck took 2 to 2.5 core-seconds on average.
 
 Per cell and corner the count is 1 state run for CLK, 14 table runs for CLK (rise and
-fall, seven slews each), and for every data input 1 state run, 7 table runs and 8 search
-runs, plus one capacitance and one leakage run. Scaled to the locked cell list (38
+fall, seven slews each), 8 search runs for the two pulse widths, and for every data input
+1 state run, 7 table runs and 8 search runs, plus one capacitance and one leakage run. Scaled to the locked cell list (38
 constrained inputs, about 85 delay arcs), that is about 1,700 runs, or roughly 70
 core-minutes: 9 minutes on 8 cores and 35 on 2. This is above the 30 to 60 core-minutes
 in the plan, because a run takes 2.5 core-seconds here instead of 1 to 2. The CI budget
@@ -76,24 +87,39 @@ These are from that test's run on 2026-12-20 against the Liberty of the same day
 
 The table sets each cell's evaluate delays beside the worst edge (rise or fall, over every
 input) of its static equivalent in the kit's Liberty of the same corner, at the same input
-slew and load. It is printed by `python3 -m ocdom.speed --cells ocd_dbuf_1 ocd_dor4_1` on
-the Liberty of 2026-12-20.
+slew and load. It is printed by `python3 -m ocdom.speed --cells ocd_dbuf_1 ocd_dand2_1 ocd_dao22_1 ocd_dor4_1`
+on the Liberty of 2026-12-20. For ocd_dao22_1 the static path is sg13g2_a22oi_1 driving
+sg13g2_inv_1, with the inverter's input as the first stage's load and the first stage's
+output slew as the second stage's input, interpolated in the kit's tables.
 
 | Corner | Cell | Slew (ns) | Load (pF) | Input to Z (ps) | CLK to Z (ps) | Static equivalent | Worst edge (ps) | Domino faster |
 |---|---|---|---|---|---|---|---|---|
 | tt | ocd_dbuf_1 | 0.0186 | 0.0234 | 159 | 164 | sg13g2_buf_1 | 115 | no |
 | tt | ocd_dbuf_1 | 0.0966 | 0.039 | 254 | 255 | sg13g2_buf_1 | 193 | no |
+| tt | ocd_dand2_1 | 0.0186 | 0.0234 | 185 | 189 | sg13g2_and2_1 | 140 | no |
+| tt | ocd_dand2_1 | 0.0966 | 0.039 | 278 | 280 | sg13g2_and2_1 | 215 | no |
+| tt | ocd_dao22_1 | 0.0186 | 0.0234 | 206 | 214 | sg13g2_a22oi_1 and sg13g2_inv_1 | 167 | no |
+| tt | ocd_dao22_1 | 0.0966 | 0.039 | 300 | 308 | sg13g2_a22oi_1 and sg13g2_inv_1 | 241 | no |
 | tt | ocd_dor4_1 | 0.0186 | 0.0234 | 161 | 173 | sg13g2_or4_1 | 273 | yes |
 | tt | ocd_dor4_1 | 0.0966 | 0.039 | 255 | 265 | sg13g2_or4_1 | 341 | yes |
 | ss | ocd_dbuf_1 | 0.0186 | 0.0234 | 253 | 260 | sg13g2_buf_1 | 177 | no |
 | ss | ocd_dbuf_1 | 0.0966 | 0.039 | 380 | 387 | sg13g2_buf_1 | 286 | no |
+| ss | ocd_dand2_1 | 0.0186 | 0.0234 | 297 | 304 | sg13g2_and2_1 | 217 | no |
+| ss | ocd_dand2_1 | 0.0966 | 0.039 | 427 | 434 | sg13g2_and2_1 | 323 | no |
+| ss | ocd_dao22_1 | 0.0186 | 0.0234 | 334 | 348 | sg13g2_a22oi_1 and sg13g2_inv_1 | 263 | no |
+| ss | ocd_dao22_1 | 0.0966 | 0.039 | 465 | 481 | sg13g2_a22oi_1 and sg13g2_inv_1 | 358 | no |
 | ss | ocd_dor4_1 | 0.0186 | 0.0234 | 256 | 277 | sg13g2_or4_1 | 425 | yes |
 | ss | ocd_dor4_1 | 0.0966 | 0.039 | 383 | 405 | sg13g2_or4_1 | 523 | yes |
 
 ocd_dor4_1 evaluates 35 to 40 % faster than sg13g2_or4_1, whose four-high PMOS stack sets
-its worst edge. ocd_dbuf_1 is about 40 % slower than sg13g2_buf_1. Its output PMOS is
-0.90 um wide against the kit's 1.12 um, because the keeper's poly jumper runs above the
-P diffusion and limits its height, and the X node falls through two series NMOS before the
-output stage starts. A buffer has no logic to gain from, so the domino form brings it
-no speed. A wider output PMOS, with the keeper drawn as in ocd_dor4_1, is the lever if the
-datapath needs it.
+its worst edge. The other three cells are slower than their static equivalents: ocd_dbuf_1
+by about 40 %, ocd_dand2_1 and ocd_dao22_1 by about 30 %. The output stage sets the pace
+at these loads. The output PMOS is 0.90 um wide against the kit's 1.12 um, because the
+keeper's poly jumper runs above it and limits the P diffusion's height, and X falls
+through a stack of two or three NMOS before the output stage starts. A trial on the
+extracted ocd_dand2_1 with the output PMOS widened in the netlist gave 176 ps at 0.90 um,
+150 ps at 1.3 um and 134 ps at 1.8 um (input to Z, 18.6 ps slew, 23.4 fF, tt), against
+140 ps for sg13g2_and2_1. Beating it needs a second output finger, one more column than
+the 6-site target allows. The AND-type cells still present only an NMOS gate to their
+drivers (0.7 to 0.9 fF per data pin against 2 to 3 fF for the kit's gates), which the
+driving stage gains.
