@@ -4,22 +4,16 @@ import pathlib
 import re
 import tomllib
 
+from ocdom.verilog import render
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = tomllib.loads((ROOT / "tech" / "template.toml").read_text())
 
-OPERATOR = {"and": "&", "or": "|"}
-PRECEDENCE = {"or": 1, "and": 2, "not": 3, "pin": 4}
+OPERATOR = {"and": "&", "or": "|", "not": "!"}
 
 
-def expression(node, context=0):
-    kind, value = node
-    if kind == "pin":
-        text = value
-    elif kind == "not":
-        text = "!" + expression(value, PRECEDENCE["not"])
-    else:
-        text = OPERATOR[kind].join(expression(child, PRECEDENCE[kind]) for child in value)
-    return f"({text})" if PRECEDENCE[kind] < context else text
+def expression(node):
+    return render(node, operators=OPERATOR)
 
 
 def number(value):

@@ -23,7 +23,7 @@ TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([|&!()])|(\S)")
 
 # operator precedence, tightest last
 PRECEDENCE = {"or": 1, "and": 2, "not": 3, "pin": 4}
-VERILOG_OPERATOR = {"or": " | ", "and": " & "}
+VERILOG_OPERATOR = {"or": " | ", "and": " & ", "not": "~"}
 
 
 class CellError(Exception):
@@ -106,14 +106,14 @@ def pins_of(node):
     return set().union(*(pins_of(child) for child in value))
 
 
-def render(node, context=0):
+def render(node, context=0, operators=VERILOG_OPERATOR):
     kind, value = node
     if kind == "pin":
         text = value
     elif kind == "not":
-        text = "~" + render(value, PRECEDENCE["not"])
+        text = operators["not"] + render(value, PRECEDENCE["not"], operators)
     else:
-        text = VERILOG_OPERATOR[kind].join(render(child, PRECEDENCE[kind]) for child in value)
+        text = operators[kind].join(render(child, PRECEDENCE[kind], operators) for child in value)
     return f"({text})" if PRECEDENCE[kind] < context else text
 
 

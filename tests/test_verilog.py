@@ -9,7 +9,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "verilog"
-CELLS = ["ocd_dbuf_1", "ocd_dor4_1"]
+CELLS = sorted(path.parent.name for path in (REPO / "cells").glob("*/cell.toml"))
 
 sys.path.insert(0, str(REPO))
 from ocdom import verilog  # noqa: E402
@@ -103,6 +103,8 @@ def test_first_line_says_generated(models, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_ports_outputs_then_inputs(models, cell):
     header = {"ocd_dbuf_1": "module ocd_dbuf_1 (Z, CLK, A);",
+              "ocd_dand2_1": "module ocd_dand2_1 (Z, CLK, A, B);",
+              "ocd_dao22_1": "module ocd_dao22_1 (Z, CLK, A1, A2, B1, B2);",
               "ocd_dor4_1": "module ocd_dor4_1 (Z, CLK, A, B, C, D);"}[cell]
     assert header in (models / f"{cell}.v").read_text().splitlines()
 
@@ -123,7 +125,7 @@ def cells_with(tmp_path, case):
     for cell in CELLS:
         (cells / cell).mkdir(parents=True)
         shutil.copy(REPO / "cells" / cell / "cell.toml", cells / cell)
-    # ocd_dor2_1 sorts between the two real cells
+    # ocd_dor2_1 sorts between real cells
     (cells / "ocd_dor2_1").mkdir()
     shutil.copy(CASES / "writer" / f"{case}.toml", cells / "ocd_dor2_1" / "cell.toml")
     return cells
