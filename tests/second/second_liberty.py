@@ -81,6 +81,17 @@ def pin(path, cell, pin_name):
     return body
 
 
+def min_pulse_width(path, cell, pin_name, sense):
+    """min_pulse_width_low or _high of one pin, in the library's time unit."""
+    if sense not in ("low", "high"):
+        raise ValueError(f"sense must be low or high, not {sense}")
+    name = f"min_pulse_width_{sense}"
+    value = attribute(pin(path, cell, pin_name), name)
+    if value is None:
+        raise LibertyError(f"{cell}/{pin_name} has no single {name}")
+    return number(value)
+
+
 def constraint(path, cell, pin_name, related, timing_type, edge="fall_constraint"):
     """Scalar constraint of one timing group, in the library's time unit."""
     timings = [body for _, body in groups(pin(path, cell, pin_name), "timing")

@@ -73,15 +73,24 @@ signoff does not simulate the setup and hold of these precharge cells (its note:
 allowed input sequence shows them), and it holds energy only within a factor of 1.35.
 `tests/test_second_simulation.py` therefore simulates one setup, one hold and one energy
 of ocd_dbuf_1 at tt with its own decks in `tests/second/` (bisection on a single copy, and
-ngspice's own INTEG for the energy) and compares them with `lib/ocdom_tt.lib`.
+ngspice's own INTEG for the energy) and compares them with `lib/ocdom_tt.lib`, within
+15 % or 5 ps for the constraints and 15 % for the energy.
 
 | Figure | Second simulation | Liberty |
 |---|---|---|
 | setup_rising of A | -50.1 ps | -49.5 ps |
 | hold_rising of A | 61.2 ps | 60.7 ps |
 | rise_power of Z from CLK, 18.6 ps, 1 fF | 5.05 fJ | 5.03 fJ |
+| min_pulse_width_low of CLK, 0.3 pF | 66.3 ps | 66.1 ps |
+| min_pulse_width_high of CLK, 1 fF | 72.9 ps | 72.6 ps |
 
-These are from that test's run on 2026-12-20 against the Liberty of the same day.
+The first three are from `tests/test_second_simulation.py`, the pulse widths from
+`tests/test_second_pulse.py` (bisection on its own decks `tests/second/pulse_*.sp`), both
+run on 2026-12-20 against the Liberty of the same day. signoff does not simulate
+`min_pulse_width` either. The two widths of ocd_dbuf_1 lie only 6.6 ps apart, inside the
+comparison's tolerance, so the pulse test also runs each deck 2 ps above and 2 ps below
+the Liberty value, where the cell must work and fail. A copy of the Liberty with low and
+high exchanged failed that test.
 
 ## Speed beside the kit
 
