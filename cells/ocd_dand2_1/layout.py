@@ -36,9 +36,8 @@ def draw(path):
     front.draw(n_right=X_CONTACT + 0.15, x_end=X_CONTACT + 0.13)
     cell = front.cell
 
-    # stack gates and their contacts
-    for name, (pad_x, row, _, _) in PADS.items():
-        front.input_gate(GATE_X[name], row, pad_x)
+    # stack gates, contacts and pins
+    front.inputs(GATE_X, PADS)
 
     # X at the top of the stack
     front.x_strap(X_CONTACT, 0.99)
@@ -48,10 +47,6 @@ def draw(path):
         cell.contact(x, 0.73)
         cell.box("metal1", x - 0.13, 0.55, x + 0.13, 0.91)
         cell.label(name, x, 0.73)
-
-    # pins
-    for name, (_, row, (left, right), track) in PADS.items():
-        cell.pin(name, left, row - 0.13, right, row + 0.13, label_at=(track, row))
 
     cell.write(path)
 

@@ -41,9 +41,8 @@ def draw(path):
     front.draw(n_right=F_CONTACTS[1] + 0.15, x_end=X_CONTACT + 0.13)
     cell = front.cell
 
-    # stack gates and their contacts
-    for name, (pad_x, row, _, _) in PADS.items():
-        front.input_gate(GATE_X[name], row, pad_x)
+    # stack gates, contacts and pins
+    front.inputs(GATE_X, PADS)
 
     # X between the stacks
     front.x_strap(X_CONTACT, 0.99)
@@ -60,10 +59,6 @@ def draw(path):
         cell.contact(x, 0.96)
         cell.box("metal1", x - 0.13, 0.78, x + 0.13, 1.14)
         cell.label(name, x, 0.96)
-
-    # pins
-    for name, (_, row, (left, right), track) in PADS.items():
-        cell.pin(name, left, row - 0.13, right, row + 0.13, label_at=(track, row))
 
     cell.write(path)
 

@@ -39,9 +39,8 @@ def draw(path):
     front.draw(n_right=3.675, x_end=X_CONTACTS[1] + 0.13)
     cell = front.cell
 
-    # tree gates and their contacts
-    for name, (pad_x, row, _, _) in PADS.items():
-        front.input_gate(INPUT_X[name], row, pad_x)
+    # tree gates, contacts and pins
+    front.inputs(INPUT_X, PADS)
 
     # X on the tree
     for x in X_CONTACTS:
@@ -54,10 +53,6 @@ def draw(path):
     for x in F_CONTACTS:
         cell.box("metal1", x - 0.13, 0.44, x + 0.13, 0.73)
     cell.label("F", 2.0, 0.52)
-
-    # pins
-    for name, (_, row, (left, right), track) in PADS.items():
-        cell.pin(name, left, row - 0.13, right, row + 0.13, label_at=(track, row))
 
     cell.write(path)
 

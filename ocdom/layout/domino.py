@@ -99,6 +99,12 @@ class DominoFront:
         cell.box("gatpoly", pad_x - 0.15, pad_y - 0.15, pad_x + 0.15, pad_y + 0.15)
         cell.contact(pad_x, pad_y)
 
+    def inputs(self, gate_x, pads):
+        """Tree gates with their contacts and pins; pads maps a pin to (contact x, row, span, track)."""
+        for name, (pad_x, row, (left, right), track) in pads.items():
+            self.input_gate(gate_x[name], row, pad_x)
+            self.cell.pin(name, left, row - 0.13, right, row + 0.13, label_at=(track, row))
+
     def x_strap(self, x, contact_y):
         """An X contact on the n-tree, strapped up to the high row."""
         self.cell.contact(x, contact_y)
