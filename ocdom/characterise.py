@@ -705,7 +705,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ocdom.characterise")
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", default="build/lib")
     args = parser.parse_args(argv)
     from ocdom import liberty
