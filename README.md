@@ -20,11 +20,12 @@ of open items in `signoff/pending`, which is not a sign-off.
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, logic, Liberty and spec checks |
-| Python 3.11 with venv | generators, LEF and Verilog writers, tests (`requirements.txt`, installed by `make`) |
+| Python 3.11 with venv | generators, writers, characteriser, tests (`requirements.txt`, installed by `make`) |
 | KLayout 0.30 (Python module `klayout`) | drawing and reading layout |
 | Icarus Verilog | tests of the Verilog models |
 | Yosys | a read test of the Verilog models |
-| Magic, Netgen, ngspice 45 | used by `signoff` |
+| ngspice 45 | the characteriser (`make lib`), the second simulations in the tests, and `signoff` |
+| Magic, Netgen | extraction and LVS inside `signoff` (`make extract` runs `signoff extract`) |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models, DRC and LVS decks, the kit's cells |
 
 The Makefile and every script set `PDK=ihp-sg13g2` themselves, because the machines here
