@@ -52,9 +52,10 @@ rows stay in ``signoff/pending``.
      - serious
      - Seven loads in one deck, scalar constraints with several offsets per deck and a
        fixed number of rounds, a 10 ps step, budgets in core-minutes.
-     - ``doc/characterisation.md``: 228 runs for two cells at two corners took 9.4
-       core-minutes (run of 2026-12-20). The timed ocd_modl4_1 corner and the CI run on two
-       cores are not done yet.
+     - ``doc/characterisation.md``: 552 runs for four cells at two corners took 18.8
+       core-minutes, and a whole ``.ci/run`` pinned to two cores (``taskset -c 0,1``) took
+       665 s (runs of 2026-12-20). The timed ocd_modl4_1 corner is not done yet, because
+       the cell is not built.
    * - R6
      - An unseeded operating point puts a sound OR cell with its keeper at X = 0.44 V.
      - serious

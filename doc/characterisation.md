@@ -64,8 +64,10 @@ fall, seven slews each), 8 search runs for the two pulse widths, and for every d
 1 state run, 7 table runs and 8 search runs, plus one capacitance and one leakage run. Scaled to the locked cell list (38
 constrained inputs, about 85 delay arcs), that is about 1,700 runs, or roughly 70
 core-minutes: 9 minutes on 8 cores and 35 on 2. This is above the 30 to 60 core-minutes
-in the plan, because a run takes 2.5 core-seconds here instead of 1 to 2. The CI budget
-must be checked again once ocd_modl4_1 is characterised.
+in the plan, because a run takes 2.5 core-seconds here instead of 1 to 2. A whole CI run
+of the four cells (`.ci/run` on a clean clone with an empty HOME, pinned to two cores with
+`taskset -c 0,1`) took 665 s on 2026-12-20. The CI budget must be checked again once
+ocd_modl4_1 is characterised.
 
 ## Own checks of what signoff does not simulate
 
