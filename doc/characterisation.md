@@ -28,12 +28,12 @@ would only repeat the CLK to Z delay, which timing analysis already holds agains
 capturing register. The low pulse is what a false evaluation after a true one needs, and
 no timing check covers it otherwise (review case C2 in `doc/design_review.rst`).
 
-Each setup, hold or pulse width is searched with seven offsets side by side in one deck, for four
-rounds: the first spans -0.5 to 0.5 ns (setup) or -0.3 to 0.7 ns (hold), and each later
-round places seven offsets inside the bracket that the last one found (pulse widths
-from 0 to 1 ns). The value written
-is the working end of the final bracket, about 0.3 ps from the boundary. Constraints are
-taken at the smallest index slew (18.6 ps) on CLK and data and the smallest load (1 fF).
+Each setup, hold or pulse width is searched with seven offsets side by side in one deck,
+for four rounds. The first round spans -0.5 to 0.5 ns (setup), -0.3 to 0.7 ns (hold) or
+0 to 1 ns (pulse widths), and each later round places seven offsets inside the bracket
+that the last one found. The value written is the working end of the final bracket,
+about 0.3 ps from the boundary. Setup and hold are taken at the smallest index slew
+(18.6 ps) on CLK and data and the smallest load (1 fF).
 
 Pin capacitance is charge over swing from the pin's own source (CLK low for data pins).
 Leakage is the mean power of all sources, supply and inputs, over the last 5 ns of a
@@ -47,7 +47,7 @@ and, on a rising Z, less the load's C VDD².
 Each run is one deck with seven copies of the cell, one per load of a table row, or one
 per side state or offset. A run has its own folder under `build/char/`, one ngspice
 thread, and a time step of 10 ps, which moved the CLK to Z delays of ocd_dbuf_1 by at most
-0.4 ps against a 5 ps step. A process pool of one worker per core runs them, and
+0.4 ps against a 5 ps step. A process pool with one worker for each CPU the process may use runs them, and
 `make lib` prints the runs done of the runs planned.
 
 | Cells | Corners | Runs | Wall time on 8 cores | Core-minutes |
