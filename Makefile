@@ -19,7 +19,7 @@ $(PYTHON): requirements.txt
 # layout
 gds: $(GDS)
 
-build/gds/%.gds: cells/%/layout.py cells/%/cell.toml ocdom/layout/__init__.py tech/template.toml | $(PYTHON)
+build/gds/%.gds: cells/%/layout.py cells/%/cell.toml $(wildcard ocdom/layout/*.py) tech/template.toml | $(PYTHON)
 	$(PYTHON) $< $@
 
 # abstract and model views
@@ -38,7 +38,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) $(wildcard cells/*/cell.toml) ocdom/characterise.py ocdom/liberty.py | $(PYTHON)
+$(LIBS) &: $(EXTRACTED) $(wildcard cells/*/cell.toml) ocdom/cell.py ocdom/characterise.py ocdom/liberty.py | $(PYTHON)
 	$(PYTHON) -m ocdom.characterise --cells $(CELLS) --out build/lib
 
 verilog: $(LIBS) | $(PYTHON)

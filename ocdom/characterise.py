@@ -18,7 +18,7 @@ import subprocess
 import sys
 import tomllib
 
-from ocdom.verilog import CellError, read_cell
+from ocdom.cell import CellError, evaluate, read_cell
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -75,17 +75,6 @@ def read_kit_indices(path=KIT_LIBERTY):
 
 # cells and functions
 
-def evaluate(node, values):
-    kind, value = node
-    if kind == "pin":
-        return values[value]
-    if kind == "not":
-        return not evaluate(value, values)
-    if kind == "and":
-        return all(evaluate(child, values) for child in value)
-    return any(evaluate(child, values) for child in value)
-
-
 def load_cell(name):
     try:
         cell = read_cell(ROOT / "cells" / name / "cell.toml")
@@ -139,8 +128,13 @@ def slowest(candidates):
 
 # waveforms
 
+def ramp_time(slew):
+    """Full 0-100 % time of a straight ramp whose 20-80 % time is slew."""
+    return slew / (SLEW_LEVELS[1] - SLEW_LEVELS[0])
+
+
 def ramp(level_from, level_to, start, slew):
-    return [(start, level_from), (start + slew / (SLEW_LEVELS[1] - SLEW_LEVELS[0]), level_to)]
+    return [(start, level_from), (start + ramp_time(slew), level_to)]
 
 
 def pwl(points, vdd):
@@ -261,11 +255,11 @@ def run_folder(job):
     return ROOT / "build" / "char" / "_".join(parts)
 
 
-def clock_stimulus(cell, state, slew, hold_ns):
-    """CLK rises at 0.5 ns and falls hold_ns later; data inputs sit at state."""
+def clock_stimulus(cell, state, slew, high_time):
+    """CLK rises at 0.5 ns and falls high_time after its ramp ends; data inputs sit at state."""
     start = 0.5e-9
     rise = ramp(0, 1, start, slew)
-    fall_start = rise[-1][0] + hold_ns
+    fall_start = rise[-1][0] + high_time
     fall = ramp(1, 0, fall_start, slew)
     pins = {"CLK": [(0, 0)] + rise + fall}
     for pin in cell["data"]:
@@ -273,7 +267,7 @@ def clock_stimulus(cell, state, slew, hold_ns):
     return pins, start, fall_start, fall[-1][0]
 
 
-def edge_measure(times, stimulus, output, start, rising, vdd, after):
+def edge_measure(times, stimulus, output, rising, vdd, after):
     t_in = crossing(times, stimulus, DELAY_LEVEL * vdd, rising, after)
     t_out = crossing(times, output, DELAY_LEVEL * vdd, rising, after)
     low = crossing(times, output, SLEW_LEVELS[0 if rising else 1] * vdd, rising, after)
@@ -310,8 +304,8 @@ def job_clock(job):
     for k, load in enumerate(job["loads"]):
         z = waves[f"v({output.lower()}{k})"]
         current = waves[f"i(vdd{k})"]
-        rise_delay, rise_slew = edge_measure(times, clock, z, start, True, vdd, 0)
-        fall_delay, fall_slew = edge_measure(times, clock, z, start, False, vdd, fall_start - 1e-12)
+        rise_delay, rise_slew = edge_measure(times, clock, z, True, vdd, 0)
+        fall_delay, fall_slew = edge_measure(times, clock, z, False, vdd, fall_start - 1e-12)
         high_leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
         low_leak = -mean(times, current, tstop - 0.5e-9, tstop)
         rise_energy = supply_energy(times, current, vdd, start, fall_start, high_leak) - load * vdd ** 2
@@ -349,7 +343,7 @@ def job_input(job):
     for k, load in enumerate(job["loads"]):
         z = waves[f"v({output.lower()}{k})"]
         current = waves[f"i(vdd{k})"]
-        delay, transition = edge_measure(times, data, z, start, True, vdd, 0)
+        delay, transition = edge_measure(times, data, z, True, vdd, 0)
         leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
         energy = supply_energy(times, current, vdd, start, fall_start, leak) - load * vdd ** 2
         rows.append({"rise_delay": delay, "rise_slew": transition, "rise_energy": energy})
@@ -385,10 +379,10 @@ def job_states(job):
     result = []
     for k, state in enumerate(job["states"]):
         stimulus, z = waves[f"v({trigger}{k})"], waves[f"v({output.lower()}{k})"]
-        rise, _ = edge_measure(times, stimulus, z, start, True, vdd, 0)
+        rise, _ = edge_measure(times, stimulus, z, True, vdd, 0)
         fall = None
         if fall_start is not None:
-            fall, _ = edge_measure(times, stimulus, z, start, False, vdd, fall_start - 1e-12)
+            fall, _ = edge_measure(times, stimulus, z, False, vdd, fall_start - 1e-12)
         result.append((state, rise, fall))
     return result
 
@@ -411,14 +405,14 @@ def job_constraint(job):
     slew, load = job["slew"], job["load"]
     clock_start = 1.0e-9
     clock_rise = ramp(0, 1, clock_start, slew)
-    clock_mid = clock_start + slew / 0.6 * DELAY_LEVEL
+    clock_mid = clock_start + ramp_time(slew) * DELAY_LEVEL
     clock_fall_start = clock_rise[-1][0] + 3e-9
     clock_fall = ramp(1, 0, clock_fall_start, slew)
     tstop = clock_fall[-1][0] + 0.5e-9
     copies = []
     for offset in job["offsets"]:
         data_mid = clock_mid - offset if kind == "setup" else clock_mid + offset
-        data_start = data_mid - slew / 0.6 * DELAY_LEVEL
+        data_start = data_mid - ramp_time(slew) * DELAY_LEVEL
         pins = {"CLK": [(0, 0)] + clock_rise + clock_fall}
         for name in cell["data"]:
             pins[name] = [(0, job["state"].get(name, 0))]
@@ -441,7 +435,7 @@ def job_pulse(job):
     """
     cell, corner, kind = job["cell"], job["corner"], job["kind"]
     vdd, slew, load = corner["vdd"], job["slew"], job["load"]
-    full = slew / (SLEW_LEVELS[1] - SLEW_LEVELS[0])
+    full = ramp_time(slew)
     copies, judge_from = [], []
     for width in job["offsets"]:
         pins = {}

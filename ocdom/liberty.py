@@ -4,7 +4,7 @@ import pathlib
 import re
 import tomllib
 
-from ocdom.verilog import render
+from ocdom.cell import render
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = tomllib.loads((ROOT / "tech" / "template.toml").read_text())
@@ -13,7 +13,7 @@ OPERATOR = {"and": "&", "or": "|", "not": "!"}
 
 
 def expression(node):
-    return render(node, operators=OPERATOR)
+    return render(node, OPERATOR)
 
 
 def number(value):

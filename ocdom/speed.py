@@ -1,7 +1,10 @@
 """Evaluate delays of our cells beside the worst edge of their static equivalents.
 
-Both Liberty files use the kit's 7 by 7 indices, so a point is a pair of table indices and
-no interpolation is needed. Prints a Markdown table.
+Both Liberty files use the kit's 7 by 7 indices, so a point is a pair of table indices.
+A static equivalent of two cells (an AND-OR-invert and an inverter) is timed stage by
+stage, with the second stage's input as the first one's load and the first stage's
+output slew as the second one's input, interpolated in the kit's tables. Prints a
+Markdown table.
 """
 
 import argparse
@@ -10,9 +13,10 @@ import sys
 import tomllib
 
 from ocdom import liberty
+from ocdom.characterise import KIT_LIBERTY
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-KIT_LIB = pathlib.Path("/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+KIT_LIB = KIT_LIBERTY.parent
 KIT_CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 
 

@@ -66,7 +66,7 @@ def test_integral_of_a_part_of_a_ramp():
 def test_edge_measure_fails_without_an_edge():
     times = [0.0, 1e-9, 2e-9]
     with pytest.raises(ch.CharacterisationError):
-        ch.edge_measure(times, [0.0, 1.2, 1.2], [0.0, 0.0, 0.0], 0.0, True, 1.2, 0.0)
+        ch.edge_measure(times, [0.0, 1.2, 1.2], [0.0, 0.0, 0.0], True, 1.2, 0.0)
 
 
 # inputs that must fail

@@ -1,0 +1,189 @@
+"""Cell descriptions (cells/*/cell.toml) and their boolean functions.
+
+A function is parsed into a small tree of ("pin", name), ("not", node), ("and", [nodes])
+and ("or", [nodes]). The writers render it in their own operators, and the characteriser
+evaluates it for side states.
+"""
+
+import re
+import tomllib
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+REQUIRED_KEYS = ("name", "function", "inputs", "outputs")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([|&!()])|(\S)")
+
+# operator precedence, tightest last
+PRECEDENCE = {"or": 1, "and": 2, "not": 3, "pin": 4}
+
+
+class CellError(Exception):
+    pass
+
+
+# expression parser
+
+def tokenize(text):
+    tokens = []
+    for match in TOKEN.finditer(text):
+        if match.group(3):
+            raise CellError(f"unexpected {match.group(3)!r} at column {match.start() + 1} of {text!r}")
+        tokens.append(match.group(1) or match.group(2))
+    return tokens
+
+
+class Parser:
+    def __init__(self, text):
+        self.text = text
+        self.tokens = tokenize(text)
+        self.index = 0
+
+    def peek(self):
+        return self.tokens[self.index] if self.index < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        if token is None:
+            raise CellError(f"expression {self.text!r} ends early")
+        self.index += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            raise CellError("empty expression")
+        node = self.parse_or()
+        if self.peek() is not None:
+            raise CellError(f"unexpected {self.peek()!r} in {self.text!r}")
+        return node
+
+    def parse_or(self):
+        terms = [self.parse_and()]
+        while self.peek() == "|":
+            self.take()
+            terms.append(self.parse_and())
+        return terms[0] if len(terms) == 1 else ("or", terms)
+
+    def parse_and(self):
+        factors = [self.parse_not()]
+        while self.peek() == "&":
+            self.take()
+            factors.append(self.parse_not())
+        return factors[0] if len(factors) == 1 else ("and", factors)
+
+    def parse_not(self):
+        token = self.take()
+        if token == "!":
+            return ("not", self.parse_not())
+        if token == "(":
+            node = self.parse_or()
+            if self.take() != ")":
+                raise CellError(f"missing ')' in {self.text!r}")
+            return node
+        if IDENTIFIER.match(token):
+            return ("pin", token)
+        raise CellError(f"unexpected {token!r} in {self.text!r}")
+
+
+def parse_expression(text):
+    return Parser(text).parse()
+
+
+def pins_of(node):
+    kind, value = node
+    if kind == "pin":
+        return {value}
+    if kind == "not":
+        return pins_of(value)
+    return set().union(*(pins_of(child) for child in value))
+
+
+def render(node, operators, context=0):
+    """The function as text, with operators mapping "or", "and" and "not" to symbols."""
+    kind, value = node
+    if kind == "pin":
+        text = value
+    elif kind == "not":
+        text = operators["not"] + render(value, operators, PRECEDENCE["not"])
+    else:
+        text = operators[kind].join(render(child, operators, PRECEDENCE[kind]) for child in value)
+    return f"({text})" if PRECEDENCE[kind] < context else text
+
+
+def evaluate(node, values):
+    kind, value = node
+    if kind == "pin":
+        return values[value]
+    if kind == "not":
+        return not evaluate(value, values)
+    if kind == "and":
+        return all(evaluate(child, values) for child in value)
+    return any(evaluate(child, values) for child in value)
+
+
+# cell description
+
+def display_path(path):
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(REPO).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+def pin_list(data, key):
+    pins = data[key]
+    if not isinstance(pins, list) or not pins or not all(isinstance(pin, str) for pin in pins):
+        raise CellError(f"'{key}' must be a non-empty list of pin names")
+    for pin in pins:
+        if not IDENTIFIER.match(pin):
+            raise CellError(f"pin name {pin!r} is not a Verilog identifier")
+    return pins
+
+
+def output_functions(data, outputs):
+    # parsed function per output
+    if not isinstance(data["function"], str):
+        raise CellError("'function' must be a string")
+    if len(outputs) != 1:
+        raise CellError(f"'function' gives one output but the cell has {len(outputs)}")
+    return {outputs[0]: parse_expression(data["function"])}
+
+
+def read_cell(path):
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(str(error)) from error
+
+    missing = [key for key in REQUIRED_KEYS if key not in data]
+    if missing:
+        raise CellError("missing key " + ", ".join(repr(key) for key in missing))
+
+    name = data["name"]
+    if name != Path(path).parent.name:
+        raise CellError(f"name {name!r} differs from its folder {Path(path).parent.name!r}")
+    inputs = pin_list(data, "inputs")
+    outputs = pin_list(data, "outputs")
+    if inputs[0] != "CLK":
+        raise CellError("the first input must be CLK")
+    ports = outputs + inputs
+    if len(set(ports)) != len(ports):
+        raise CellError("a pin name is used twice")
+
+    functions = output_functions(data, outputs)
+    for output, function in functions.items():
+        unknown = pins_of(function) - set(inputs[1:])
+        if unknown:
+            raise CellError(f"function of {output} uses {', '.join(sorted(unknown))}, not a data input")
+        if held_net(output) in ports:
+            raise CellError(f"pin name {held_net(output)} clashes with an internal net")
+
+    return {"name": name, "inputs": inputs, "outputs": outputs, "functions": functions,
+            "source": display_path(path)}
+
+
+# net that holds an output in the Verilog model
+def held_net(output):
+    return f"{output}_held"
