@@ -1,8 +1,9 @@
 """Cell descriptions (cells/*/cell.toml) and their boolean functions.
 
-A function is parsed into a small tree of ("pin", name), ("not", node), ("and", [nodes])
-and ("or", [nodes]). The writers render it in their own operators, and the characteriser
-evaluates it for side states.
+A function is parsed into a small tree of ("pin", name), ("not", node), ("and", [nodes]),
+("xor", [nodes]) and ("or", [nodes]), with C's precedence. The writers render it in their
+own operators, the characteriser evaluates it for side states, and the charge calculator
+evaluates the legal rules with it.
 """
 
 import re
@@ -12,10 +13,10 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 REQUIRED_KEYS = ("name", "function", "inputs", "outputs")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
-TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([|&!()])|(\S)")
+TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([|^&!()])|(\S)")
 
 # operator precedence, tightest last
-PRECEDENCE = {"or": 1, "and": 2, "not": 3, "pin": 4}
+PRECEDENCE = {"or": 1, "xor": 2, "and": 3, "not": 4, "pin": 5}
 
 
 class CellError(Exception):
@@ -58,11 +59,18 @@ class Parser:
         return node
 
     def parse_or(self):
-        terms = [self.parse_and()]
+        terms = [self.parse_xor()]
         while self.peek() == "|":
             self.take()
-            terms.append(self.parse_and())
+            terms.append(self.parse_xor())
         return terms[0] if len(terms) == 1 else ("or", terms)
+
+    def parse_xor(self):
+        terms = [self.parse_and()]
+        while self.peek() == "^":
+            self.take()
+            terms.append(self.parse_and())
+        return terms[0] if len(terms) == 1 else ("xor", terms)
 
     def parse_and(self):
         factors = [self.parse_not()]
@@ -106,6 +114,8 @@ def render(node, operators, context=0):
     elif kind == "not":
         text = operators["not"] + render(value, operators, PRECEDENCE["not"])
     else:
+        if kind not in operators:
+            raise CellError(f"no {kind} operator to render {node!r}")
         text = operators[kind].join(render(child, operators, PRECEDENCE[kind]) for child in value)
     return f"({text})" if PRECEDENCE[kind] < context else text
 
@@ -118,6 +128,8 @@ def evaluate(node, values):
         return not evaluate(value, values)
     if kind == "and":
         return all(evaluate(child, values) for child in value)
+    if kind == "xor":
+        return sum(bool(evaluate(child, values)) for child in value) % 2 == 1
     return any(evaluate(child, values) for child in value)
 
 

@@ -207,6 +207,12 @@ def deck_text(title, cell, corner, netlist, copies, tstop, columns, options=""):
 
 
 def run_ngspice(folder, text):
+    run_deck(folder, text)
+    return read_waves(pathlib.Path(folder) / "waves.txt")
+
+
+def run_deck(folder, text):
+    """Runs deck.sp in a new folder and gives back what ngspice printed."""
     folder = pathlib.Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -224,7 +230,7 @@ def run_ngspice(folder, text):
     for line in (result.stdout + result.stderr).splitlines():
         if re.search(r"\berror\b", line, re.I) and "warning" not in line.lower():
             raise CharacterisationError(f"{folder}: ngspice says: {line.strip()}")
-    return read_waves(folder / "waves.txt")
+    return result.stdout
 
 
 def read_waves(path):

@@ -1,0 +1,145 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from ocdom import bench
+from ocdom import netlist as nl
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "charge"
+FF = 1e-15
+
+
+def run_bench(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "ocdom.bench", *args], cwd=ROOT, capture_output=True,
+                          text=True, env=env)
+
+
+# choices of a worst, least or greatest
+
+def test_least_picks_the_lower_value_in_either_order():
+    assert bench.least({"x1": 0.40, "x2": 0.35}) == ("x2", 0.35)
+    assert bench.least({"x2": 0.35, "x1": 0.40}) == ("x2", 0.35)
+    with pytest.raises(bench.BenchError):
+        bench.least({})
+
+
+def test_lowest_and_highest_in_the_window_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    falling_first = [1.2, 0.9, 1.1, 1.0, 0.5]
+    rising_first = [1.2, 1.1, 0.9, 1.0, 0.5]
+    assert bench.lowest(times, falling_first, 1.0, 3.0) == 0.9
+    assert bench.lowest(times, rising_first, 1.0, 3.0) == 0.9
+    assert bench.highest(times, falling_first, 1.0, 3.0) == 1.1
+    assert bench.highest(times, rising_first, 1.0, 3.0) == 1.1
+    with pytest.raises(bench.BenchError, match="no sample"):
+        bench.lowest(times, falling_first, 5.0, 6.0)
+
+
+# limits
+
+def test_receiver_limit_is_ten_percent_of_vdd():
+    assert not bench.receiver_rose(0.1199, 1.2)
+    assert bench.receiver_rose(0.1201, 1.2)
+    assert not bench.receiver_rose(0.1079, 1.08)
+    assert bench.receiver_rose(0.1081, 1.08)
+
+
+def test_error_is_taken_against_the_larger_of_droop_and_50_mv():
+    assert bench.error_pct(0.059, 0.049) == pytest.approx(20.0)
+    assert bench.error_pct(0.061, 0.051) == pytest.approx(10 / 51 * 100)
+    assert bench.error_pct(0.041, 0.051) == pytest.approx(10 / 51 * 100)
+
+
+def test_allowed_droop_leaves_the_noise_allowance():
+    assert bench.allowed_droop(1.2, 0.64) == pytest.approx(0.44)
+    assert bench.allowed_droop(1.2, 1.0799) == pytest.approx(0.0001, abs=1e-9)
+    with pytest.raises(bench.BenchError, match="noise allowance"):
+        bench.allowed_droop(1.2, 1.0801)
+
+
+def test_hold_time_against_a_hand_calculation():
+    # ocd_dor4_1 at tt, bench run of 2026-12-20: 4.112 fF x 0.4403 V / 58.95 pA = 30.71 us by hand
+    assert bench.hold_time(4.112 * FF, 0.4403, 58.95e-12) == pytest.approx(30.71e-6, rel=1e-3)
+
+
+def test_hold_time_needs_a_node_that_leaks_down():
+    assert bench.hold_time(4 * FF, 0.44, 1e-15) > 0
+    assert bench.hold_time(4 * FF, 0.44, 0.0) is None
+    assert bench.hold_time(4 * FF, 0.44, -1e-12) is None
+    with pytest.raises(bench.BenchError):
+        bench.hold_time(0.0, 0.44, 1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.hold_time(4 * FF, -0.01, 1e-12)
+
+
+# ngspice output
+
+def test_printed_values_are_read():
+    output = "Circuit: x\nv(xh.x) = 1.199000e+00\ni(vdde) = -3.4e-11\n"
+    assert bench.printed(output, ["v(xh.x)", "i(vdde)"]) == {"v(xh.x)": 1.199, "i(vdde)": -3.4e-11}
+
+
+def test_printed_value_missing_or_garbled_fails():
+    with pytest.raises(bench.BenchError, match="printed no"):
+        bench.printed("v(xh.x) = 1.2\n", ["v(xh.x)", "i(vdde)"])
+    with pytest.raises(bench.BenchError, match="printed"):
+        bench.printed("v(xh.x) = high\n", ["v(xh.x)"])
+
+
+# netlist copies
+
+def test_keeperless_copy_opens_only_the_keeper_drain():
+    subckt = nl.read_subckt(CASES / "or2.spice", "case_or2")
+    structure = nl.domino(subckt)
+    assert structure.dynamic == ["x"] and structure.outputs == {"x": "Z"} and structure.foot_node == "f"
+    bare = nl.without_keepers(subckt, structure)
+    keeper = next(device for device in bare.devices if device.name == "X2")
+    assert "x" not in (keeper.drain, keeper.source) and keeper.gate == "Z"
+    assert [device.line() for device in bare.devices if device.name != "X2"] == \
+           [device.line() for device in subckt.devices if device.name != "X2"]
+
+
+def test_cell_without_a_keeper_fails_the_keeperless_copy():
+    subckt = nl.read_subckt(CASES / "no_keeper.spice", "case_or2")
+    with pytest.raises(nl.NetlistError, match="no keeper"):
+        nl.without_keepers(subckt, nl.domino(subckt))
+
+
+def test_bringing_out_an_unknown_net_fails():
+    subckt = nl.read_subckt(CASES / "or2.spice", "case_or2")
+    assert nl.with_ports(subckt, ["x", "f"]).ports[-2:] == ["x", "f"]
+    with pytest.raises(nl.NetlistError, match="no net n1"):
+        nl.with_ports(subckt, ["n1"])
+
+
+# the command
+
+def signoff_env(tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    return dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SIGNOFF_VDD="1.2",
+                SIGNOFF_DIR=str(tmp_path / "run"))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.spice", "no such netlist"),
+    ("no_ends.spice", "no .ends"),
+    ("bad_capacitor.spice", "not a number"),
+])
+def test_bench_fails_on_a_missing_or_garbled_netlist(tmp_path, name, message):
+    result = run_bench("hold", "ocd_dor4_1", env=signoff_env(tmp_path, CASES / name))
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_bench_fails_without_its_header(tmp_path):
+    env = signoff_env(tmp_path, CASES / "or2.spice")
+    env["SIGNOFF_HEADER"] = str(tmp_path / "nothing.spice")
+    result = run_bench("share", "ocd_dor4_1", env=env)
+    assert result.returncode == 1
+    assert result.stdout == ""
