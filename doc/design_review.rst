@@ -29,8 +29,10 @@ rows stay in ``signoff/pending``.
      - serious
      - The bench makes a keeperless copy for the comparison, the error is taken against the
        larger of the droop and 50 mV, and only the margin above VM gates.
-     - The calculator's test against the worked example and a second ngspice simulation,
-       and the share rows. Not built yet (``brief:study:charge_calculator``).
+     - ``tests/test_charge.py`` (the worked example to 1 mV, and a second ngspice
+       simulation with ideal capacitors and a switch, once equalising and once cut off), and
+       the share_error rows of ocd_dand2_1 and ocd_dao22_1 at tt and ss
+       (``doc/charge_and_hold.md``).
    * - R3
      - Under a layout fault the benches could probe only labelled nets, and X and F had no
        labels.
@@ -61,8 +63,8 @@ rows stay in ``signoff/pending``.
      - serious
      - The hold bench reaches the state by a transient and seeds ``.nodeset`` X = VDD,
        Z = 0, with rshunt of 1e13 ohm or more.
-     - hold_margin rows of ocd_dor4_1 and ocd_dor8_1. Not built yet
-       (``ocdom:spec:*ocd_dor4_1*``).
+     - hold_margin rows of the four drawn cells at tt and ss, ocd_dor4_1 among them
+       (``doc/charge_and_hold.md``). ocd_dor8_1 is not built yet.
    * - R7
      - Removing the precharge of X0 in ocd_modl4_1 is not caught, because X0 drives no
        output.
@@ -76,7 +78,9 @@ rows stay in ``signoff/pending``.
      - minor
      - A separate ``leak_<cell>`` bench with ``reached`` and ``applies`` flags and its
        searching measures in ``may_fail``.
-     - leak rows of ocd_dand2_1 and ocd_dor4_1. Not built yet.
+     - leak rows of the four drawn cells at tt and ss. ocd_dand2_1 and ocd_dao22_1 report
+       ``applies`` and ``reached`` of 0 at both corners, and ocd_dor4_1 and ocd_dbuf_1 reach
+       the droop (``doc/charge_and_hold.md``).
    * - R9
      - The clock-rate study showed domino ahead only for wide-OR chains.
      - serious
@@ -116,11 +120,15 @@ simulation that shows it, on the extracted netlists of 2026-12-20.
      - serious
      - None needed for the cells built so far. A receiver with its input held at VM
        through a 4.4 ns evaluation kept X at 1.08 V (ocd_dbuf_1, tt) and 0.99 V
-       (ocd_dor4_1, ss) and Z at 0, because its keeper holds X. The share and hold benches,
-       when built, will still load Z with the most sensitive domino input and fail if that
-       receiver's output rises.
-     - ``studies/review_cases`` (``receiver_dbuf_tt.sp``, ``receiver_dor4_ss.sp``). The
-       benches are not built yet (``ocdom:spec:*`` rows).
+       (ocd_dor4_1, ss) and Z at 0, because its keeper holds X. The most sensitive domino
+       input of the library is ocd_dor4_1 A (one 0.64 um device and the foot against the
+       keeper), which trips at 0.737 V at tt and 0.688 V at ss, 97 and 108 mV above VM.
+       Every share bench drives that input from Z during the event, with the receiver
+       already evaluating, and fails if its output rises above 10 % of VDD.
+     - ``studies/review_cases`` (``receiver_dbuf_tt.sp``, ``receiver_dor4_ss.sp``),
+       ``studies/receiver_sensitivity`` (run of 2026-12-20), and the share rows of the four
+       drawn cells at tt and ss, whose receivers stayed below 1 mV
+       (``doc/charge_and_hold.md``).
    * - C2
      - A CLK low phase shorter than the precharge lets a false evaluation after a true one
        read 1, and timing analysis has no check for it.
@@ -150,3 +158,56 @@ simulation that shows it, on the extracted netlists of 2026-12-20.
        either order. The locked ``legal`` rule stays as it is.
      - ocd_dxor2_1 and its benches are open in ``signoff/pending``
        (``ocdom:*:ocd_dxor2_1*``, ``ocdom:spec:*ocd_dxor2_1*``).
+
+Review of the speed rows, the area rows and the carry sizing
+------------------------------------------------------------
+
+The findings R12 to R16 came with the speed rows and the bounding-box area rows of the
+locked limits. Each row names the run or test that covers it, or the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R12
+     - With 23.4 fF on every static intermediate the carry row passed a wide chain that is
+       slower than the static path in a block, where each carry drives a register pin.
+     - serious
+     - Every static intermediate carries the next A1 pin plus one sg13g2_xor2_1 input, and
+       the chain is entered at A1 (554 ps at tt, 856 ps at ss from the kit's Liberty).
+     - speed_ocd_modl4_1 at tt and ss and its one-point ngspice check of the static side.
+       Not built yet (issue 9).
+   * - R13
+     - A drive-2 cell with a drive-1 output stage scores 57 % against sg13g2_or4_2 at
+       23.4 fF but 107 % at 180 fF.
+     - serious
+     - Drive-2 rows are taken at 180 fF.
+     - speed_ocd_dor4_2 and speed_ocd_dand2_2. Not built yet (release 2 cells, open in
+       ``signoff/pending``).
+   * - R14
+     - The carry study loaded each intermediate with 23.4 fF in total and named only CI to
+       G4, although CLK to G4 is slower.
+     - minor
+     - The row takes the worse of CI to G4 and CLK to G4, and the load is added to the next
+       pin.
+     - The carry speed bench's own test. Not built yet (issue 9).
+   * - R15
+     - The OR8 and XOR area bounds sat below every real static placement.
+     - minor
+     - Every area bound is the static equivalent's own bounding box, its cells abutted in
+       one row, and the cells are measured the same way.
+     - The area rows of ``signoff run signoff/ocdom.toml`` of 2026-12-20: ocd_dao22_1 and
+       ocd_dor4_1 meet theirs (18.96 um2 against 21.07 and 18.96), ocd_dbuf_1 and
+       ocd_dand2_1 miss theirs (``tests/misses.md``).
+   * - R16
+     - The 1.8 um output trial that backs the redraw was run at 18.6 ps and tt only.
+     - minor
+     - Sizing trials for the new front are run at the row's point and at ss before
+       drawing.
+     - The sizing study of the redraw and the speed rows at both corners. Not built yet
+       (issue 10).

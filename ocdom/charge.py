@@ -514,6 +514,7 @@ class Prediction:
     channel: float
     result: Share
     plain: float
+    vdd: float
 
 
 def predict(subckt, cell, vdd, header, folder, rule=None, only=None):
@@ -542,7 +543,7 @@ def predict(subckt, cell, vdd, header, folder, rule=None, only=None):
         cx = sum(c for c, _ in joined)
         result = share(cy, joined, vdd, threshold, overlap, channel)
         plain = vdd - equalise(cx, cy, vdd)
-        predictions.append(Prediction(event, cy, cx, threshold, overlap, channel, result, plain))
+        predictions.append(Prediction(event, cy, cx, threshold, overlap, channel, result, plain, vdd))
     return predictions
 
 
@@ -590,6 +591,9 @@ def print_prediction(prediction):
     print(f"# {node}: {prediction.event.describe()}")
     print(f"cy_ff_{node} = {prediction.cy * 1e15:.3f}")
     print(f"cx_ff_{node} = {prediction.cx * 1e15:.3f}")
+    for internal in prediction.event.internal:
+        print(f"start_v_{internal} = {prediction.event.start.get(internal, 0.0):.3f}")
+    print(f"cutoff_v_{node} = {prediction.threshold.cutoff(prediction.vdd):.3f}")
     print(f"overlap_fc_{node} = {prediction.overlap * 1e15:.3f}")
     print(f"channel_ff_{node} = {prediction.channel * 1e15:.3f}")
     print(f"plain_droop_mv_{node} = {prediction.plain * 1e3:.1f}")

@@ -51,7 +51,8 @@ and the report of that run, including what it could not settle about a domino ce
 | ocd_dao22_1 | Z = (A1 & A2) \| (B1 & B2) | 8 | 14.515 | sg13g2_a22oi_1 and sg13g2_inv_1, 9 sites |
 | ocd_dor4_1 | Z = A \| B \| C \| D | 8 | 14.515 | sg13g2_or4_1, 8 sites |
 
-Delays, energy and the run budget are in `doc/characterisation.md`. ocd_dor4_1 evaluates
+Delays, energy and the run budget are in `doc/characterisation.md`, and the
+charge-sharing, hold and leakage figures of every cell in `doc/charge_and_hold.md`. ocd_dor4_1 evaluates
 about 35 % faster than sg13g2_or4_1. ocd_dbuf_1 is about 40 % slower than sg13g2_buf_1,
 and ocd_dand2_1 and ocd_dao22_1 about 30 % slower than their static equivalents, for the
 reason given there. In ocd_dand2_1 and ocd_dao22_1 the pin named first in each series pair
@@ -71,7 +72,8 @@ input must never fall while CLK is high.
 |---|---|
 | `tech/template.toml` | the template numbers |
 | `cells/<cell>/` | `layout.py`, the hand-written schematic `<cell>.cdl`, and `cell.toml` |
-| `ocdom/` | drawing helpers, LEF, Liberty and Verilog writers, characteriser, template check |
+| `ocdom/` | drawing helpers, LEF, Liberty and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), and the share, hold and leak benches that signoff runs (`python3 -m ocdom.bench`) |
+| `benches/` | the receiver that the charge-sharing benches drive |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by signoff (`make views` copies them from build/) |
 | `signoff/` | `ocdom.toml`, the locked `ocdom.limits.toml`, and `pending` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere |

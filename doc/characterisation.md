@@ -59,6 +59,17 @@ The figures are from `make && make views` (the first row also ran `make test`) o
 2026-12-20, `time` of the whole command, whose characterisation dominates (user plus
 system time). A run of one seven-copy deck took 2 to 2.5 core-seconds on average.
 
+The charge-sharing, hold and leakage benches (`doc/charge_and_hold.md`) run inside
+`signoff run`, not in `make`. Each cell and corner takes 11 ngspice decks (4 for share,
+3 for hold, 4 for leak).
+
+| Benches | Cells | Corners | Decks | Wall time on 8 cores | Core-minutes |
+|---|---|---|---|---|---|
+| share, hold, leak | ocd_dbuf_1, ocd_dand2_1, ocd_dao22_1, ocd_dor4_1 | tt, ss | 88 | 9 s | 0.8 |
+
+That row is `time signoff run signoff/ocdom.toml --only spec` on 2026-12-20 (user plus
+system time, 49 s), which also measured the area rows.
+
 Per cell and corner the count is 1 state run for CLK, 14 table runs for CLK (rise and
 fall, seven slews each), 8 search runs for the two pulse widths, and for every data input
 1 state run, 7 table runs and 8 search runs, plus one capacitance and one leakage run. Scaled to the locked cell list (38

@@ -5,8 +5,10 @@ fail CI.
 
 | Case | Where | Reason |
 |---|---|---|
-| area_ocd_dbuf_1 (stretch, at most 7.2576 um2, 4 sites) | signoff spec | ocd_dbuf_1 takes 5 sites (9.072 um2). Its three contacted poly columns, the keeper jumper and the channel pads for CLK and A do not fit in 4 sites on our template. |
+| area_ocd_dbuf_1 (stretch, bounding box at most 10.536 um2, sg13g2_buf_1) | signoff spec | ocd_dbuf_1 takes 5 sites, a bounding box of 12.6432 um2 in the run of 2026-12-20. Its three contacted poly columns, the keeper jumper and the channel pads for CLK and A do not fit in 4 sites on our template. |
 | ocd_dbuf_1 slower than sg13g2_buf_1 | doc/characterisation.md | About 40 % slower at tt and ss. The output PMOS is limited to 0.90 um by the keeper jumper above the P diffusion, and X falls through two series NMOS first. |
-| area figure of the spec rows | signoff spec notes | signoff's stretch area rows report the bounding box of all layers (12.6432 um2 for ocd_dbuf_1, NWell overhang and rails included) while its LVS figure is 9.072 um2, the prBoundary. The rows are stretch rows and gate nothing, so no pending row is kept. |
-| area_ocd_dand2_1 (stretch, at most 9.072 um2, 5 sites) | signoff spec | ocd_dand2_1 takes 6 sites (10.886 um2), the issue's target. The front (inverter, foot, precharge, keeper) and a contacted three-device stack need 6. |
+| area_ocd_dand2_1 (stretch, bounding box at most 12.6432 um2, sg13g2_and2_1) | signoff spec | ocd_dand2_1 takes 6 sites, a bounding box of 14.7504 um2 in the run of 2026-12-20. The front (inverter, foot, precharge, keeper) and a contacted three-device stack need 6. |
 | ocd_dand2_1 and ocd_dao22_1 slower than their static equivalents | doc/characterisation.md | About 30 % slower. Beating sg13g2_and2_1 needs a second output PMOS finger (134 ps at 1.8 um against 140 ps in a netlist trial), one column more than 6 sites hold. |
+| speed_ocd_dbuf_1, speed_ocd_dand2_1, speed_ocd_dao22_1 (stretch) | signoff spec | The speed bench is not built yet, and signoff notes these rows as not measured. They have no pending row, because signoff fails a pending row under which nothing fails, and a stretch row never fails. speed_ocd_dor4_1 gates and stays in `signoff/pending`. |
+| thold_calc and thold_keeperless of ocd_dand2_1 and ocd_dao22_1 (stretch) | signoff spec | Not measured at tt or ss. The leakage out of X changes sign before X has drooped to VM plus the noise allowance, so the constant-current model does not apply and the keeperless copy never gets there in 1 ms (`doc/charge_and_hold.md`). |
+| calculator on the skew event of ocd_dbuf_1 and ocd_dor4_1 | doc/charge_and_hold.md | The calculator has no precharge term, and in this event the precharge device is still on, so it predicts three to four times the keeperless droop (398.7 against 131.2 mV for ocd_dor4_1 at ss). No error row exists for these cells, and the prediction stands as an upper bound. |

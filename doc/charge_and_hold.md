@@ -1,0 +1,145 @@
+# Charge sharing and hold
+
+A domino cell is only usable if its dynamic node X survives the worst legal input sequence
+and a long evaluate phase. We predict the worst charge-sharing droop of every cell with a
+calculator, simulate it on the extracted netlist with real clock cycles, and hold the
+lowest X against the switching point VM of the cell's own output inverter. The hold
+bench judges the keeper at both ends of its job, and the leak bench estimates how long X
+lasts without one.
+
+## Calculator
+
+`ocdom/charge.py` balances the charge of the precharged node (Cy at VDD) against the
+internal nodes that an on NMOS joins to it (Cx). For a full equalisation the level is
+Cy VDD / (Cy + Cx), which gives the worked example of Dynamic and Domino Logic (section
+Hold time and charge integrity): Cy = 20.0 fF, Cx = 10.0 fF and 1.00 V settle at 0.667 V.
+Two terms make it fit a real cell. The joining NMOS cuts off once the internal node
+reaches its gate voltage minus its threshold, with body effect, so the internal node
+stops there and X keeps the rest of its charge. The rising gate pushes charge into both
+nodes, through its overlap capacitance and through the channel while it conducts.
+
+```
+python3 -m ocdom.charge equalise --cy-ff 20 --cx-ff 10 --vdd 1.0
+python3 -m ocdom.charge cell --cell ocd_dao22_1 --netlist build/extracted/ocd_dao22_1.spice --corner ss
+```
+
+The worst event is found from the extracted netlist and the cell's legal rule, never from a
+list of events. The devices give the precharged nodes, the keepers, the foot and the
+n-tree. Every legal input state is tried with CLK high, and the internal nodes that it
+joins to X without a path to VSS are the ones that can take charge. A node counts only if
+some legal evaluation pulls it to VSS while X cannot see it, and the state with the fewest
+high inputs that does so is the discharge cycle of the event. The event that draws the
+most charge from X wins, and on a tie the one with fewer rising gates, because each rising
+gate gives charge back.
+
+A single-level tree (ocd_dbuf_1, ocd_dor4_1) has no such event, since any high input
+discharges X once the foot is on. Its worst case is the foot node under clock skew: an
+input that rises before the cell's own CLK joins F, still low from the last evaluation,
+to X while the precharge device is on. The calculator has no precharge term, so for these
+cells its prediction is an upper bound and no error is reported.
+
+The numbers come from one short ngspice run per corner on the same netlist. Each node's
+capacitance is the charge its holding source delivers over a ramp (X from VDD down by
+0.3 V, internal nodes from 0 to VDD/2). The threshold and body coefficient are fitted to
+two source-follower points (gate at VDD and at 0.8 VDD, 20 nA drawn from the source),
+because a joined node still creeps at about 30 mV/ns after 1.4 ns, which a 1 fF node takes
+at 20 to 30 nA. The gate charge is measured with the joined nodes held level, at VDD (overlap
+only) and at 0 V (overlap and channel). The start voltage of each joined node is read after
+a transient of its discharge cycle. When CLK falls and the inputs fall after it, they
+couple the isolated nodes to between -0.22 and -0.28 V, and that extra swing is about a
+quarter of the droop of ocd_dand2_1.
+
+## Benches
+
+`python3 -m ocdom.bench share|hold|leak CELL` is registered in `signoff/ocdom.toml` for
+every drawn cell and runs on the netlist that signoff extracts, at tt (1.20 V, 25 C) and
+ss (1.08 V, 125 C). The keeperless copies are made inside the bench, by moving the keeper's
+drain to a node of its own.
+
+| Bench | Sequence | Figures |
+|---|---|---|
+| share | an evaluation of the state that discharges the most nodes, a precharge, the event's discharge cycle, a precharge, then the event (inputs rise 0.2 ns after CLK, or 0.3 ns before it for the skew event) | predicted and simulated droop (real cell and keeperless copy), VM, `margin_mv`, `error_pct` for stacked cells, `receiver_mv` |
+| hold | a transient to CLK high with every input low, and another to an evaluation that discharged X, then the operating points with `.nodeset` X = VDD, Z = 0 (and X = 0, Z = VDD) and rshunt of 1e13 ohm | `hold_margin_mv`, `eval_idd_ua`, VM |
+| leak | operating points of the keeperless copy with X held at VDD and at VDD - dV, and a 1 ms transient of it after CLK rises | `thold_calc_ns`, `thold_keeperless_ns`, `applies`, `reached`, the window |
+
+VM is the X at which the output inverter's output equals X, in a DC sweep of X in the same
+netlist. The droop is taken from X just before the event to its lowest point in the next
+1.5 ns (0.3 ns for the skew event, which ends as CLK rises). The error of the calculator
+is taken against the keeperless copy, as a share of the larger of its droop and 50 mV.
+
+During the event Z drives the library's most sensitive domino input, ocd_dor4_1 A with B,
+C and D low, whose own CLK is already high (it rises 0.5 ns before the event's clock, as
+under skew). That input has the strongest pull-down against the keeper, one 0.64 um device
+and the 0.64 um foot, and it trips its cell at 0.737 V at tt and 0.688 V at ss, 97 and
+108 mV above VM (`studies/receiver_sensitivity`). The bench fails if the receiver's output
+rises above 10 % of VDD.
+
+The hold time is thold = Cdyn dV / Ileak, with Cdyn the capacitance of X from the
+calculator's measurement, Ileak the leakage out of X at VDD in the keeperless copy, and
+dV = VDD - VM - 0.1 VDD. We keep 10 % of VDD as the noise allowance, so that coupling and
+supply noise on top of the leakage droop still leave X above VM. The model applies only
+where X leaks down over the whole droop (`applies` = 1). In ocd_dand2_1 and ocd_dao22_1 the
+leakage changes sign before X has drooped dV, the keeperless copy never gets there in the
+1 ms window (`reached` = 0), and neither hold time is printed. signoff reports those two
+stretch rows as not measured.
+
+The hold time was checked by hand at one point. For ocd_dor4_1 at tt the leak bench gave
+Cdyn = 4.112 fF, dV = 0.4403 V and Ileak = 58.95 pA, so thold = 4.112 fF x 0.4403 V /
+58.95 pA = 30.71 us, which is the bench's figure (`tests/test_bench.py`). The keeperless
+copy took 46.2 us, longer, because its leakage falls to 31 pA as X droops.
+
+## Results
+
+Every figure below comes from `signoff run signoff/ocdom.toml --only spec` of 2026-12-20
+(the share, hold and leak benches on signoff's extraction, SIGNOFF PARTIAL with every row
+of the four drawn cells met). The worst events are those that
+`python3 -m ocdom.charge cell` printed on build/extracted of the same day. The receiver
+column is the highest output of the receiving ocd_dor4_1 during the event, against a limit
+of 120 mV at tt and 108 mV at ss.
+
+### tt (1.20 V, 25 C)
+
+| Cell | Worst event, joined node | Predicted droop (mV) | Droop (mV) | Keeperless droop (mV) | Error (%) | VM (mV) | Margin (mV) | Receiver (mV) | thold calculated (us) | thold keeperless (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ocd_dbuf_1 | A before CLK, F | 22.3 | 12.0 | 15.0 | not reported | 640 | 548 | 0.0 | 75.5 | 371.9 |
+| ocd_dand2_1 | A, N1 | 94.7 | 31.1 | 101.3 | 6.6 | 640 | 529 | 0.0 | does not apply | not reached in 1 ms |
+| ocd_dao22_1 | A1 and B1, NA and NB | 195.2 | 58.7 | 178.2 | 9.6 | 640 | 502 | 0.1 | does not apply | not reached in 1 ms |
+| ocd_dor4_1 | one input before CLK, F | 432.6 | 96.9 | 132.8 | not reported | 640 | 463 | 0.1 | 30.7 | 46.2 |
+
+### ss (1.08 V, 125 C)
+
+| Cell | Worst event, joined node | Predicted droop (mV) | Droop (mV) | Keeperless droop (mV) | Error (%) | VM (mV) | Margin (mV) | Receiver (mV) | thold calculated (us) | thold keeperless (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ocd_dbuf_1 | A before CLK, F | 25.8 | 13.1 | 15.8 | not reported | 580 | 487 | 0.0 | 14.6 | 105.7 |
+| ocd_dand2_1 | A, N1 | 93.4 | 34.1 | 103.4 | 9.6 | 580 | 468 | 0.0 | does not apply | not reached in 1 ms |
+| ocd_dao22_1 | A1 and B1, NA and NB | 191.0 | 63.1 | 181.9 | 5.0 | 580 | 439 | 0.1 | does not apply | not reached in 1 ms |
+| ocd_dor4_1 | one input before CLK, F | 398.7 | 99.5 | 131.2 | not reported | 580 | 401 | 0.0 | 4.2 | 5.9 |
+
+### Hold
+
+| Cell | Hold margin tt (mV) | Hold margin ss (mV) | Supply after evaluation tt (nA) | Supply after evaluation ss (nA) |
+|---|---|---|---|---|
+| ocd_dbuf_1 | 560 | 500 | 0.033 | 0.214 |
+| ocd_dand2_1 | 560 | 500 | 0.034 | 0.222 |
+| ocd_dao22_1 | 560 | 500 | 0.034 | 0.222 |
+| ocd_dor4_1 | 560 | 500 | 0.034 | 0.222 |
+
+The hold margin is the same in every cell, because the keeper holds X at VDD exactly in the
+operating point and all four cells share one output inverter, so it is VDD - VM. The
+supply current after an evaluation is the leakage of that inverter, with the keeper off.
+With the keeper gate cut from Z (fault `keeper_gate_cut`, ocd_dor4_1) the floating gate
+settles well below VDD and the keeper fights the tree, and the same bench read 2.54 uA at tt
+and 3.14 uA at ss in a patched copy, against the 1 uA limit.
+
+## Notes
+
+No margin is under 100 mV. The thinnest share margin is ocd_dor4_1 at ss (401 mV), where
+the foot node of four tree devices and the foot takes charge from X under clock skew
+while the precharge device is still on.
+
+For the skew event of ocd_dbuf_1 and ocd_dor4_1 the calculator predicts three to four times
+the keeperless droop, because the precharge device is still on and refills X while F
+charges. That prediction is an upper bound, and no error is reported for these cells. For
+the stacked cells the prediction is within 10 % of the keeperless copy at both corners,
+once the start voltages below ground are taken in. Assuming the joined nodes start at 0 V,
+as the plain balance does, gives 2.4 mV for ocd_dand2_1 at tt against 101 mV simulated.
