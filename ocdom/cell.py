@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
+LIMITS = REPO / "signoff" / "ocdom.limits.toml"
 REQUIRED_KEYS = ("name", "function", "inputs", "outputs")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([|^&!()])|(\S)")
@@ -154,12 +155,22 @@ def pin_list(data, key):
 
 
 def output_functions(data, outputs):
-    # parsed function per output
-    if not isinstance(data["function"], str):
-        raise CellError("'function' must be a string")
-    if len(outputs) != 1:
-        raise CellError(f"'function' gives one output but the cell has {len(outputs)}")
-    return {outputs[0]: parse_expression(data["function"])}
+    """One expression for a single output, or a table of them keyed by output."""
+    function = data["function"]
+    if isinstance(function, str):
+        if len(outputs) != 1:
+            raise CellError(f"'function' gives one output but the cell has {len(outputs)}")
+        return {outputs[0]: parse_expression(function)}
+    if not isinstance(function, dict):
+        raise CellError("'function' must be a string or a table of strings")
+    if sorted(function) != sorted(outputs):
+        raise CellError(f"'function' names {sorted(function)}, but the outputs are {sorted(outputs)}")
+    parsed = {}
+    for output in outputs:
+        if not isinstance(function[output], str):
+            raise CellError(f"function of {output} must be a string")
+        parsed[output] = parse_expression(function[output])
+    return parsed
 
 
 def read_cell(path):
@@ -199,3 +210,24 @@ def read_cell(path):
 # net that holds an output in the Verilog model
 def held_net(output):
     return f"{output}_held"
+
+
+# legal input rule of the locked limits
+
+def legal_rule(cell_name, limits=LIMITS):
+    """The parsed legal rule of a cell ([[cell]] over [library]), or None where any state is legal."""
+    try:
+        with open(limits, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"{limits}: {error}") from None
+    rule = data.get("library", {}).get("legal")
+    for entry in data.get("cell", []):
+        if entry.get("name") == cell_name and "legal" in entry:
+            rule = entry["legal"]
+    if not rule:
+        return None
+    try:
+        return parse_expression(rule)
+    except CellError as error:
+        raise CellError(f"legal rule of {cell_name}: {error}") from None

@@ -22,7 +22,7 @@ import tomllib
 from dataclasses import dataclass, field
 
 from ocdom import netlist as nl
-from ocdom.cell import CellError, evaluate, parse_expression, pins_of, read_cell
+from ocdom.cell import CellError, evaluate, legal_rule, read_cell
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ocdom.limits.toml"
@@ -153,23 +153,6 @@ def share(cy, nodes, vdd, threshold=None, overlap=0.0, channel=0.0):
 
 
 # legal states and the domino graph
-
-def legal_rule(cell_name, limits=LIMITS):
-    try:
-        data = tomllib.loads(pathlib.Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ChargeError(f"{limits}: {error}") from None
-    rule = data.get("library", {}).get("legal")
-    for entry in data.get("cell", []):
-        if entry.get("name") == cell_name and "legal" in entry:
-            rule = entry["legal"]
-    if not rule:
-        return None
-    try:
-        return parse_expression(rule)
-    except CellError as error:
-        raise ChargeError(f"legal rule of {cell_name}: {error}") from None
-
 
 def legal_states(inputs, rule):
     states = []
