@@ -125,7 +125,7 @@ def switching_points(context, subckt=None):
     """VM of each output inverter: the X at which its output equals X, from a DC sweep."""
     subckt = subckt or context.subckt
     structure, vdd = context.structure, context.vdd
-    nodes = [node for node in structure.dynamic if node in structure.outputs]
+    nodes = list(structure.outputs)
     promoted = nl.with_ports(subckt, nodes)
     lines = [f"* {subckt.name} output inverter VM", context.header.rstrip(),
              promoted.text(name=f"{subckt.name}_vm").rstrip(),
@@ -133,7 +133,7 @@ def switching_points(context, subckt=None):
     nets = {structure.vdd: "vdd", structure.vss: "vss", structure.clock: "clk"}
     nets.update({pin: "vss" for pin in context.topology.inputs})
     nets.update({node: "sweep" for node in nodes})
-    nets.update({output: f"out_{output.lower()}" for output in structure.outputs.values()})
+    nets.update({output: f"out_{output.lower()}" for output in context.topology.outputs})
     lines.append(f"Xvm {' '.join(nets.get(port, port.lower() + '_open') for port in promoted.ports)} "
                  f"{subckt.name}_vm")
     columns = [f"v({nets[structure.outputs[node]]})" for node in nodes]
@@ -234,7 +234,7 @@ def share_deck(context, prediction, keeperless):
     for tag, name in (("dut", context.subckt.name), ("bare", f"{context.subckt.name}_keeperless")):
         nets = {structure.vdd: "vdd", structure.vss: "vss", structure.clock: "clk"}
         nets.update({pin: f"in_{pin.lower()}" for pin in inputs})
-        nets.update({port: f"{tag}_{port.lower()}" for port in structure.outputs.values()})
+        nets.update({port: f"{tag}_{port.lower()}" for port in context.topology.outputs})
         lines.append(instance(tag, name, context.subckt.ports, nets))
         receiver_nets = {"VDD": "vdd", "VSS": "vss", "CLK": "rclk"}
         receiver_nets.update({pin: "vss" for pin in receiver_cell_data["inputs"][1:]})
@@ -244,12 +244,14 @@ def share_deck(context, prediction, keeperless):
         lines.append(instance(f"r{tag}", receiver_cell, receiver.ports, receiver_nets))
         lines += [f"C{tag}_r_{port.lower()} {tag}_r_{port.lower()} 0 2f" for port in receiver_cell_data["outputs"]]
 
-    columns = [f"v(xdut.{event.dynamic})", f"v(xbare.{event.dynamic})"]
-    columns += [f"v(dut_r_{port.lower()})" for port in receiver_cell_data["outputs"]]
+    probes = {"real": {node: f"v(xdut.{node})" for node in structure.outputs},
+              "bare": f"v(xbare.{event.dynamic})",
+              "receivers": [f"v(dut_r_{port.lower()})" for port in receiver_cell_data["outputs"]]}
+    columns = list(probes["real"].values()) + [probes["bare"]] + probes["receivers"]
     lines += [".option rshunt=1e13", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:.1e} {STOP:.3e} 0 {STEP:.1e}", f"wrdata waves.txt {' '.join(columns)}",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", columns, (start, stop)
+    return "\n".join(lines) + "\n", probes, (start, stop)
 
 
 def lowest(times, values, start, stop):
@@ -282,17 +284,22 @@ def share_bench(context):
     figures, failures, margins = [], [], {}
     for prediction in predictions:
         node = prediction.event.dynamic
-        text, columns, (start, stop) = share_deck(context, prediction, keeperless)
+        text, probes, (start, stop) = share_deck(context, prediction, keeperless)
         waves = run_ngspice(context.folder / f"share_{nl.safe_name(node)}", text)
         times = waves["time"]
-        real, bare = waves[columns[0]], waves[columns[1]]
+        real, bare = waves[probes["real"][node]], waves[probes["bare"]]
         before = value_at(times, real, start)
         bare_before = value_at(times, bare, start)
         real_low = check_level("lowest X", lowest(times, real, start, stop), vdd)
         bare_low = check_level("lowest keeperless X", lowest(times, bare, start, stop), vdd)
         droop, bare_droop = before - real_low, bare_before - bare_low
-        margins[node] = real_low - points[node]
-        receiver_high = max(highest(times, waves[name], start, stop) for name in columns[2:])
+
+        # every output node is watched, so a node that lost its precharge shows up low
+        for watched, column in probes["real"].items():
+            margin = lowest(times, waves[column], start, stop) - points[watched]
+            margins[watched] = min(margins.get(watched, margin), margin)
+
+        receiver_high = max(highest(times, waves[name], start, stop) for name in probes["receivers"])
         suffix = "" if len(predictions) == 1 else f"_{node}"
         figures += [(f"predicted_droop_mv{suffix}", prediction.result.droop * 1e3),
                     (f"droop_mv{suffix}", droop * 1e3),
@@ -323,17 +330,17 @@ def cell_lines(context, tag, supply, state_waves_text, clock_text):
     structure = context.structure
     nets = {structure.vdd: supply, structure.vss: "vss", structure.clock: f"{tag}_clk"}
     nets.update({pin: f"{tag}_{pin.lower()}" for pin in context.topology.inputs})
-    nets.update({port: f"{tag}_{port.lower()}" for port in structure.outputs.values()})
+    nets.update({port: f"{tag}_{port.lower()}" for port in context.topology.outputs})
     lines = [f"V{tag}_clk {tag}_clk 0 {clock_text}"]
     lines += [f"V{tag}_{pin.lower()} {tag}_{pin.lower()} 0 {state_waves_text[pin]}" for pin in context.topology.inputs]
-    lines += [f"C{tag}_{port.lower()} {tag}_{port.lower()} 0 2f" for port in structure.outputs.values()]
+    lines += [f"C{tag}_{port.lower()} {tag}_{port.lower()} 0 2f" for port in context.topology.outputs]
     lines.append(instance(tag, context.subckt.name, context.subckt.ports, nets))
     return lines
 
 
 def hold_bench(context):
     structure, inputs, vdd = context.structure, context.topology.inputs, context.vdd
-    nodes = [node for node in structure.dynamic if node in structure.outputs]
+    nodes = list(structure.outputs)
     true = true_state(context)
     points = switching_points(context)
 
@@ -419,7 +426,7 @@ def leak_bench(context):
             index = f"{tag}_{nl.safe_name(node)}"
             nets = {structure.vdd: "vdd", structure.vss: "vss", structure.clock: "clk"}
             nets.update({pin: "vss" for pin in inputs})
-            nets.update({port: f"{index}_{port.lower()}" for port in structure.outputs.values()})
+            nets.update({port: f"{index}_{port.lower()}" for port in context.topology.outputs})
             nets.update({other: f"{index}_{nl.safe_name(other)}" for other in nodes})
             lines.append(f"Vh_{index} {nets[node]} 0 {level:g}")
             lines.append(instance(index, name, promoted.ports, nets))
@@ -434,9 +441,9 @@ def leak_bench(context):
              keeperless.text(name=name).rstrip(), f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Vclk clk 0 {clock}"]
     nets = {structure.vdd: "vdd", structure.vss: "vss", structure.clock: "clk"}
     nets.update({pin: "vss" for pin in inputs})
-    nets.update({port: port.lower() for port in structure.outputs.values()})
+    nets.update({port: port.lower() for port in context.topology.outputs})
     lines.append(instance("bare", name, keeperless.ports, nets))
-    lines += [f"C{port.lower()} {port.lower()} 0 2f" for port in structure.outputs.values()]
+    lines += [f"C{port.lower()} {port.lower()} 0 2f" for port in context.topology.outputs]
     columns = [f"v(xbare.{node})" for node in nodes]
     lines += [".option rshunt=1e13", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 10p {LEAK_WINDOW:.3e} 0 {LEAK_WINDOW / 2000:.3e}", f"wrdata waves.txt {' '.join(columns)}",
@@ -470,9 +477,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=("share", "hold", "leak"))
     parser.add_argument("cell")
     parser.add_argument("--corner", help="outside signoff: the corner of signoff/ocdom.limits.toml")
+    parser.add_argument("--netlist", type=pathlib.Path, help="outside signoff: the cell's netlist")
     args = parser.parse_args(argv)
     try:
-        context = Context(args.cell, args.corner)
+        context = Context(args.cell, args.corner, args.netlist)
         run = {"share": share_bench, "hold": hold_bench, "leak": leak_bench}[args.bench]
         figures, failures = run(context)
     except (BenchError, charge.ChargeError, nl.NetlistError, CellError, OSError) as error:

@@ -204,6 +204,7 @@ class Topology:
         self.subckt = subckt
         self.structure = nl.domino(subckt)
         self.inputs = cell["inputs"][1:]
+        self.outputs = cell["outputs"]
         self.functions = cell["functions"]
         self.devices = self.structure.tree + [self.structure.foot]
         missing = {device.gate for device in self.structure.tree} - set(self.inputs)
@@ -290,14 +291,16 @@ class Topology:
         return dict(best)
 
 
-def charge_taken(event, capacitance, vdd, threshold):
-    """Charge that the event's internal nodes draw from the dynamic node, coupling left out."""
+def droop_without_coupling(event, capacitance, vdd, threshold):
     cy = capacitance[event.dynamic] + sum(capacitance[n] for n in event.precharged)
-    return cy * share(cy, event.joined(capacitance), vdd, threshold).droop
+    return share(cy, event.joined(capacitance), vdd, threshold).droop
 
 
 def worst_event(events, capacitance, vdd, threshold):
-    """The event that draws the most charge; on a tie the one with fewer rising gates, then the first."""
+    """The event that draws the dynamic node lowest; on a tie the one with fewer rising gates, then the first.
+
+    With a single precharged node in the event that is the event drawing the most charge.
+    """
     if not events:
         raise ChargeError("no charge-sharing event to choose from")
     for event in events:
@@ -306,7 +309,7 @@ def worst_event(events, capacitance, vdd, threshold):
                 raise ChargeError(f"no capacitance for node {node}")
     best, best_key = None, None
     for event in events:
-        key = (round(charge_taken(event, capacitance, vdd, threshold), 22), -len(event.rising))
+        key = (round(droop_without_coupling(event, capacitance, vdd, threshold), 9), -len(event.rising))
         if best is None or key > best_key:
             best, best_key = event, key
     return best
@@ -354,7 +357,7 @@ class MeasureDeck:
         self.lines.append(f"Vclk{index} {nets[structure.clock]} 0 {clock}")
         for pin in self.topology.inputs:
             self.lines.append(f"Vin_{pin.lower()}{index} {nets[pin]} 0 {gates.get(pin, '0')}")
-        for output in structure.outputs.values():
+        for output in self.topology.outputs:
             self.lines.append(f"Vz_{output.lower()}{index} {nets[output]} 0 {z_level:g}")
         for net, source in held.items():
             self.lines.append(f"Vh_{nl.safe_name(net.lower())}{index} {nets[net]} 0 {source}")
@@ -425,12 +428,14 @@ def measure_nodes(subckt, topology, nodes, events, vdd, header, folder):
     # each event's discharge cycle: an evaluation, then CLK falls and the inputs after it
     fall = f"PWL(0 {vdd:g} {RAMP:.3e} {vdd:g} {RAMP + EDGE:.3e} 0)"
     late_fall = f"PWL(0 {vdd:g} {RAMP + LAG:.3e} {vdd:g} {RAMP + LAG + EDGE:.3e} 0)"
-    cycles = []
+    cycles = {}
     for item in events:
-        gates = {pin: late_fall for pin, level in item.discharge.items() if level}
-        index, nets = deck.copy({}, fall, gates, 0.0, probed=item.internal)
-        cycles.append({node: f"v({nets[node]})" for node in item.internal})
-        deck.columns += cycles[-1].values()
+        key = (tuple(sorted(item.discharge.items())), tuple(item.internal))
+        if key not in cycles:
+            gates = {pin: late_fall for pin, level in item.discharge.items() if level}
+            index, nets = deck.copy({}, fall, gates, 0.0, probed=item.internal)
+            cycles[key] = {node: f"v({nets[node]})" for node in item.internal}
+            deck.columns += cycles[key].values()
 
     # source followers at two gate voltages
     follower = []
@@ -449,7 +454,8 @@ def measure_nodes(subckt, topology, nodes, events, vdd, header, folder):
         capacitance[node] = delivered(waves, name) / step
         if capacitance[node] <= 0:
             raise ChargeError(f"{subckt.name}: measured capacitance of {node} is {capacitance[node]:g} F")
-    for item, probes in zip(events, cycles):
+    for item in events:
+        probes = cycles[(tuple(sorted(item.discharge.items())), tuple(item.internal))]
         item.start = {node: waves[name][-1] for node, name in probes.items()}
     if not follower:
         return capacitance, None

@@ -184,9 +184,10 @@ def domino(subckt, clock="CLK", vdd="VDD", vss="VSS"):
         raise NetlistError(f"{subckt.name}: no clocked precharge PMOS")
     dynamic = sorted(precharge)
 
-    # an output inverter has its gate on a dynamic node and drives a port
+    # an output inverter has its gate on an internal node and drives a port; a node keeps its
+    # output when it has lost its precharge device, so that a bench still watches it
     outputs = {}
-    for node in dynamic:
+    for node in sorted(subckt.nets() - set(subckt.ports)):
         driven = {device.other_end(vdd) for device in subckt.devices
                   if device.polarity == "p" and device.gate == node and vdd in (device.drain, device.source)}
         driven &= set(subckt.ports)
@@ -199,7 +200,7 @@ def domino(subckt, clock="CLK", vdd="VDD", vss="VSS"):
     for device in subckt.devices:
         if device.polarity == "p" and device.gate != clock and vdd in (device.drain, device.source):
             node = device.other_end(vdd)
-            if node in precharge:
+            if node in precharge or node in outputs:
                 keepers.setdefault(node, []).append(device)
 
     feet = [device for device in subckt.devices

@@ -143,3 +143,11 @@ def test_bench_fails_without_its_header(tmp_path):
     result = run_bench("share", "ocd_dor4_1", env=env)
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+def test_output_node_without_precharge_is_still_watched():
+    subckt = nl.read_subckt(CASES / "chain_missing_precharge.spice", "case_chain")
+    structure = nl.domino(subckt)
+    assert structure.dynamic == ["x1"]
+    assert structure.outputs == {"x1": "G1", "x2": "G2"}
+    assert sorted(structure.keepers) == ["x1", "x2"]

@@ -17,12 +17,12 @@ FF = 1e-15
 
 
 def ao22_cell():
-    return {"inputs": ["CLK", "A1", "A2", "B1", "B2"],
+    return {"inputs": ["CLK", "A1", "A2", "B1", "B2"], "outputs": ["Z"],
             "functions": {"Z": parse_expression("(A1 & A2) | (B1 & B2)")}}
 
 
 def or2_cell():
-    return {"inputs": ["CLK", "A", "B"], "functions": {"Z": parse_expression("A | B")}}
+    return {"inputs": ["CLK", "A", "B"], "outputs": ["Z"], "functions": {"Z": parse_expression("A | B")}}
 
 
 def run_charge(*args):
@@ -140,7 +140,7 @@ def test_single_level_tree_falls_back_to_the_skew_event():
 
 def test_function_that_disagrees_with_the_tree_fails():
     subckt = nl.read_subckt(CASES / "or2.spice", "case_or2")
-    cell = {"inputs": ["CLK", "A", "B"], "functions": {"Z": parse_expression("A & B")}}
+    cell = {"inputs": ["CLK", "A", "B"], "outputs": ["Z"], "functions": {"Z": parse_expression("A & B")}}
     with pytest.raises(charge.ChargeError, match="disagrees"):
         charge.Topology(subckt, cell).events(None)
 
@@ -253,3 +253,13 @@ def test_second_simulation_cuts_off(tmp_path):
     assert level == pytest.approx(predicted.v_dynamic, abs=3e-3)
     assert abs(level - charge.share(5 * FF, [(10 * FF, 0.0)], 1.0, threshold).v_dynamic) > 0.1
     assert abs((1.0 - level) - 2 * (1.0 - predicted.v_dynamic)) > 0.05
+
+
+def test_node_that_lost_its_precharge_joins_the_next_node():
+    subckt = nl.read_subckt(CASES / "chain_missing_precharge.spice", "case_chain")
+    cell = {"inputs": ["CLK", "GEN1", "GEN2", "PROP2"], "outputs": ["G1", "G2"],
+            "functions": {"G1": parse_expression("GEN1 | PROP2 & GEN2"), "G2": parse_expression("GEN2 | PROP2 & GEN1")}}
+    events = charge.Topology(subckt, cell).events(parse_expression("!(GEN2 & PROP2)"))
+    joining = [event for event in events if event.kind == "evaluate" and event.internal == ["x2"]]
+    assert joining and joining[0].dynamic == "x1" and joining[0].rising == ["PROP2"]
+    assert joining[0].discharge == {"GEN1": 0, "GEN2": 1, "PROP2": 0}
