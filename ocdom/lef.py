@@ -1,8 +1,9 @@
 """LEF writer for OCDOM cells.
 
 Each cell's LEF is read from its GDS. A port is every Metal1 polygon that a
-Metal1 pin shape (8/2) overlaps, named by the 8/25 label inside that pin shape,
-and every other Metal1 polygon goes under OBS. Polygons are written as the
+Metal1 pin shape (8/2) overlaps, named by the 8/25 label inside that pin shape.
+Every other Metal1 polygon and every Metal2 polygon (the straps that cross the
+middle rail of a double-height cell) go under OBS. Polygons are written as the
 maximal rectangles that cover them, sorted, so a rebuild gives the same bytes.
 
 Usage: python3 -m ocdom.lef GDS_OR_DIR OUT_DIR
@@ -247,6 +248,10 @@ def macro_lef(gds, cells=CELLS, template=None):
     ports = port_table(cell)
     box = boundary(layout, top, layers["prboundary"], gds)
     pins, obstructions = find_pins(layout, top, layers, ports, gds)
+    straps = region(layout, top, layers["metal2"]) if "metal2" in layers else db.Region()
+    for polygon in straps.each():
+        if not polygon.is_rectilinear():
+            raise LefError(f"{gds}: Metal2 polygon at {polygon.bbox()} is not rectilinear")
     site = template["site"]["name"]
     if cell.get("height") == "double":
         site = template["double"]["site"]
@@ -268,9 +273,12 @@ def macro_lef(gds, cells=CELLS, template=None):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += rect_lines(pins[pin].each(), "        ")
         lines += ["    END", f"  END {pin}"]
-    if not obstructions.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += rect_lines(obstructions.each(), "      ")
+    if not (obstructions.is_empty() and straps.is_empty()):
+        lines.append("  OBS")
+        for layer, shapes in (("Metal1", obstructions), ("Metal2", straps)):
+            if not shapes.is_empty():
+                lines.append(f"    LAYER {layer} ;")
+                lines += rect_lines(shapes.each(), "      ")
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return name, "\n".join(lines)

@@ -56,6 +56,16 @@ def test_double_height_cell_takes_its_site(tmp_path):
     assert "  SITE ocdom_dh ;\n" in text
 
 
+def test_metal2_strap_is_an_obstruction(tmp_path):
+    gds = draw(tmp_path, "ocd_case_1", "double",
+               extra=[("metal2", (1.34, 1.20, 1.54, 6.36)), ("via1", (1.345, 1.305, 1.535, 1.495))])
+    text = write(tmp_path, gds)
+    assert ("  OBS\n    LAYER Metal1 ;\n"
+            "      RECT 1.3 1.2 1.5 2.6 ;\n      RECT 1.3 2.4 2.1 2.6 ;\n"
+            "    LAYER Metal2 ;\n      RECT 1.34 1.2 1.54 6.36 ;\n  END\n") in text
+    assert "Via1" not in text
+
+
 def test_output_is_stable(tmp_path):
     first = write(tmp_path, draw(tmp_path))
     assert write(tmp_path, draw(tmp_path)) == first
