@@ -21,8 +21,9 @@ rows stay in ``signoff/pending``.
      - serious
      - The locked limits declare ``legal`` with no GENk and PROPk together. The datasheet
        will state that PROP is A xor B, and the Verilog model gives X for an illegal input.
-     - signoff logic on ocd_modl4_1 and a Verilog test of the illegal input. Not built yet
-       (ocd_modl4_1 is open in ``signoff/pending``).
+     - signoff logic on ocd_modl4_1 at tt and ss, and ``tests/test_verilog.py`` with
+       ``tests/cases/verilog/tb_ocd_modl4_1.v``, in which an illegal input during
+       evaluation gives X on G1 to G4.
    * - R2
      - The charge-sharing error row compared a keeperless prediction with a cell that has
        its keeper, so it could never pass on a sound cell.
@@ -71,7 +72,9 @@ rows stay in ``signoff/pending``.
      - serious
      - The fault removes the precharge of X2, and the share bench discharges every node in
        a real evaluation first.
-     - Fault ``modl_precharge_removed``. Not built yet.
+     - Fault ``modl_precharge_removed``. A patched copy failed share_margin_ocd_modl4_1
+       with -844 mV at tt and -759 mV at ss (``signoff sim`` of 2026-12-20) before the
+       entry was added, and ``signoff run`` catches it.
    * - R8
      - The keeperless droop time of a stacked cell has no value, because the leakage
        changes sign, and a failed measure would void the gating rows.
@@ -147,8 +150,9 @@ simulation that shows it, on the extracted netlists of 2026-12-20.
        foot, CI and PROP1 to PROP4 at 1.28 um it took 552 and 910 ps, faster than the
        static chain. ocd_modl4_1 must be drawn with that wide chain, and the comparison
        repeated after extraction.
-     - ``studies/carry_speed`` (run of 2026-12-20). The cell is not built yet
-       (``ocdom:*:ocd_modl4_1*``).
+     - ``studies/carry_speed`` (run of 2026-12-20, 20:40 UTC), whose extracted row gives
+       CI to G4 in 437 ps (tt) and 705 ps (ss) against 762 and 1217 ps, and
+       speed_ocd_modl4_1 in ``signoff run`` (76.5 % at tt, 79.2 % at ss).
    * - C4
      - The dual-rail legal rule leaves out both rails low at the CLK rise, which domino
        drivers produce, so the worst charge-sharing event is never searched.
@@ -180,8 +184,10 @@ locked limits. Each row names the run or test that covers it, or the issue that 
      - serious
      - Every static intermediate carries the next A1 pin plus one sg13g2_xor2_1 input, and
        the chain is entered at A1 (554 ps at tt, 856 ps at ss from the kit's Liberty).
-     - speed_ocd_modl4_1 at tt and ss and its one-point ngspice check of the static side.
-       Not built yet (issue 9).
+     - speed_ocd_modl4_1 at tt and ss (76.5 and 79.2 % in ``signoff sim`` of
+       2026-12-20), and ``tests/test_speed.py``, which compares the static side read from
+       the kit's Liberty with an ngspice run of the kit's netlist with the row's loads
+       (543.7 and 553.5 ps against 537.7 and 545.9 ps at tt).
    * - R13
      - A drive-2 cell with a drive-1 output stage scores 57 % against sg13g2_or4_2 at
        23.4 fF but 107 % at 180 fF.
@@ -195,7 +201,8 @@ locked limits. Each row names the run or test that covers it, or the issue that 
      - minor
      - The row takes the worse of CI to G4 and CLK to G4, and the load is added to the next
        pin.
-     - The carry speed bench's own test. Not built yet (issue 9).
+     - ``tests/test_speed.py``: the worse of CI to G4 and CLK to G4, and of the static
+       rise and fall, is picked in both orders, and a swapped edge fails.
    * - R15
      - The OR8 and XOR area bounds sat below every real static placement.
      - minor

@@ -1,8 +1,8 @@
 """Characteriser: Liberty for the OCDOM domino cells from our own ngspice runs.
 
-Every run is one ngspice deck on the netlist that `signoff extract` writes, with up to
-seven copies of the cell (one per load of a table row, or one per state or offset), in
-its own folder and on one thread. A pool of workers runs the decks. Waveforms come back
+Every run is one ngspice deck on the netlist that `signoff extract` writes, with several
+copies of the cell (one per load of a table row, or one per state or offset), in its own
+folder and on one thread. A pool of workers runs the decks. Waveforms come back
 through wrdata and are measured here, so every figure has one definition in this file.
 """
 
@@ -18,7 +18,7 @@ import subprocess
 import sys
 import tomllib
 
-from ocdom.cell import CellError, evaluate, read_cell
+from ocdom.cell import LIMITS, CellError, evaluate, legal_rule, pins_of, read_cell
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -36,6 +36,9 @@ SEARCH_ROUNDS = 4
 SETUP_RANGE = (-0.5e-9, 0.5e-9)
 HOLD_RANGE = (-0.3e-9, 0.7e-9)
 PULSE_RANGE = (0.0, 1.0e-9)
+SPAN_MOVES = 2
+STATE_TAIL = 4e-9
+STATE_COPIES = 20
 
 
 class CharacterisationError(Exception):
@@ -75,12 +78,17 @@ def read_kit_indices(path=KIT_LIBERTY):
 
 # cells and functions
 
-def load_cell(name):
+def load_cell(name, limits=LIMITS):
     try:
         cell = read_cell(ROOT / "cells" / name / "cell.toml")
+        cell["legal"] = legal_rule(name, limits)
     except CellError as error:
         raise CharacterisationError(f"{name}: {error}") from None
     cell["data"] = cell["inputs"][1:]
+    if cell["legal"] is not None:
+        unknown = pins_of(cell["legal"]) - set(cell["data"])
+        if unknown:
+            raise CharacterisationError(f"{name}: legal rule uses {', '.join(sorted(unknown))}, not a data input")
     return cell
 
 
@@ -92,29 +100,75 @@ def subckt_ports(netlist, name):
     return match.group(1).split()
 
 
-def states_where(cell, output, wanted):
+def is_legal(cell, values):
+    return cell.get("legal") is None or evaluate(cell["legal"], values)
+
+
+def require_legal(cell, values, what):
+    if not is_legal(cell, values):
+        raise CharacterisationError(f"{cell['name']}: {what} breaks the legal rule")
+
+
+def states_of(pins):
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        yield dict(zip(pins, bits))
+
+
+def switches(cell, output, pin, values):
+    """Whether the pin, rising in this state of the other inputs, makes the output true."""
     function = cell["functions"][output]
-    states = []
-    for bits in itertools.product((0, 1), repeat=len(cell["data"])):
-        values = dict(zip(cell["data"], bits))
-        if evaluate(function, values) == wanted:
-            states.append(values)
-    return states
+    low, high = {**values, pin: 0}, {**values, pin: 1}
+    return (is_legal(cell, low) and is_legal(cell, high)
+            and not evaluate(function, low) and evaluate(function, high))
 
 
 def sensitising_states(cell, output, pin):
-    function = cell["functions"][output]
     others = [name for name in cell["data"] if name != pin]
-    states = []
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        values = dict(zip(others, bits))
-        if not evaluate(function, {**values, pin: 0}) and evaluate(function, {**values, pin: 1}):
-            states.append(values)
+    return [values for values in states_of(others) if switches(cell, output, pin, values)]
+
+
+def reached(cell, pin):
+    """The outputs whose function names the pin, each of which gets an arc from it."""
+    return [output for output in cell["outputs"] if pin in pins_of(cell["functions"][output])]
+
+
+def true_outputs(cell, state):
+    return [output for output in cell["outputs"] if evaluate(cell["functions"][output], state)]
+
+
+def switched_outputs(cell, pin, state):
+    return [output for output in cell["outputs"] if switches(cell, output, pin, state)]
+
+
+def clock_candidates(cell):
+    """Legal states in which CLK makes at least one output rise."""
+    states = [values for values in states_of(cell["data"])
+              if is_legal(cell, values) and true_outputs(cell, values)]
+    if not states:
+        raise CharacterisationError(f"{cell['name']}: no legal state makes an output true")
     return states
 
 
-def slowest(candidates):
-    """The candidate with the largest delay; ties keep the first."""
+def input_candidates(cell, pin):
+    """Legal states of the other inputs in which the pin makes at least one output rise."""
+    for output in reached(cell, pin):
+        if not sensitising_states(cell, output, pin):
+            raise CharacterisationError(f"{cell['name']}: no legal state lets {pin} switch {output}")
+    others = [name for name in cell["data"] if name != pin]
+    return [values for values in states_of(others) if switched_outputs(cell, pin, values)]
+
+
+def in_decks(states):
+    """Candidate states split into decks of at most STATE_COPIES copies.
+
+    A deck of many copies costs more per copy than several of 20 (a third more for the 138
+    clock states of ocd_modl4_1), and the small decks share the workers.
+    """
+    return [states[start:start + STATE_COPIES] for start in range(0, len(states), STATE_COPIES)]
+
+
+def slowest_entry(candidates):
+    """The (state, delay) with the largest delay; ties keep the first."""
     if not candidates:
         raise CharacterisationError("no candidate state to choose from")
     best = None
@@ -123,7 +177,24 @@ def slowest(candidates):
             raise CharacterisationError(f"state {state} has no delay")
         if best is None or delay > best[1]:
             best = (state, delay)
-    return best[0]
+    return best
+
+
+def slowest(candidates):
+    """The candidate with the largest delay; ties keep the first."""
+    return slowest_entry(candidates)[0]
+
+
+def extreme_states(cell):
+    """The legal states with the fewest and with the most inputs high, the first and the last in input order."""
+    legal = [values for values in states_of(cell["data"]) if is_legal(cell, values)]
+    if not legal:
+        raise CharacterisationError(f"{cell['name']}: no input state meets the legal rule")
+    fewest = min(sum(values.values()) for values in legal)
+    most = max(sum(values.values()) for values in legal)
+    low = [values for values in legal if sum(values.values()) == fewest][0]
+    high = [values for values in legal if sum(values.values()) == most][-1]
+    return low, high
 
 
 # waveforms
@@ -258,7 +329,7 @@ def read_waves(path):
 
 def run_folder(job):
     parts = [job["corner"]["name"], job["cell"]["name"], job["kind"]] + [str(part) for part in job.get("tag", ())]
-    return ROOT / "build" / "char" / "_".join(parts)
+    return pathlib.Path(job.get("work", ROOT / "build" / "char")) / "_".join(parts)
 
 
 def clock_stimulus(cell, state, slew, high_time):
@@ -283,13 +354,29 @@ def edge_measure(times, stimulus, output, rising, vdd, after):
     return t_out - t_in, high - low
 
 
+def shared_energy(energy, count, load, vdd):
+    """Energy per output when count outputs switch together, less the C VDD² of each rising load."""
+    if count < 1:
+        raise CharacterisationError("no output switches to take the energy")
+    return (energy - count * load * vdd ** 2) / count
+
+
 def supply_energy(times, current, vdd, start, stop, baseline):
     # ngspice gives the current into the source's plus node, so a supply shows it negative
     charge = -integral(times, current, start, stop)
     return vdd * (charge - baseline * (stop - start))
 
 
+def output_columns(outputs, count):
+    return [f"v({output.lower()}{k})" for output in outputs for k in range(count)]
+
+
 def job_clock(job):
+    """Every output that is true in the state, one copy per load.
+
+    Energy is the whole cell's, shared equally among the outputs that switch, because a
+    timing tool adds the internal power of every output that toggles.
+    """
     cell, corner, slew = job["cell"], job["corner"], job["slew"]
     vdd = corner["vdd"]
     settle = 8e-9 + 3 * slew
@@ -300,28 +387,30 @@ def job_clock(job):
         timing = (start, fall_start, fall_end)
     start, fall_start, fall_end = timing
     tstop = fall_end + settle
-    output = cell["outputs"][0]
-    columns = ["v(clk0)"] + [f"v({output.lower()}{k})" for k in range(len(copies))] + \
-              [f"i(vdd{k})" for k in range(len(copies))]
+    outputs = true_outputs(cell, job["state"])
+    columns = ["v(clk0)"] + output_columns(outputs, len(copies)) + [f"i(vdd{k})" for k in range(len(copies))]
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} CLK arcs", cell, corner,
                                                    job["netlist"], copies, tstop, columns))
     times, clock = waves["time"], waves["v(clk0)"]
-    rows = []
+    rows = {output: [] for output in outputs}
+    count = len(outputs)
     for k, load in enumerate(job["loads"]):
-        z = waves[f"v({output.lower()}{k})"]
         current = waves[f"i(vdd{k})"]
-        rise_delay, rise_slew = edge_measure(times, clock, z, True, vdd, 0)
-        fall_delay, fall_slew = edge_measure(times, clock, z, False, vdd, fall_start - 1e-12)
         high_leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
         low_leak = -mean(times, current, tstop - 0.5e-9, tstop)
-        rise_energy = supply_energy(times, current, vdd, start, fall_start, high_leak) - load * vdd ** 2
-        fall_energy = supply_energy(times, current, vdd, fall_start, tstop, low_leak)
-        rows.append({"rise_delay": rise_delay, "rise_slew": rise_slew, "fall_delay": fall_delay,
-                     "fall_slew": fall_slew, "rise_energy": rise_energy, "fall_energy": fall_energy})
+        rise_energy = shared_energy(supply_energy(times, current, vdd, start, fall_start, high_leak), count, load, vdd)
+        fall_energy = shared_energy(supply_energy(times, current, vdd, fall_start, tstop, low_leak), count, 0.0, vdd)
+        for output in outputs:
+            z = waves[f"v({output.lower()}{k})"]
+            rise_delay, rise_slew = edge_measure(times, clock, z, True, vdd, 0)
+            fall_delay, fall_slew = edge_measure(times, clock, z, False, vdd, fall_start - 1e-12)
+            rows[output].append({"rise_delay": rise_delay, "rise_slew": rise_slew, "fall_delay": fall_delay,
+                                 "fall_slew": fall_slew, "rise_energy": rise_energy, "fall_energy": fall_energy})
     return rows
 
 
 def job_input(job):
+    """Every output that the pin switches in the state, one copy per load, energy shared as for CLK."""
     cell, corner, slew, pin = job["cell"], job["corner"], job["slew"], job["pin"]
     vdd = corner["vdd"]
     settle = 8e-9 + 3 * slew
@@ -331,7 +420,10 @@ def job_input(job):
     fall_start = data_rise[-1][0] + settle
     clock_fall = ramp(1, 0, fall_start, job["clock_slew"])
     data_fall_start = clock_fall[-1][0] + 0.5e-9
-    tstop = data_fall_start + 1e-9
+
+    # The run stops where the energy window ends, because nothing after the CLK fall is
+    # measured. The run is causal, so the figures are exactly those of a longer run.
+    tstop = fall_start
     copies = []
     for load in job["loads"]:
         pins = {"CLK": [(0, 0)] + clock_rise + clock_fall}
@@ -339,25 +431,30 @@ def job_input(job):
             pins[name] = [(0, job["state"].get(name, 0))]
         pins[pin] = [(0, 0)] + data_rise + ramp(1, 0, data_fall_start, slew)
         copies.append((pins, load))
-    output = cell["outputs"][0]
-    columns = [f"v({pin.lower()}0)"] + [f"v({output.lower()}{k})" for k in range(len(copies))] + \
+    outputs = switched_outputs(cell, pin, job["state"])
+    columns = [f"v({pin.lower()}0)"] + output_columns(outputs, len(copies)) + \
               [f"i(vdd{k})" for k in range(len(copies))]
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {pin} arc", cell, corner,
                                                    job["netlist"], copies, tstop, columns))
     times, data = waves["time"], waves[f"v({pin.lower()}0)"]
-    rows = []
+    rows = {output: [] for output in outputs}
+    count = len(outputs)
     for k, load in enumerate(job["loads"]):
-        z = waves[f"v({output.lower()}{k})"]
         current = waves[f"i(vdd{k})"]
-        delay, transition = edge_measure(times, data, z, True, vdd, 0)
         leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
-        energy = supply_energy(times, current, vdd, start, fall_start, leak) - load * vdd ** 2
-        rows.append({"rise_delay": delay, "rise_slew": transition, "rise_energy": energy})
+        energy = shared_energy(supply_energy(times, current, vdd, start, fall_start, leak), count, load, vdd)
+        for output in outputs:
+            delay, transition = edge_measure(times, data, waves[f"v({output.lower()}{k})"], True, vdd, 0)
+            rows[output].append({"rise_delay": delay, "rise_slew": transition, "rise_energy": energy})
     return rows
 
 
 def job_states(job):
-    """One copy per candidate state at a middle slew and load; returns rise and fall delays."""
+    """One copy per candidate state at a middle slew and load.
+
+    Returns (state, rise, fall) per copy, where rise and fall map each output that the
+    trigger switches in that state to its delay (fall is empty for a data pin).
+    """
     cell, corner = job["cell"], job["corner"]
     vdd = corner["vdd"]
     copies, timing = [], None
@@ -373,22 +470,28 @@ def job_states(job):
             fall_start = None
         copies.append((pins, job["load"]))
         timing = (start, fall_start)
+    # The run ends STATE_TAIL after the last edge that it measures, which leaves the delays
+    # exactly as in a longer run.
     start, fall_start = timing
-    tstop = (fall_start or start) + 8e-9
-    output = cell["outputs"][0]
+    tstop = (fall_start or start) + STATE_TAIL
     trigger = "clk" if job["pin"] is None else job["pin"].lower()
-    columns = [f"v({trigger}{k})" for k in range(len(copies))] + \
-              [f"v({output.lower()}{k})" for k in range(len(copies))]
+    columns = [f"v({trigger}{k})" for k in range(len(copies))] + output_columns(cell["outputs"], len(copies))
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} side states", cell, corner,
                                                    job["netlist"], copies, tstop, columns))
     times = waves["time"]
     result = []
     for k, state in enumerate(job["states"]):
-        stimulus, z = waves[f"v({trigger}{k})"], waves[f"v({output.lower()}{k})"]
-        rise, _ = edge_measure(times, stimulus, z, True, vdd, 0)
-        fall = None
-        if fall_start is not None:
-            fall, _ = edge_measure(times, stimulus, z, False, vdd, fall_start - 1e-12)
+        if job["pin"] is None:
+            outputs = true_outputs(cell, state)
+        else:
+            outputs = switched_outputs(cell, job["pin"], state)
+        stimulus = waves[f"v({trigger}{k})"]
+        rise, fall = {}, {}
+        for output in outputs:
+            z = waves[f"v({output.lower()}{k})"]
+            rise[output], _ = edge_measure(times, stimulus, z, True, vdd, 0)
+            if fall_start is not None:
+                fall[output], _ = edge_measure(times, stimulus, z, False, vdd, fall_start - 1e-12)
         result.append((state, rise, fall))
     return result
 
@@ -403,8 +506,8 @@ def constraint_works(kind, times, z, vdd, clock_fall_start):
 def job_constraint(job):
     """Offsets side by side: setup offset = CLK 50 % minus data 50 %, hold the reverse.
 
-    The other inputs sit at the pin's slowest sensitising state, so the function follows
-    the pin under test.
+    The other inputs sit at the side state that the search chose, and every output in
+    job["outputs"] must pass in a copy for that copy to work.
     """
     cell, corner, kind, pin = job["cell"], job["corner"], job["kind"], job["pin"]
     vdd = corner["vdd"]
@@ -414,7 +517,9 @@ def job_constraint(job):
     clock_mid = clock_start + ramp_time(slew) * DELAY_LEVEL
     clock_fall_start = clock_rise[-1][0] + 3e-9
     clock_fall = ramp(1, 0, clock_fall_start, slew)
-    tstop = clock_fall[-1][0] + 0.5e-9
+
+    # judged up to the CLK fall, where the run stops
+    tstop = clock_fall_start
     copies = []
     for offset in job["offsets"]:
         data_mid = clock_mid - offset if kind == "setup" else clock_mid + offset
@@ -424,11 +529,12 @@ def job_constraint(job):
             pins[name] = [(0, job["state"].get(name, 0))]
         pins[pin] = [(0, 1)] + ramp(1, 0, data_start, slew)
         copies.append((pins, load))
-    output = cell["outputs"][0]
-    columns = [f"v({output.lower()}{k})" for k in range(len(copies))]
+    outputs = job["outputs"]
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {kind} of {pin}", cell, corner,
-                                                   job["netlist"], copies, tstop, columns))
-    return [constraint_works(kind, waves["time"], waves[f"v({output.lower()}{k})"], vdd, clock_fall_start)
+                                                   job["netlist"], copies, tstop,
+                                                   output_columns(outputs, len(copies))))
+    return [all(constraint_works(kind, waves["time"], waves[f"v({output.lower()}{k})"], vdd, clock_fall_start)
+                for output in outputs)
             for k in range(len(copies))]
 
 
@@ -436,8 +542,9 @@ def job_pulse(job):
     """CLK pulse widths side by side, 50 % to 50 %, each judged by the evaluation after it.
 
     Low: a true evaluation, then a precharge of the given width during which the data
-    fall, then a false evaluation, whose Z must end below 10 % of VDD. High: a true
-    evaluation of the given width, whose Z must pass 90 % of VDD.
+    fall, then a false evaluation, in which every output must end below 10 % of VDD.
+    High: a true evaluation of the given width, in which every output that the state
+    makes true must pass 90 % of VDD.
     """
     cell, corner, kind = job["cell"], job["corner"], job["kind"]
     vdd, slew, load = corner["vdd"], job["slew"], job["load"]
@@ -462,15 +569,19 @@ def job_pulse(job):
             judge_from.append(rise_start)
         copies.append((pins, load))
     tstop = max(judge_from) + 8e-9 + 3 * slew
-    output = cell["outputs"][0]
-    columns = [f"v({output.lower()}{k})" for k in range(len(copies))]
+    outputs = cell["outputs"] if kind == "pulse_low" else true_outputs(cell, job["state"])
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {kind}", cell, corner,
-                                                   job["netlist"], copies, tstop, columns))
+                                                   job["netlist"], copies, tstop,
+                                                   output_columns(outputs, len(copies))))
     times = waves["time"]
     works = []
     for k, start in enumerate(judge_from):
-        z = [value for time, value in zip(times, waves[f"v({output.lower()}{k})"]) if time >= start]
-        works.append(z[-1] < LOW_OK * vdd if kind == "pulse_low" else max(z) > HIGH_OK * vdd)
+        tails = [[value for time, value in zip(times, waves[f"v({output.lower()}{k})"]) if time >= start]
+                 for output in outputs]
+        if kind == "pulse_low":
+            works.append(all(z[-1] < LOW_OK * vdd for z in tails))
+        else:
+            works.append(all(max(z) > HIGH_OK * vdd for z in tails))
     return works
 
 
@@ -483,6 +594,21 @@ def first_bracket(offsets, works):
     if works[0]:
         raise CharacterisationError(f"the cell works already at {offsets[0] * 1e12:.1f} ps")
     return narrow(offsets[0], offsets[-1], offsets[1:-1], works[1:-1])
+
+
+def moved_span(offsets, works, floor=None):
+    """For a first round that missed the boundary, the next span of the same width on the
+    side where the boundary lies, or None when the round found it."""
+    if len(offsets) != len(works) or len(offsets) < 2:
+        raise CharacterisationError("a search round needs matching offsets and results")
+    width = offsets[-1] - offsets[0]
+    if not works[-1]:
+        return offsets[-1], offsets[-1] + width
+    if works[0]:
+        if floor is not None and offsets[0] - width < floor:
+            raise CharacterisationError(f"the cell works already at {offsets[0] * 1e12:.1f} ps")
+        return offsets[0] - width, offsets[0]
+    return None
 
 
 def narrow(low, high, offsets, works):
@@ -513,6 +639,7 @@ def job_capacitance(job):
     tstop = fall[-1][0] + 2e-9
     copies = []
     for pin in cell["inputs"]:
+        require_legal(cell, {**{name: 0 for name in cell["data"]}, pin: 1}, f"{pin} high alone")
         pins = {name: [(0, 0)] for name in cell["inputs"]}
         pins[pin] = [(0, 0)] + rise + fall
         copies.append((pins, job["load"]))
@@ -530,10 +657,11 @@ def job_capacitance(job):
 
 
 def leakage_states(cell):
+    """Both CLK levels with the inputs low and high, or as near to that as the legal rule allows."""
     states = []
     for clock in (0, 1):
-        for level in (0, 1):
-            states.append({"CLK": clock, **{pin: level for pin in cell["data"]}})
+        for data in extreme_states(cell):
+            states.append({"CLK": clock, **data})
     return states
 
 
@@ -587,24 +715,129 @@ class Progress:
         print(f"characterise: {self.done} of {self.planned} runs", flush=True)
 
 
-def characterise(cell_names, corner_names, workers):
+def search_rounds(searches, run_all, progress):
+    """Narrows the bracket of every search in SEARCH_ROUNDS rounds, all searches side by side.
+
+    A first round that misses the boundary is run again one span further on, at most
+    SPAN_MOVES times, because a long carry chain can set up or hold beyond the span.
+    """
+    for search in searches:
+        search.update(round=0, runs=0, moves=0)
+    pending = list(searches)
+    while pending:
+        jobs = []
+        for search in pending:
+            offsets = spread(*search["bracket"]) if search["round"] == 0 else inner(*search["bracket"])
+            jobs.append({**search, "offsets": offsets, "tag": (search["pin"], search["runs"])})
+        progress.planned += sum(search["round"] == 0 and search["moves"] > 0 for search in pending)
+        for search, job, works in zip(pending, jobs, run_all(jobs)):
+            search["runs"] += 1
+            if search["round"] == 0:
+                span = moved_span(job["offsets"], works, 0.0 if search["pin"] == "CLK" else None)
+                if span is not None:
+                    if search["moves"] == SPAN_MOVES:
+                        raise CharacterisationError(
+                            f"{search['cell']['name']}: no {search['kind']} of {search['pin']} between "
+                            f"{job['offsets'][0] * 1e12:.1f} and {job['offsets'][-1] * 1e12:.1f} ps "
+                            f"after {SPAN_MOVES} moves")
+                    search["bracket"], search["moves"] = span, search["moves"] + 1
+                    continue
+                search["bracket"] = first_bracket(job["offsets"], works)
+            else:
+                search["bracket"] = narrow(*search["bracket"], job["offsets"], works)
+            search["round"] += 1
+        pending = [search for search in pending if search["round"] < SEARCH_ROUNDS]
+
+
+def choose_states(cell, clock_answer, input_answers):
+    """Side states of every arc, constraint and pulse width, from the state runs.
+
+    Each arc takes its slowest legal state. Setup and hold of a pin take the state of the
+    pin's slowest arc and are judged on every output that the pin switches there, because
+    the nearest output is the first to glitch when the pin falls late and the furthest is
+    the last to finish when it falls early. The pulse widths take the state in which CLK
+    is slowest to any output.
+    """
+    choice = {"rise": {}, "fall": {}, "arcs": {}, "constraints": {}}
+    for output in cell["outputs"]:
+        choice["rise"][output] = slowest([(state, rise[output]) for state, rise, _ in clock_answer if output in rise])
+        choice["fall"][output] = slowest([(state, fall[output]) for state, _, fall in clock_answer if output in fall])
+    choice["pulse"] = slowest([(state, max(rise.values())) for state, rise, _ in clock_answer])
+    for pin in cell["data"]:
+        arcs = {}
+        for output in reached(cell, pin):
+            arcs[output] = slowest_entry([(state, rise[output]) for state, rise, _ in input_answers[pin]
+                                          if output in rise])
+        choice["arcs"][pin] = {output: state for output, (state, _) in arcs.items()}
+        state = slowest(list(arcs.values()))
+        choice["constraints"][pin] = (state, switched_outputs(cell, pin, state))
+    return choice
+
+
+def table_groups(cell, choice):
+    """Trigger and side state of each table deck, each pair once, since a deck measures
+    every output that switches in it."""
+    groups = []
+    for output in cell["outputs"]:
+        for edge in ("rise", "fall"):
+            if ("CLK", choice[edge][output]) not in groups:
+                groups.append(("CLK", choice[edge][output]))
+    for pin in cell["data"]:
+        for output in reached(cell, pin):
+            if (pin, choice["arcs"][pin][output]) not in groups:
+                groups.append((pin, choice["arcs"][pin][output]))
+    return groups
+
+
+def output_tables(cell, choice, groups, tables, slews, loads):
+    """Tables of each output: CLK rise and fall, and a rise for every input that reaches it."""
+    outputs = {}
+    for output in cell["outputs"]:
+        rise = tables[groups.index(("CLK", choice["rise"][output]))]
+        fall = tables[groups.index(("CLK", choice["fall"][output]))]
+        clock = {index: [{**{key: value for key, value in rise[index][output][k].items() if key.startswith("rise")},
+                          **{key: value for key, value in fall[index][output][k].items() if key.startswith("fall")}}
+                         for k in range(len(loads))] for index in range(len(slews))}
+        inputs = {}
+        for pin in cell["data"]:
+            if output in reached(cell, pin):
+                rows = tables[groups.index((pin, choice["arcs"][pin][output]))]
+                inputs[pin] = {index: rows[index][output] for index in range(len(slews))}
+        outputs[output] = {"clock": clock, "inputs": inputs}
+    return outputs
+
+
+def characterise(cell_names, corner_names, workers, extracted=None, work=None):
     corners = read_corners()
     slews, loads = read_kit_indices()
     cells = {name: load_cell(name) for name in cell_names}
+    extracted = pathlib.Path(extracted) if extracted else ROOT / "build" / "extracted"
+    work = pathlib.Path(work) if work else ROOT / "build" / "char"
     netlists = {}
     for name in cell_names:
-        netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+        netlist = extracted / f"{name}.spice"
         if not netlist.is_file():
             raise CharacterisationError(f"{netlist}: no extracted netlist (run make extract)")
         netlists[name] = netlist
     contexts = [(cells[name], corners[corner]) for name in cell_names for corner in corner_names]
 
-    planned = 0
+    # side-state decks, and the count of runs before the side states show which table decks are shared
+    state_jobs = []
+    for cell, corner in contexts:
+        base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "work": work,
+                "slew": slews[3], "load": loads[3], "kind": "states"}
+        for number, states in enumerate(in_decks(clock_candidates(cell))):
+            state_jobs.append({**base, "pin": None, "tag": ("clock", number), "states": states})
+        for pin in cell["data"]:
+            for number, states in enumerate(in_decks(input_candidates(cell, pin))):
+                state_jobs.append({**base, "pin": pin, "tag": (pin, number), "states": states})
+    planned = len(state_jobs)
     for cell, _ in contexts:
         data = len(cell["data"])
-        planned += 1 + 2 * 7 + data * (1 + 7) + 2 * (data + 1) * SEARCH_ROUNDS + 2
+        arcs = sum(len(reached(cell, pin)) for pin in cell["data"])
+        planned += 2 + len(slews) * (2 * len(cell["outputs"]) + arcs) + 2 * (data + 1) * SEARCH_ROUNDS
     progress = Progress(planned)
-    results = {(cell["name"], corner["name"]): {"cell": cell, "corner": corner, "inputs": {}}
+    results = {(cell["name"], corner["name"]): {"cell": cell, "corner": corner}
                for cell, corner in contexts}
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
@@ -617,87 +850,72 @@ def characterise(cell_names, corner_names, workers):
             return answers
 
         # side states
-        jobs = []
-        for cell, corner in contexts:
-            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
-                    "slew": slews[3], "load": loads[3]}
-            output = cell["outputs"][0]
-            jobs.append({**base, "kind": "states", "pin": None, "tag": ("clock",),
-                         "states": states_where(cell, output, True)})
-            for pin in cell["data"]:
-                jobs.append({**base, "kind": "states", "pin": pin, "tag": (pin,),
-                             "states": sensitising_states(cell, output, pin)})
-        for job, answer in zip(jobs, run_all(jobs)):
-            entry = results[(job["cell"]["name"], job["corner"]["name"])]
-            if job["pin"] is None:
-                entry["clock_rise_state"] = slowest([(state, rise) for state, rise, _ in answer])
-                entry["clock_fall_state"] = slowest([(state, fall) for state, _, fall in answer])
-            else:
-                entry["inputs"][job["pin"]] = {"state": slowest([(state, rise) for state, rise, _ in answer])}
+        answers = {}
+        for job, answer in zip(state_jobs, run_all(state_jobs)):
+            key = (job["cell"]["name"], job["corner"]["name"])
+            answers.setdefault(key, {}).setdefault(job["pin"], []).extend(answer)
+        for key, entry in results.items():
+            clock_answer = answers[key].pop(None)
+            entry["choice"] = choose_states(entry["cell"], clock_answer, answers[key])
+            entry["groups"] = table_groups(entry["cell"], entry["choice"])
+        progress.planned = progress.done + sum(
+            2 + len(slews) * len(entry["groups"]) + 2 * len(entry["cell"]["inputs"]) * SEARCH_ROUNDS
+            for entry in results.values())
 
         # tables, pin capacitance and leakage
         jobs = []
         for cell, corner in contexts:
-            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
+            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "work": work,
                     "slew": slews[0], "load": loads[0]}
             jobs.append({**base, "kind": "capacitance"})
             jobs.append({**base, "kind": "leakage", "states": leakage_states(cell)})
         for cell, corner in contexts:
             entry = results[(cell["name"], corner["name"])]
-            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "loads": loads}
-            for index, slew in enumerate(slews):
-                for edge in ("rise", "fall"):
-                    jobs.append({**base, "kind": "clock", "slew": slew, "edge": edge,
-                                 "state": entry[f"clock_{edge}_state"], "tag": (edge, index)})
-                for pin in cell["data"]:
-                    jobs.append({**base, "kind": "input", "slew": slew, "pin": pin, "clock_slew": slews[0],
-                                 "state": entry["inputs"][pin]["state"], "tag": (pin, index)})
+            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "work": work,
+                    "loads": loads}
+            for number, (trigger, state) in enumerate(entry["groups"]):
+                for index, slew in enumerate(slews):
+                    if trigger == "CLK":
+                        jobs.append({**base, "kind": "clock", "slew": slew, "state": state, "group": number,
+                                     "tag": (number, index)})
+                    else:
+                        jobs.append({**base, "kind": "input", "slew": slew, "pin": trigger, "clock_slew": slews[0],
+                                     "state": state, "group": number, "tag": (trigger, number, index)})
         for job, answer in zip(jobs, run_all(jobs)):
             entry = results[(job["cell"]["name"], job["corner"]["name"])]
             if job["kind"] in ("capacitance", "leakage"):
                 entry[job["kind"]] = answer
-            elif job["kind"] == "clock":
-                entry.setdefault(f"clock_{job['edge']}", {})[job["tag"][1]] = answer
             else:
-                entry["inputs"][job["pin"]].setdefault("rows", {})[job["tag"][1]] = answer
+                entry.setdefault("tables", {}).setdefault(job["group"], {})[slews.index(job["slew"])] = answer
 
         # constraints, searched in rounds
         searches = []
         for cell, corner in contexts:
-            for pin in cell["data"]:
-                for kind, span in (("setup", SETUP_RANGE), ("hold", HOLD_RANGE)):
-                    searches.append({"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
-                                     "kind": kind, "pin": pin, "slew": slews[0], "load": loads[0],
-                                     "state": results[(cell["name"], corner["name"])]["inputs"][pin]["state"],
-                                     "bracket": span})
             entry = results[(cell["name"], corner["name"])]
+            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "work": work,
+                    "slew": slews[0]}
+            for pin in cell["data"]:
+                state, outputs = entry["choice"]["constraints"][pin]
+                for kind, span in (("setup", SETUP_RANGE), ("hold", HOLD_RANGE)):
+                    searches.append({**base, "kind": kind, "pin": pin, "load": loads[0], "state": state,
+                                     "outputs": outputs, "bracket": span})
+            require_legal(cell, entry["choice"]["pulse"], "the pulse-width state")
+            require_legal(cell, {name: 0 for name in cell["data"]}, "every input low after the low pulse")
             for kind, load in (("pulse_low", loads[-1]), ("pulse_high", loads[0])):
-                searches.append({"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]),
-                                 "kind": kind, "pin": "CLK", "slew": slews[0], "load": load,
-                                 "state": entry["clock_rise_state"], "bracket": PULSE_RANGE})
-        for round_number in range(SEARCH_ROUNDS):
-            jobs = []
-            for search in searches:
-                offsets = spread(*search["bracket"]) if round_number == 0 else inner(*search["bracket"])
-                jobs.append({**search, "offsets": offsets, "tag": (search["pin"], round_number)})
-            for search, job, works in zip(searches, jobs, run_all(jobs)):
-                if round_number == 0:
-                    search["bracket"] = first_bracket(job["offsets"], works)
-                else:
-                    search["bracket"] = narrow(*search["bracket"], job["offsets"], works)
+                searches.append({**base, "kind": kind, "pin": "CLK", "load": load, "state": entry["choice"]["pulse"],
+                                 "bracket": PULSE_RANGE})
+        search_rounds(searches, run_all, progress)
         for search in searches:
             entry = results[(search["cell"]["name"], search["corner"]["name"])]
             if search["pin"] == "CLK":
                 entry[search["kind"]] = search["bracket"][1]
             else:
-                entry["inputs"][search["pin"]][search["kind"]] = search["bracket"][1]
+                entry.setdefault("constraints", {}).setdefault(search["pin"], {})[search["kind"]] = \
+                    search["bracket"][1]
 
-    # clock tables need the state of each edge only
     for entry in results.values():
-        rise, fall = entry.pop("clock_rise"), entry.pop("clock_fall")
-        entry["clock"] = {index: [{**{key: value for key, value in rise[index][k].items() if key.startswith("rise")},
-                                   **{key: value for key, value in fall[index][k].items() if key.startswith("fall")}}
-                                  for k in range(len(loads))] for index in range(len(slews))}
+        entry["outputs"] = output_tables(entry["cell"], entry["choice"], entry["groups"], entry.pop("tables"),
+                                         slews, loads)
     return results, slews, loads
 
 
@@ -707,10 +925,12 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--extracted", help="folder of the netlists (default build/extracted)")
+    parser.add_argument("--work", help="folder of the runs (default build/char)")
     args = parser.parse_args(argv)
     from ocdom import liberty
     try:
-        results, slews, loads = characterise(args.cells, args.corners, args.workers)
+        results, slews, loads = characterise(args.cells, args.corners, args.workers, args.extracted, args.work)
         for corner in args.corners:
             entries = [results[(name, corner)] for name in args.cells]
             liberty.write(pathlib.Path(args.out) / f"ocdom_{corner}.lib", corner, entries, slews, loads)

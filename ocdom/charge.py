@@ -206,7 +206,7 @@ class Topology:
         self.inputs = cell["inputs"][1:]
         self.outputs = cell["outputs"]
         self.functions = cell["functions"]
-        self.devices = self.structure.tree + [self.structure.foot]
+        self.devices = self.structure.tree + self.structure.feet
         missing = {device.gate for device in self.structure.tree} - set(self.inputs)
         if missing:
             raise ChargeError(f"{subckt.name}: tree gates {sorted(missing)} are no data inputs")

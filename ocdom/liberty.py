@@ -58,7 +58,6 @@ def cell_area(cell_toml):
 def cell_group(entry):
     cell = entry["cell"]
     toml = tomllib.loads((ROOT / "cells" / cell["name"] / "cell.toml").read_text())
-    output = cell["outputs"][0]
     leakage = entry["leakage"]
     lines = [f"  cell ({cell['name']}) {{",
              f"    area : {number(cell_area(toml))};",
@@ -82,37 +81,44 @@ def cell_group(entry):
                   f"      rise_capacitance : {pf(rise)};",
                   f"      fall_capacitance : {pf(fall)};"]
         if pin != "CLK":
-            data = entry["inputs"][pin]
             for kind in ("setup", "hold"):
                 lines += ["      timing () {",
                           '        related_pin : "CLK";',
                           f"        timing_type : {kind}_rising;",
                           "        fall_constraint (scalar) {",
-                          f'          values ("{ns(data[kind])}");',
+                          f'          values ("{ns(entry["constraints"][pin][kind])}");',
                           "        }",
                           "      }"]
         lines.append("    }")
 
-    # output
-    function = expression(("and", [("pin", "CLK"), cell["functions"][output]]))
-    lines += [f"    pin ({output}) {{",
-              '      direction : "output";',
-              f'      function : "{function}";',
-              "      max_capacitance : 0.3;",
-              "      timing () {",
-              '        related_pin : "CLK";',
-              "        timing_type : rising_edge;"]
-    lines += table("cell_rise", "delay_7x7", entry["clock"], "rise_delay", ns, 8)
-    lines += table("rise_transition", "delay_7x7", entry["clock"], "rise_slew", ns, 8)
+    # outputs
+    for output in cell["outputs"]:
+        if output not in entry["outputs"]:
+            raise LibertyError(f"cell {cell['name']}: no tables for output {output}")
+        lines += output_group(output, cell["functions"][output], entry["outputs"][output])
+    lines.append("  }")
+    return lines
+
+
+def output_group(output, function, tables):
+    clock, inputs = tables["clock"], tables["inputs"]
+    lines = [f"    pin ({output}) {{",
+             '      direction : "output";',
+             f'      function : "{expression(("and", [("pin", "CLK"), function]))}";',
+             "      max_capacitance : 0.3;",
+             "      timing () {",
+             '        related_pin : "CLK";',
+             "        timing_type : rising_edge;"]
+    lines += table("cell_rise", "delay_7x7", clock, "rise_delay", ns, 8)
+    lines += table("rise_transition", "delay_7x7", clock, "rise_slew", ns, 8)
     lines += ["      }",
               "      timing () {",
               '        related_pin : "CLK";',
               "        timing_type : falling_edge;"]
-    lines += table("cell_fall", "delay_7x7", entry["clock"], "fall_delay", ns, 8)
-    lines += table("fall_transition", "delay_7x7", entry["clock"], "fall_slew", ns, 8)
+    lines += table("cell_fall", "delay_7x7", clock, "fall_delay", ns, 8)
+    lines += table("fall_transition", "delay_7x7", clock, "fall_slew", ns, 8)
     lines.append("      }")
-    for pin in cell["data"]:
-        rows = entry["inputs"][pin]["rows"]
+    for pin, rows in inputs.items():
         lines += ["      timing () {",
                   f'        related_pin : "{pin}";',
                   "        timing_sense : positive_unate;",
@@ -122,16 +128,15 @@ def cell_group(entry):
         lines.append("      }")
     lines += ["      internal_power () {",
               '        related_pin : "CLK";']
-    lines += table("rise_power", "energy_7x7", entry["clock"], "rise_energy", pj, 8)
-    lines += table("fall_power", "energy_7x7", entry["clock"], "fall_energy", pj, 8)
+    lines += table("rise_power", "energy_7x7", clock, "rise_energy", pj, 8)
+    lines += table("fall_power", "energy_7x7", clock, "fall_energy", pj, 8)
     lines.append("      }")
-    for pin in cell["data"]:
-        rows = entry["inputs"][pin]["rows"]
+    for pin, rows in inputs.items():
         lines += ["      internal_power () {",
                   f'        related_pin : "{pin}";']
         lines += table("rise_power", "energy_7x7", rows, "rise_energy", pj, 8)
         lines.append("      }")
-    lines += ["    }", "  }"]
+    lines.append("    }")
     return lines
 
 

@@ -158,7 +158,7 @@ class Domino:
     precharge: dict
     keepers: dict
     outputs: dict
-    foot: Device
+    feet: list
     foot_node: str
     tree: list
 
@@ -203,18 +203,19 @@ def domino(subckt, clock="CLK", vdd="VDD", vss="VSS"):
             if node in precharge or node in outputs:
                 keepers.setdefault(node, []).append(device)
 
+    # a foot drawn in fingers is several devices on the same nodes
     feet = [device for device in subckt.devices
             if device.polarity == "n" and device.gate == clock and vss in (device.drain, device.source)]
-    if len(feet) != 1:
-        raise NetlistError(f"{subckt.name}: {len(feet)} clocked foot devices, expected 1")
-    foot = feet[0]
+    nodes = {device.other_end(vss) for device in feet}
+    if len(nodes) != 1:
+        raise NetlistError(f"{subckt.name}: clocked foot devices on {len(nodes)} nodes, expected one foot node")
 
     tree = [device for device in subckt.devices
             if device.polarity == "n" and device.gate != clock and device.gate in subckt.ports
             and vss not in (device.drain, device.source)]
     if not tree:
         raise NetlistError(f"{subckt.name}: no n-tree device")
-    return Domino(clock, vdd, vss, dynamic, precharge, keepers, outputs, foot, foot.other_end(vss), tree)
+    return Domino(clock, vdd, vss, dynamic, precharge, keepers, outputs, feet, nodes.pop(), tree)
 
 
 # edited copies

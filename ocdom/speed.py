@@ -1,28 +1,110 @@
 """Evaluate delays of our cells beside the worst edge of their static equivalents.
 
-Both Liberty files use the kit's 7 by 7 indices, so a point is a pair of table indices.
-A static equivalent of two cells (an AND-OR-invert and an inverter) is timed stage by
-stage, with the second stage's input as the first one's load and the first stage's
-output slew as the second one's input, interpolated in the kit's tables. Prints a
-Markdown table.
+The static side is read from the kit's Liberty stage by stage. Each stage's output slew is the next
+stage's input slew, and each intermediate output carries the next stage's pin plus the row's branch
+load. The speed bench simulates the domino side on the netlist that signoff hands it, over two clock
+cycles so that every node starts from a real discharge and precharge, and prints its slowest
+evaluate delay as a percentage of the static worst edge. Without the word `bench`, the module prints
+our Liberty beside the kit's at two grid points as a Markdown table.
 """
 
 import argparse
+import dataclasses
+import itertools
+import os
 import pathlib
 import sys
 import tomllib
 
-from ocdom import liberty
-from ocdom.characterise import KIT_LIBERTY
+from ocdom import charge, liberty
+from ocdom import netlist as nl
+from ocdom.cell import CellError, evaluate, legal_rule, parse_expression, read_cell
+from ocdom.characterise import KIT_LIBERTY, CharacterisationError, crossing, pwl, ramp_time, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_LIB = KIT_LIBERTY.parent
 KIT_CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 
+# the rows' point
+SLEW = 96.6e-12
+LOAD = 23.4e-15
+DRIVE_2_LOAD = 180e-15
+
+# thresholds the bench measures at, which the kit's Liberty must share
+KIT_THRESHOLDS = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+                  "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+                  "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
+                  "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80}
+VDD_TOLERANCE = 1e-3
+
+# two clock cycles, s
+# The precharge is long because the foot node charges slowly through the inputs that are on,
+# and the evaluation after a longer precharge is slower. CLK to G4 of the ocd_modl4_1 schematic
+# at ss took 715.7 ps after 2 ns of precharge, 717.0 ps after 10 ns and 718.0 ps after 40 ns.
+CLOCK_RISES = (1.0e-9, 15.0e-9)
+CLOCK_FALL = 5.0e-9
+INPUT_LAG = 0.5e-9
+INPUT_FALL_LAG = 0.3e-9
+LOW_WINDOW = 0.5e-9
+STOP = 19.0e-9
+STEP = 5e-12
+DELAY_LEVEL = 0.5
+LOW_OK = 0.1
+
+OUTPUT_EDGES = {"positive_unate": {"rise": ("rise",), "fall": ("fall",)},
+                "negative_unate": {"rise": ("fall",), "fall": ("rise",)},
+                "non_unate": {"rise": ("rise", "fall"), "fall": ("rise", "fall")}}
+
+
+class SpeedError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    """What a speed row fixes beyond its cell and the cell's static equivalent.
+
+    output and inputs default to the cell's only output and all its data inputs, and state holds
+    side inputs at fixed levels. entry and static_state pick the static arc of every stage (None
+    for the worst input), and branch names a kit cell whose largest input every intermediate
+    static output and every unmeasured domino output also drives.
+    """
+    output: str | None = None
+    inputs: tuple | None = None
+    state: dict = dataclasses.field(default_factory=dict)
+    entry: str | None = None
+    static_state: dict | None = None
+    branch: str | None = None
+    load: float = LOAD
+
+
+CARRY_STATE = {**{f"PROP{bit}": 1 for bit in range(1, 5)}, **{f"GEN{bit}": 0 for bit in range(1, 5)}}
+
+ROWS = {
+    "ocd_modl4_1": Row(output="G4", inputs=("CI",), state=CARRY_STATE, entry="A1",
+                       static_state={"A2": 1, "B1": 0}, branch="sg13g2_xor2_1"),
+    "ocd_dand2_2": Row(load=DRIVE_2_LOAD),
+    "ocd_dor4_2": Row(load=DRIVE_2_LOAD),
+}
+
+
+# Liberty tables
 
 def index_values(library, template):
     group = library.one("lu_table_template", template)
     return [[float(value) for value in group.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
+
+
+def table_grid(library, table, grid=None):
+    """A table's own indices, else the given grid, else its template's."""
+    if "index_1" in table.attributes and "index_2" in table.attributes:
+        try:
+            return [[float(value) for value in table.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
+        except ValueError:
+            raise liberty.LibertyError(f"{table.kind}: indices are not numbers") from None
+    if grid is not None:
+        return grid
+    return index_values(library, table.args[0])
 
 
 def interpolate(table, index_1, index_2, x, y):
@@ -33,6 +115,10 @@ def interpolate(table, index_1, index_2, x, y):
                 return k
         return len(index) - 2
 
+    if len(index_1) < 2 or len(index_2) < 2 or len(table) != len(index_1) or \
+            any(len(row) != len(index_2) for row in table):
+        raise liberty.LibertyError(f"a {len(table)}-row table does not fit its "
+                                   f"{len(index_1)} by {len(index_2)} indices")
     i, j = locate(index_1, x), locate(index_2, y)
     tx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
     ty = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
@@ -41,55 +127,131 @@ def interpolate(table, index_1, index_2, x, y):
     return low + (high - low) * tx
 
 
-def arcs(library, name):
-    """Every combinational arc of a static cell: (sense, {edge: (delay, transition)} tables)."""
+def when_holds(timing, state):
+    """False only where the arc's `when` contradicts the side state; a pin it leaves out may be either."""
+    text = timing.attributes.get("when")
+    if not text or not state:
+        return True
+    try:
+        return bool(evaluate(parse_expression(text.replace("*", "&").replace("+", "|")), state))
+    except CellError as error:
+        raise liberty.LibertyError(f"when {text!r}: {error}") from None
+    except KeyError:
+        return True
+
+
+def arcs(library, name, pin=None, state=None):
+    """Combinational arcs of a static cell, from one input or all: (sense, {edge: (delay, transition)} tables)."""
     cell = library.one("cell", name)
     found = []
-    for pin in cell.find("pin"):
-        for timing in pin.find("timing"):
+    for output in cell.find("pin"):
+        for timing in output.find("timing"):
             if timing.attributes.get("timing_type", "combinational") != "combinational":
+                continue
+            if pin is not None and timing.attributes.get("related_pin") != pin:
+                continue
+            if not when_holds(timing, state):
                 continue
             tables = {}
             for edge in ("rise", "fall"):
                 if timing.find(f"cell_{edge}"):
-                    tables[edge] = (liberty.values(timing.one(f"cell_{edge}")),
-                                    liberty.values(timing.one(f"{edge}_transition")))
+                    tables[edge] = (timing.one(f"cell_{edge}"), timing.one(f"{edge}_transition"))
             found.append((timing.attributes.get("timing_sense", "positive_unate"), tables))
     if not found:
-        raise liberty.LibertyError(f"cell {name}: no combinational arc")
+        raise liberty.LibertyError(f"cell {name}: no combinational arc" + (f" from {pin}" if pin else ""))
     return found
 
 
-def input_capacitance(library, name):
+def input_capacitance(library, name, pin=None):
+    """One input's capacitance, or the largest of the cell's inputs, in the Liberty's unit."""
     cell = library.one("cell", name)
-    values = [float(pin.attributes["capacitance"]) for pin in cell.find("pin")
-              if pin.attributes.get("direction") == "input"]
+    pins = [cell.one("pin", pin)] if pin is not None else \
+        [group for group in cell.find("pin") if group.attributes.get("direction") == "input"]
+    try:
+        values = [float(group.attributes["capacitance"]) for group in pins]
+    except (KeyError, ValueError):
+        raise liberty.LibertyError(f"cell {name}: an input without a capacitance") from None
     if not values:
         raise liberty.LibertyError(f"cell {name}: no input capacitance")
     return max(values)
 
 
+def largest_input(library, name):
+    cell = library.one("cell", name)
+    pins = [group.args[0] for group in cell.find("pin") if group.attributes.get("direction") == "input"]
+    if not pins:
+        raise liberty.LibertyError(f"cell {name}: no input")
+    return max(pins, key=lambda pin: input_capacitance(library, name, pin))
+
+
+def static_edges(library, stages, slew, load, grid=None, branch=0.0):
+    """Largest rise and fall delay at the end of a chain of (cell, entry pin, side state) stages.
+
+    An entry of None takes every input's arcs. Each intermediate output carries the next stage's
+    entry pin (its largest input for None) plus branch. Units are the Liberty's.
+    """
+    paths = [(0.0, slew, edge) for edge in ("rise", "fall")]
+    for position, (name, pin, state) in enumerate(stages):
+        if position == len(stages) - 1:
+            stage_load = load
+        else:
+            following, following_pin, _ = stages[position + 1]
+            stage_load = input_capacitance(library, following, following_pin) + branch
+        following_paths = []
+        for delay, transition, edge in paths:
+            for sense, tables in arcs(library, name, pin, state):
+                if sense not in OUTPUT_EDGES:
+                    raise liberty.LibertyError(f"cell {name}: timing_sense {sense!r}")
+                for out_edge in OUTPUT_EDGES[sense][edge]:
+                    if out_edge not in tables:
+                        continue
+                    delays, transitions = tables[out_edge]
+                    try:
+                        stage_delay = interpolate(liberty.values(delays), *table_grid(library, delays, grid),
+                                                  transition, stage_load)
+                        stage_slew = interpolate(liberty.values(transitions), *table_grid(library, transitions, grid),
+                                                 transition, stage_load)
+                    except liberty.LibertyError as error:
+                        where = f"cell {name}, {out_edge} from {pin or 'any input'}"
+                        raise liberty.LibertyError(f"{where}: {error}") from None
+                    following_paths.append((delay + stage_delay, stage_slew, out_edge))
+        if not following_paths:
+            raise liberty.LibertyError(f"cell {name}: no arc carries the chain on")
+        paths = following_paths
+    edges = {}
+    for delay, _, edge in paths:
+        edges[edge] = max(edges.get(edge, delay), delay)
+    return edges
+
+
 def static_worst(library, names, slew, load, grid):
-    """Largest rise or fall delay through a chain of static cells, each driving the next."""
+    """Largest rise or fall delay through a chain of static cells, each driving the next at its worst input."""
     if isinstance(names, str):
         names = [names]
-    index_1, index_2 = grid
-    paths = [(0.0, slew, edge) for edge in ("rise", "fall")]
-    for position, name in enumerate(names):
-        stage_load = load if position == len(names) - 1 else input_capacitance(library, names[position + 1])
-        following = []
-        for delay, transition, edge in paths:
-            for sense, tables in arcs(library, name):
-                out_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-                if out_edge not in tables:
-                    continue
-                delays, transitions = tables[out_edge]
-                following.append((delay + interpolate(delays, index_1, index_2, transition, stage_load),
-                                  interpolate(transitions, index_1, index_2, transition, stage_load),
-                                  out_edge))
-        paths = following
-    return max(delay for delay, _, _ in paths)
+    return max(static_edges(library, [(name, None, None) for name in names], slew, load, grid).values())
 
+
+def row_stages(equivalent, row):
+    names = [equivalent] if isinstance(equivalent, str) else list(equivalent)
+    return [(name, row.entry, row.static_state) for name in names]
+
+
+def check_kit_library(library, vdd):
+    """The kit's Liberty must be in ns and pF, at the bench's thresholds and at the corner's supply."""
+    attributes = library.attributes
+    capacitance_unit = [part.lower() for part in attributes.get("capacitive_load_unit", [])]
+    if attributes.get("time_unit") != "1ns" or capacitance_unit != ["1", "pf"]:
+        raise liberty.LibertyError(f"library {library.args[0]}: expected time in 1ns and capacitance in 1 pf")
+    for name, expected in KIT_THRESHOLDS.items():
+        if name not in attributes or float(attributes[name]) != expected:
+            raise liberty.LibertyError(f"library {library.args[0]}: {name} is {attributes.get(name)}, "
+                                       f"expected {expected}")
+    if "nom_voltage" not in attributes or abs(float(attributes["nom_voltage"]) - vdd) > VDD_TOLERANCE:
+        raise liberty.LibertyError(f"library {library.args[0]}: nom_voltage {attributes.get('nom_voltage')} "
+                                   f"is not the corner's {vdd:g} V")
+
+
+# the table of Liberty against Liberty
 
 def domino_delays(library, name, slew_index, load_index):
     """Slowest data input to Z rise, and CLK to Z rise."""
@@ -136,7 +298,277 @@ def markdown(table):
     return "\n".join(lines)
 
 
+# choices and limits of the bench
+
+def worst(values):
+    """The (name, value) with the largest value; on a tie the first."""
+    if not values:
+        raise SpeedError("no value to choose from")
+    return max(values.items(), key=lambda item: item[1])
+
+
+def slowest_to(delays, output):
+    """The (pin, delay) of the slowest pin, CLK included, to one output; delays are keyed by (pin, output)."""
+    return worst({pin: delay for (pin, to), delay in delays.items() if to == output})
+
+
+def ratio_pct(domino, static):
+    if static <= 0:
+        raise SpeedError(f"static delay of {static:g} s is not positive")
+    return domino / static * 100
+
+
+def started_low(level, vdd):
+    return level <= LOW_OK * vdd
+
+
+# domino paths
+
+@dataclasses.dataclass
+class Path:
+    """One copy of the cell in the deck: the pin that rises, every data input's final level, the outputs it times."""
+    pin: str
+    state: dict
+    outputs: list
+
+
+def domino_paths(cell, row, rule):
+    """The CLK path of every true legal state and the input path of every sensitising one, within the row."""
+    data = cell["inputs"][1:]
+    functions = cell["functions"]
+    output = row.output or cell["outputs"][0]
+    timed = row.inputs or data
+    unknown = [pin for pin in list(row.state) + list(timed) if pin not in data]
+    if output not in functions or unknown:
+        raise SpeedError(f"{cell['name']}: the row names {', '.join(unknown) or output}, not a pin of the cell")
+    if row.output is None and len(cell["outputs"]) != 1:
+        raise SpeedError(f"{cell['name']}: a row of a cell with several outputs must name one")
+
+    def legal(state):
+        return rule is None or evaluate(rule, state)
+
+    free = [pin for pin in data if pin not in row.state]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(free)):
+        state = {**row.state, **dict(zip(free, bits))}
+        if not legal(state) or not evaluate(functions[output], state):
+            continue
+        found.append(Path("CLK", state, [name for name in cell["outputs"] if evaluate(functions[name], state)]))
+        for pin in timed:
+            before = {**state, pin: 0}
+            if state[pin] and legal(before) and not evaluate(functions[output], before):
+                rising = [name for name in cell["outputs"]
+                          if evaluate(functions[name], state) and not evaluate(functions[name], before)]
+                found.append(Path(pin, state, rising))
+    if not any(path.pin == "CLK" for path in found):
+        raise SpeedError(f"{cell['name']}: no legal state in the row makes {output} true")
+    return found
+
+
+# bench context
+
+class Context:
+    """What signoff gives a command bench, or its stand-in outside signoff."""
+
+    def __init__(self, cell, corner_name=None, netlist=None, work=None, kit_liberty=None):
+        path = ROOT / "cells" / cell / "cell.toml"
+        try:
+            self.cell = read_cell(path)
+            self.rule = legal_rule(cell)
+            self.equivalent = tomllib.loads(path.read_text()).get("static_equivalent")
+        except (CellError, OSError, tomllib.TOMLDecodeError) as error:
+            raise SpeedError(f"{cell}: {error}") from None
+        if not self.equivalent:
+            raise SpeedError(f"{path}: no static_equivalent")
+        if "SIGNOFF_NETLIST" in os.environ:
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "speed"
+        else:
+            corner = charge.read_corner(corner_name or "tt")
+            self.netlist = pathlib.Path(netlist).resolve() if netlist else \
+                ROOT / "build" / "extracted" / f"{cell}.spice"
+            self.header = charge.default_header(corner)
+            self.vdd = corner["vdd"]
+            self.corner = corner["name"]
+            self.folder = pathlib.Path(work) if work else ROOT / "build" / "bench" / f"{cell}_{self.corner}" / "speed"
+        if kit_liberty is None:
+            if self.corner not in KIT_CORNERS:
+                raise SpeedError(f"no kit Liberty for corner {self.corner!r}")
+            kit_liberty = KIT_LIB / KIT_CORNERS[self.corner]
+        self.kit_liberty = pathlib.Path(kit_liberty)
+        self.subckt = nl.read_subckt(self.netlist, cell)
+        self.row = ROWS.get(cell, Row())
+
+
+# static side
+
+def static_side(context, library):
+    """Rise and fall of the static chain in s, and the branch load in F."""
+    row = context.row
+    branch = input_capacitance(library, row.branch, largest_input(library, row.branch)) if row.branch else 0.0
+    edges = static_edges(library, row_stages(context.equivalent, row), SLEW * 1e9, row.load * 1e12, branch=branch)
+    if set(edges) != {"rise", "fall"}:
+        raise liberty.LibertyError(f"the static chain has no {'rise' if 'rise' not in edges else 'fall'} edge")
+    return {edge: value * 1e-9 for edge, value in edges.items()}, branch * 1e-12
+
+
+# domino side
+
+def clock_points():
+    ramp = ramp_time(SLEW)
+    first, second = CLOCK_RISES
+    return [(0.0, 0), (first, 0), (first + ramp, 1), (CLOCK_FALL, 1), (CLOCK_FALL + ramp, 0),
+            (second, 0), (second + ramp, 1)]
+
+
+def input_points():
+    ramp = ramp_time(SLEW)
+    first, second = CLOCK_RISES
+    fall = CLOCK_FALL + INPUT_FALL_LAG
+    return [(0.0, 0), (first + INPUT_LAG, 0), (first + INPUT_LAG + ramp, 1), (fall, 1), (fall + ramp, 0),
+            (second + INPUT_LAG, 0), (second + INPUT_LAG + ramp, 1)]
+
+
+def domino_deck(context, paths, loads):
+    cell, vdd = context.cell, context.vdd
+    lines = [f"* {cell['name']} evaluate delays over two clock cycles", context.header.rstrip(),
+             f".include {context.netlist}", f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0",
+             f"Vclk clk 0 {pwl(clock_points(), vdd)}"]
+    columns = ["v(clk)"]
+    for index, path in enumerate(paths):
+        tag = f"p{index}"
+        nets = {"VDD": "vdd", "VSS": "vss", "CLK": "clk"}
+        for pin in cell["inputs"][1:]:
+            if pin == path.pin:
+                nets[pin] = f"{tag}_{pin.lower()}"
+                lines.append(f"V{tag}_{pin.lower()} {nets[pin]} 0 {pwl(input_points(), vdd)}")
+                columns.append(f"v({nets[pin]})")
+            else:
+                nets[pin] = "vdd" if path.state[pin] else "vss"
+        for output in cell["outputs"]:
+            nets[output] = f"{tag}_{output.lower()}"
+            lines.append(f"C{tag}_{output.lower()} {nets[output]} 0 {loads[output]:.6e}")
+            columns.append(f"v({nets[output]})")
+        missing = [port for port in context.subckt.ports if port not in nets]
+        if missing:
+            raise SpeedError(f"{context.netlist}: port {', '.join(missing)} of {cell['name']} is not a pin of the cell")
+        lines.append(f"X{tag} {' '.join(nets[port] for port in context.subckt.ports)} {cell['name']}")
+    lines += [".option rshunt=1e13", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP:.1e} {STOP:.3e} 0 {STEP:.1e}", f"wrdata waves.txt {' '.join(columns)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def highest_in(times, values, start, stop):
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise SpeedError(f"no sample between {start:g} and {stop:g} s")
+    return max(inside)
+
+
+def path_delay(times, trigger, output, vdd, trigger_start, name):
+    """Delay from the trigger's measured rise to the output's, after a real first evaluation and precharge."""
+    level = DELAY_LEVEL * vdd
+    first, second = CLOCK_RISES
+    discharged = crossing(times, output, level, rising=True, after=first)
+    if discharged is None or discharged > CLOCK_FALL:
+        raise SpeedError(f"{name}: the output did not rise in the first evaluation")
+    before = highest_in(times, output, second - LOW_WINDOW, trigger_start)
+    if not started_low(before, vdd):
+        raise SpeedError(f"{name}: the output was at {before:.3f} V before the measured edge, not precharged low")
+    start = crossing(times, trigger, level, rising=True, after=trigger_start)
+    if start is None:
+        raise SpeedError(f"{name}: the input never rose in the measured cycle")
+    end = crossing(times, output, level, rising=True, after=start)
+    if end is None:
+        raise SpeedError(f"{name}: the output never rose in the measured cycle")
+    return end - start
+
+
+def ngspice_complaint(folder):
+    """The first error line of a failed run, to go after its message."""
+    try:
+        lines = (pathlib.Path(folder) / "ngspice.out").read_text().splitlines()
+    except OSError:
+        return ""
+    found = [line.strip() for line in lines if "error" in line.lower()]
+    return f" ({found[0]})" if found else ""
+
+
+def domino_side(context, branch):
+    """The delay in s from each timed pin to each output, the worst over the pin's side states."""
+    cell, row = context.cell, context.row
+    paths = domino_paths(cell, row, context.rule)
+    measured = row.output or cell["outputs"][0]
+    other = branch if row.branch else row.load
+    loads = {output: row.load if output == measured else other for output in cell["outputs"]}
+    try:
+        waves = run_ngspice(context.folder, domino_deck(context, paths, loads))
+    except CharacterisationError as error:
+        raise SpeedError(f"{error}{ngspice_complaint(context.folder)}") from None
+    times = waves["time"]
+    delays = {}
+    for index, path in enumerate(paths):
+        tag = f"p{index}"
+        if path.pin == "CLK":
+            trigger, start = waves["v(clk)"], CLOCK_RISES[1]
+        else:
+            trigger, start = waves[f"v({tag}_{path.pin.lower()})"], CLOCK_RISES[1] + INPUT_LAG
+        for output in path.outputs:
+            delay = path_delay(times, trigger, waves[f"v({tag}_{output.lower()})"], context.vdd, start,
+                               f"{path.pin} to {output} with {path.state}")
+            key = (path.pin, output)
+            delays[key] = max(delays.get(key, delay), delay)
+    return delays
+
+
+def speed_bench(context):
+    library = liberty.read(context.kit_liberty)
+    check_kit_library(library, context.vdd)
+    static, branch = static_side(context, library)
+    delays = domino_side(context, branch)
+
+    _, domino = slowest_to(delays, context.row.output or context.cell["outputs"][0])
+    _, static_worst_edge = worst(static)
+    figures = [("ratio_pct", ratio_pct(domino, static_worst_edge)), ("domino_ps", domino * 1e12),
+               ("static_ps", static_worst_edge * 1e12), ("static_rise_ps", static["rise"] * 1e12),
+               ("static_fall_ps", static["fall"] * 1e12)]
+    if context.row.branch:
+        figures.append(("branch_ff", branch * 1e15))
+    for (pin, output), delay in sorted(delays.items(), key=lambda item: (item[0][0] != "CLK", item[0])):
+        figures.append((f"{pin.lower()}_{output.lower()}_ps", delay * 1e12))
+    return figures
+
+
+def bench_main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m ocdom.speed bench")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", help="outside signoff: the corner of signoff/ocdom.limits.toml")
+    parser.add_argument("--netlist", help="outside signoff: the cell's netlist (default build/extracted/CELL.spice)")
+    parser.add_argument("--work", help="outside signoff: the run folder")
+    parser.add_argument("--liberty", help="the kit's Liberty (default the corner's own)")
+    args = parser.parse_args(argv)
+    try:
+        context = Context(args.cell, args.corner, args.netlist, args.work, args.liberty)
+        figures = speed_bench(context)
+    except (SpeedError, liberty.LibertyError, CharacterisationError, charge.ChargeError, nl.NetlistError,
+            OSError) as error:
+        print(f"ocdom.speed: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:  # garbled Liberty numbers and ngspice waveforms
+        print(f"ocdom.speed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["bench"]:
+        return bench_main(argv[1:])
     parser = argparse.ArgumentParser(prog="python3 -m ocdom.speed")
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--corners", nargs="+", default=["tt", "ss"])

@@ -5,6 +5,7 @@ import pytest
 
 from ocdom import characterise as ch
 from ocdom import liberty, speed
+from ocdom.cell import parse_expression
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -27,7 +28,7 @@ def test_slowest_fails_without_a_delay():
 def test_side_states_of_an_or():
     cell = ch.load_cell("ocd_dor4_1")
     assert ch.sensitising_states(cell, "Z", "B") == [{"A": 0, "C": 0, "D": 0}]
-    assert len(ch.states_where(cell, "Z", True)) == 15
+    assert len(ch.clock_candidates(cell)) == 15
 
 
 # constraint search
@@ -145,3 +146,262 @@ def test_chained_static_path_adds_the_stages():
     library = liberty.read(CASES / "chain.lib")
     # inverting first stage: its rise (0.2) feeds the second stage's fall (0.1), its fall (0.05) the rise (0.4)
     assert speed.static_worst(library, ["first", "second"], 0.1, 0.1, ([0.1, 0.2], [0.1, 0.2])) == pytest.approx(0.45)
+
+
+# cells with several outputs and a legal rule
+
+def small_cell(functions, legal=None, data=("A", "B", "C")):
+    cell = {"name": "ocd_small", "inputs": ["CLK", *data], "data": list(data), "outputs": list(functions),
+            "functions": {output: parse_expression(text) for output, text in functions.items()},
+            "legal": parse_expression(legal) if legal else None}
+    return cell
+
+
+def test_carry_has_32_arcs():
+    cell = ch.load_cell("ocd_modl4_1")
+    assert ch.reached(cell, "CI") == ["G1", "G2", "G3", "G4"]
+    assert ch.reached(cell, "GEN3") == ["G3", "G4"]
+    assert ch.reached(cell, "PROP4") == ["G4"]
+    assert 2 * len(cell["outputs"]) + sum(len(ch.reached(cell, pin)) for pin in cell["data"]) == 32
+
+
+def test_carry_side_states_keep_the_legal_rule():
+    cell = ch.load_cell("ocd_modl4_1")
+    clock = ch.clock_candidates(cell)
+    assert len(clock) == 138
+    assert all(ch.is_legal(cell, state) for state in clock)
+    counts = {pin: len(ch.input_candidates(cell, pin)) for pin in cell["data"]}
+    assert counts == {"CI": 27, "GEN1": 54, "GEN2": 54, "GEN3": 54, "GEN4": 54,
+                      "PROP1": 27, "PROP2": 27, "PROP3": 27, "PROP4": 27}
+    for pin in cell["data"]:
+        for state in ch.input_candidates(cell, pin):
+            assert ch.is_legal(cell, {**state, pin: 0}) and ch.is_legal(cell, {**state, pin: 1})
+    assert all(state["PROP1"] == 0 for state in ch.sensitising_states(cell, "G1", "GEN1"))
+    assert ch.sensitising_states(cell, "G4", "CI") == [{"GEN1": 0, "GEN2": 0, "GEN3": 0, "GEN4": 0,
+                                                         "PROP1": 1, "PROP2": 1, "PROP3": 1, "PROP4": 1}]
+
+
+def test_sensitising_state_just_past_the_rule_is_left_out():
+    # B = 1, C = 0 would let A switch Z, but A and B may not be high together
+    cell = small_cell({"Z": "A | B & C"}, "!(A & B)")
+    assert ch.sensitising_states(cell, "Z", "A") == [{"B": 0, "C": 0}, {"B": 0, "C": 1}]
+    cell["legal"] = None
+    assert ch.sensitising_states(cell, "Z", "A") == [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}]
+
+
+def test_pin_that_switches_only_illegally_fails():
+    cell = small_cell({"Z": "A & B | C"}, "!(A & B)")
+    with pytest.raises(ch.CharacterisationError, match="no legal state lets A switch Z"):
+        ch.input_candidates(cell, "A")
+
+
+def test_extreme_states():
+    low, high = ch.extreme_states(ch.load_cell("ocd_dor4_1"))
+    assert low == {"A": 0, "B": 0, "C": 0, "D": 0} and high == {"A": 1, "B": 1, "C": 1, "D": 1}
+    cell = ch.load_cell("ocd_modl4_1")
+    low, high = ch.extreme_states(cell)
+    assert not any(low.values())
+    assert high == {"CI": 1, "GEN1": 1, "GEN2": 1, "GEN3": 1, "GEN4": 1,
+                    "PROP1": 0, "PROP2": 0, "PROP3": 0, "PROP4": 0}
+    assert [state["CLK"] for state in ch.leakage_states(cell)] == [0, 0, 1, 1]
+    # dual rails: the fewest and the most high are the same count, so first and last differ
+    low, high = ch.extreme_states(small_cell({"Z": "A & C"}, "(A ^ B) & (C ^ D)", ("A", "B", "C", "D")))
+    assert low == {"A": 0, "B": 1, "C": 0, "D": 1} and high == {"A": 1, "B": 0, "C": 1, "D": 0}
+
+
+def test_no_legal_state_fails():
+    with pytest.raises(ch.CharacterisationError, match="no input state"):
+        ch.extreme_states(small_cell({"Z": "A"}, "A & !A"))
+    with pytest.raises(ch.CharacterisationError, match="no legal state makes an output true"):
+        ch.clock_candidates(small_cell({"Z": "A & B"}, "!(A & B)"))
+
+
+@pytest.mark.parametrize("rule, message", [
+    ("!(GEN1 & PROP1", "ends early"),
+    ("!(GEN5 & PROP1)", "GEN5, not a data input"),
+])
+def test_bad_legal_rule_fails(tmp_path, rule, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(f'[[cell]]\nname = "ocd_modl4_1"\nlegal = "{rule}"\n')
+    with pytest.raises(ch.CharacterisationError, match=message):
+        ch.load_cell("ocd_modl4_1", limits)
+
+
+# choice of side states over several outputs
+
+TWO = {"Y": "A", "Z": "A & B"}
+
+
+def two_output_answers(y_low, y_high, z_high):
+    """State-run answers of Y = A, Z = A & B: CLK in both states of B, A with B low and high."""
+    clock = [({"A": 1, "B": 0}, {"Y": 100e-12}, {"Y": 60e-12}),
+             ({"A": 1, "B": 1}, {"Y": 110e-12, "Z": 130e-12}, {"Y": 50e-12, "Z": 70e-12})]
+    inputs = {"A": [({"B": 0}, {"Y": y_low}, {}), ({"B": 1}, {"Y": y_high, "Z": z_high}, {})],
+              "B": [({"A": 1}, {"Z": 90e-12}, {})]}
+    return clock, inputs
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choose_states_takes_the_slowest_in_either_order(reverse):
+    cell = small_cell(TWO, data=("A", "B"))
+    clock, inputs = two_output_answers(150e-12, 120e-12, 200e-12)
+    if reverse:
+        clock, inputs = clock[::-1], {pin: answer[::-1] for pin, answer in inputs.items()}
+    choice = ch.choose_states(cell, clock, inputs)
+    assert choice["rise"] == {"Y": {"A": 1, "B": 1}, "Z": {"A": 1, "B": 1}}
+    assert choice["fall"] == {"Y": {"A": 1, "B": 0}, "Z": {"A": 1, "B": 1}}
+    assert choice["pulse"] == {"A": 1, "B": 1}
+    assert choice["arcs"]["A"] == {"Y": {"B": 0}, "Z": {"B": 1}}
+    # the slowest arc of A is to Z, and in its state A switches both outputs
+    assert choice["constraints"]["A"] == ({"B": 1}, ["Y", "Z"])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_constraint_state_follows_the_slowest_arc(reverse):
+    cell = small_cell(TWO, data=("A", "B"))
+    clock, inputs = two_output_answers(250e-12, 120e-12, 200e-12)
+    if reverse:
+        inputs = {pin: answer[::-1] for pin, answer in inputs.items()}
+    choice = ch.choose_states(cell, clock, inputs)
+    assert choice["constraints"]["A"] == ({"B": 0}, ["Y"])
+
+
+def test_state_run_without_a_delay_fails():
+    cell = small_cell(TWO, data=("A", "B"))
+    clock, inputs = two_output_answers(150e-12, 120e-12, 200e-12)
+    inputs["A"][1][1]["Z"] = float("nan")
+    with pytest.raises(ch.CharacterisationError, match="no delay"):
+        ch.choose_states(cell, clock, inputs)
+
+
+def test_table_decks_are_shared_between_arcs_of_one_state():
+    cell = small_cell(TWO, data=("A", "B"))
+    clock, inputs = two_output_answers(150e-12, 120e-12, 200e-12)
+    groups = ch.table_groups(cell, ch.choose_states(cell, clock, inputs))
+    assert groups == [("CLK", {"A": 1, "B": 1}), ("CLK", {"A": 1, "B": 0}),
+                      ("A", {"B": 0}), ("A", {"B": 1}), ("B", {"A": 1})]
+    clock, inputs = two_output_answers(110e-12, 120e-12, 200e-12)
+    groups = ch.table_groups(cell, ch.choose_states(cell, clock, inputs))
+    assert ("A", {"B": 0}) not in groups and ("A", {"B": 1}) in groups
+
+
+def test_shared_energy():
+    energy, load, vdd = 1.234567e-13, 2.3e-15, 1.2
+    assert ch.shared_energy(energy, 1, load, vdd) == energy - load * vdd ** 2
+    assert ch.shared_energy(energy, 4, load, vdd) == pytest.approx(energy / 4 - load * vdd ** 2)
+    with pytest.raises(ch.CharacterisationError):
+        ch.shared_energy(energy, 0, load, vdd)
+
+
+# Liberty of a cell with several outputs
+
+def carry_entry(cell, slews, loads):
+    row = {"rise_delay": 1e-10, "rise_slew": 5e-11, "rise_energy": 1e-15,
+           "fall_delay": 8e-11, "fall_slew": 4e-11, "fall_energy": 2e-15}
+    table = {index: [dict(row) for _ in loads] for index in range(len(slews))}
+    low, high = ch.extreme_states(cell)
+    return {"cell": cell, "corner": {"name": "tt", "vdd": 1.2, "temp": 25.0},
+            "capacitance": {pin: (1e-15, 1e-15) for pin in cell["inputs"]},
+            "leakage": [({"CLK": 0, **low}, 1e-11), ({"CLK": 1, **high}, 2e-11)],
+            "pulse_low": 7e-11, "pulse_high": 8e-11,
+            "constraints": {pin: {"setup": -5e-11, "hold": 6e-11} for pin in cell["data"]},
+            "outputs": {output: {"clock": table,
+                                 "inputs": {pin: table for pin in cell["data"] if output in ch.reached(cell, pin)}}
+                        for output in cell["outputs"]}}
+
+
+def test_liberty_of_the_carry_has_every_arc_once(tmp_path):
+    cell = ch.load_cell("ocd_modl4_1")
+    slews, loads = ch.read_kit_indices()
+    path = tmp_path / "ocdom_tt.lib"
+    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads)
+    group = liberty.read(path).one("cell", "ocd_modl4_1")
+    arcs = 0
+    for output in cell["outputs"]:
+        pin = group.one("pin", output)
+        assert pin.attributes["function"].startswith("CLK&(")
+        for edge in ("rising_edge", "falling_edge"):
+            liberty.arc(group, output, "CLK", edge)
+        related = [timing.attributes["related_pin"] for timing in pin.find("timing")
+                   if timing.attributes.get("timing_type") == "combinational"]
+        assert related == [name for name in cell["data"] if output in ch.reached(cell, name)]
+        arcs += len(pin.find("timing"))
+    assert arcs == 32
+    with pytest.raises(liberty.LibertyError):
+        liberty.arc(group, "G1", "GEN2", "combinational")
+    assert group.one("pin", "G4").attributes["function"] == \
+        "CLK&(GEN4|PROP4&GEN3|PROP4&PROP3&GEN2|PROP4&PROP3&PROP2&GEN1|PROP4&PROP3&PROP2&PROP1&CI)"
+
+
+def test_liberty_writer_fails_on_a_missing_output(tmp_path):
+    cell = ch.load_cell("ocd_modl4_1")
+    slews, loads = ch.read_kit_indices()
+    entry = carry_entry(cell, slews, loads)
+    del entry["outputs"]["G3"]
+    with pytest.raises(liberty.LibertyError, match="no tables for output G3"):
+        liberty.write(tmp_path / "ocdom_tt.lib", "tt", [entry], slews, loads)
+    assert not (tmp_path / "ocdom_tt.lib").exists()
+
+
+def test_state_decks_split_past_the_copy_limit():
+    states = [{"A": number} for number in range(138)]
+    decks = ch.in_decks(states)
+    assert [len(deck) for deck in decks] == [20, 20, 20, 20, 20, 20, 18]
+    assert [state for deck in decks for state in deck] == states
+    assert ch.in_decks(states[:20]) == [states[:20]]
+    assert [len(deck) for deck in ch.in_decks(states[:21])] == [20, 1]
+    assert ch.in_decks([]) == []
+
+
+# constraint span
+
+def test_moved_span_follows_the_boundary_either_way():
+    offsets = [-0.5, 0.0, 0.5]
+    assert ch.moved_span(offsets, [True, True, True]) == (-1.5, -0.5)
+    assert ch.moved_span(offsets, [False, False, False]) == (0.5, 1.5)
+    assert ch.moved_span(offsets, [False, True, True]) is None
+    assert ch.moved_span(offsets, [False, False, True]) is None
+
+
+def test_moved_span_stops_at_the_floor():
+    assert ch.moved_span([1.0, 1.5, 2.0], [True, True, True], floor=0.0) == (0.0, 1.0)
+    with pytest.raises(ch.CharacterisationError, match="works already"):
+        ch.moved_span([0.0, 0.5, 1.0], [True, True, True], floor=0.0)
+
+
+def test_moved_span_needs_matching_results():
+    with pytest.raises(ch.CharacterisationError):
+        ch.moved_span([0.0, 1.0], [True])
+
+
+def fake_search(kind, pin, boundary, bracket):
+    return {"cell": {"name": "ocd_small"}, "kind": kind, "pin": pin, "bracket": bracket, "boundary": boundary}
+
+
+def fake_runs(jobs):
+    # the cell works at every offset from the boundary up
+    return [[offset >= job["boundary"] for offset in job["offsets"]] for job in jobs]
+
+
+def test_search_rounds_narrow_to_the_boundary_inside_and_beyond_the_span():
+    searches = [fake_search("setup", "A", -0.0501e-9, ch.SETUP_RANGE),
+                fake_search("setup", "B", -0.6e-9, ch.SETUP_RANGE),
+                fake_search("hold", "A", 1.9e-9, ch.HOLD_RANGE),
+                fake_search("pulse_high", "CLK", 0.3e-9, ch.PULSE_RANGE)]
+    progress = ch.Progress(0)
+    ch.search_rounds(searches, fake_runs, progress)
+    for search in searches:
+        low, high = search["bracket"]
+        assert low < search["boundary"] <= high
+        assert high - low < 0.4e-12
+    assert [search["runs"] for search in searches] == [4, 5, 6, 4]
+    assert progress.planned == 3
+
+
+def test_search_rounds_fail_past_the_last_move():
+    searches = [fake_search("hold", "A", 2.8e-9, ch.HOLD_RANGE)]
+    with pytest.raises(ch.CharacterisationError, match="no hold of A between"):
+        ch.search_rounds(searches, fake_runs, ch.Progress(0))
+    searches = [fake_search("pulse_low", "CLK", -1e-9, ch.PULSE_RANGE)]
+    with pytest.raises(ch.CharacterisationError, match="works already"):
+        ch.search_rounds(searches, fake_runs, ch.Progress(0))

@@ -61,18 +61,51 @@ def test_model_passes_testbench(models, tmp_path, cell):
     assert errors == 0, output
 
 
+def outputs_of(cell):
+    return verilog.read_cell(REPO / "cells" / cell / "cell.toml")["outputs"]
+
+
 @pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("mutation", [
-    (" | Z_held);", ");"),
-    ("CLK & (", "("),
-])
+@pytest.mark.parametrize("mutation", ["hold", "clock"])
 def test_testbench_catches_broken_model(models, tmp_path, cell, mutation):
-    # a model without the hold, or without the clock, must fail the testbench
+    # a model without the hold of any one output, or without the clock, must fail the testbench
     text = (models / f"{cell}.v").read_text()
-    assert mutation[0] in text
-    (tmp_path / f"{cell}.v").write_text(text.replace(*mutation))
-    checks, errors, output = simulate(f"tb_{cell}", tmp_path, tmp_path)
+    if mutation == "hold":
+        broken = [text.replace(f" | {output}_held)", ")") for output in outputs_of(cell)]
+    else:
+        broken = [text.replace("CLK & (", "(")]
+    for number, changed in enumerate(broken):
+        assert changed != text
+        folder = tmp_path / str(number)
+        folder.mkdir()
+        (folder / f"{cell}.v").write_text(changed)
+        checks, errors, output = simulate(f"tb_{cell}", folder, folder)
+        assert errors > 0, output
+
+
+LEGAL_LINE = "\tassign legal = ~(GEN1 & PROP1) & ~(GEN2 & PROP2) & ~(GEN3 & PROP3) & ~(GEN4 & PROP4);"
+
+
+def test_carry_model_gives_x_for_an_illegal_input(models):
+    lines = (models / "ocd_modl4_1.v").read_text().splitlines()
+    assert LEGAL_LINE in lines
+    assert "\tassign G1_held = CLK & (legal ? (GEN1 | PROP1 & CI | G1_held) : 1'bx);" in lines
+
+
+@pytest.mark.parametrize("value", ["1'b1", "1'b0"])
+def test_testbench_catches_a_wrong_legal_rule(models, tmp_path, value):
+    # a model that never gives X, or always does, must fail the testbench
+    text = (models / "ocd_modl4_1.v").read_text()
+    assert LEGAL_LINE in text
+    (tmp_path / "ocd_modl4_1.v").write_text(text.replace(LEGAL_LINE, f"\tassign legal = {value};"))
+    checks, errors, output = simulate("tb_ocd_modl4_1", tmp_path, tmp_path)
     assert errors > 0, output
+
+
+def test_cells_without_a_rule_have_no_legal_net(models):
+    for cell in CELLS:
+        if cell != "ocd_modl4_1":
+            assert "wire legal;" not in (models / f"{cell}.v").read_text()
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -105,7 +138,9 @@ def test_ports_outputs_then_inputs(models, cell):
     header = {"ocd_dbuf_1": "module ocd_dbuf_1 (Z, CLK, A);",
               "ocd_dand2_1": "module ocd_dand2_1 (Z, CLK, A, B);",
               "ocd_dao22_1": "module ocd_dao22_1 (Z, CLK, A1, A2, B1, B2);",
-              "ocd_dor4_1": "module ocd_dor4_1 (Z, CLK, A, B, C, D);"}[cell]
+              "ocd_dor4_1": "module ocd_dor4_1 (Z, CLK, A, B, C, D);",
+              "ocd_modl4_1": "module ocd_modl4_1 (G1, G2, G3, G4, CLK, CI, GEN1, GEN2, GEN3, GEN4, PROP1, PROP2, "
+                             "PROP3, PROP4);"}[cell]
     assert header in (models / f"{cell}.v").read_text().splitlines()
 
 
@@ -161,6 +196,38 @@ def test_writer_fails_on_bad_cell(tmp_path, case, message):
     assert "ocd_dor2_1/cell.toml" in result.stderr
     assert message in result.stderr
     assert not outdir.exists() or not any(outdir.iterdir())
+
+
+@pytest.mark.parametrize("case, rule, message", [
+    ("negation", "!(A & C", "ends early"),
+    ("negation", "!(A & E)", "legal rule uses E, not a data input"),
+    ("negation", "!(A & CLK)", "legal rule uses CLK, not a data input"),
+    ("legal_pin", "!(legal & B)", "pin name legal clashes with an internal net"),
+])
+def test_writer_fails_on_bad_legal_rule(tmp_path, case, rule, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(f'[[cell]]\nname = "ocd_dor2_1"\nlegal = "{rule}"\n')
+    outdir = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "ocdom.verilog", str(outdir), "--cells",
+                             str(cells_with(tmp_path, case)), "--limits", str(limits)],
+                            cwd=REPO, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ocd_dor2_1" in result.stderr and message in result.stderr
+    assert not outdir.exists() or not any(outdir.iterdir())
+
+
+def test_writer_renders_legal_rule(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[cell]]\nname = "ocd_dor2_1"\nlegal = "(A ^ B) & !C"\n')
+    outdir = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "ocdom.verilog", str(outdir), "--cells",
+                             str(cells_with(tmp_path, "negation")), "--limits", str(limits)],
+                            cwd=REPO, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = (outdir / "ocd_dor2_1.v").read_text().splitlines()
+    assert "\tassign legal = (A ^ B) & ~C;" in lines
+    assert "\tassign Z_held = CLK & (legal ? (~(A & B) | ~C | Z_held) : 1'bx);" in lines
+    assert "wire legal;" not in (outdir / "ocd_dbuf_1.v").read_text()
 
 
 def test_writer_fails_without_cells(tmp_path):

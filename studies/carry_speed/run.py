@@ -3,8 +3,9 @@
 
 Every deck runs in its own temporary folder with the kit's .spiceinit and one ngspice
 thread. The domino deck runs once for each set of sizes below, on a netlist written here
-from the trial CDL. A missing figure, a figure that is not a number, or an ngspice error
-stops the run.
+from the trial CDL, and once each on the drawn cell's schematic and on its extracted
+netlist (build/extracted, from `make extract` at the top). A missing figure, a figure that
+is not a number, or an ngspice error stops the run.
 """
 
 import concurrent.futures
@@ -20,6 +21,9 @@ HERE = pathlib.Path(__file__).resolve().parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CDL = HERE / "ocd_modl4_1_trial.cdl"
+DRAWN_CDL = HERE.parents[1] / "cells" / "ocd_modl4_1" / "ocd_modl4_1.cdl"
+EXTRACTED = HERE.parents[1] / "build" / "extracted" / "ocd_modl4_1.spice"
+DRAWN = ("drawn, schematic", "drawn, extracted")
 NETLIST = "ocd_modl4_1_trial.spice"
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -119,11 +123,26 @@ def parse_figures(deck, output, figures):
 
 # jobs
 
+def drawn_netlist(size):
+    """The drawn cell under the trial's subcircuit name, whose ports come in the same order."""
+    if size == DRAWN[0]:
+        text = spice_netlist(DRAWN_CDL.read_text(), {})
+    else:
+        if not EXTRACTED.is_file():
+            raise StudyError(f"{EXTRACTED}: not found, run make extract first")
+        text = EXTRACTED.read_text()
+    text, count = re.subn(r"^\.subckt\s+ocd_modl4_1\b", ".subckt ocd_modl4_1_trial", text, flags=re.M | re.I)
+    text = re.sub(r"^\.ends\s+ocd_modl4_1\b", ".ends ocd_modl4_1_trial", text, flags=re.M | re.I)
+    if count != 1:
+        raise StudyError(f"{size}: no single .subckt ocd_modl4_1")
+    return text
+
+
 def run_job(job):
     kind, corner, size = job
     if kind == "static":
         return run_deck(f"static_{corner}.sp", STATIC_FIGURES)
-    netlist = spice_netlist(CDL.read_text(), SIZES[size])
+    netlist = drawn_netlist(size) if size in DRAWN else spice_netlist(CDL.read_text(), SIZES[size])
     values = run_deck(f"domino_{corner}.sp", DOMINO_FIGURES, netlist)
     for name in ("g4_before_ci", "g4_before_clk"):
         if values[name] > LOW_OK * CORNERS[corner]:
@@ -133,7 +152,7 @@ def run_job(job):
 
 def main():
     jobs = [("static", corner, None) for corner in CORNERS]
-    jobs += [("domino", corner, size) for corner in CORNERS for size in SIZES]
+    jobs += [("domino", corner, size) for corner in CORNERS for size in list(SIZES) + list(DRAWN)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(zip(jobs, pool.map(run_job, jobs)))
     for values in results.values():
@@ -149,7 +168,7 @@ def main():
         entry = max(ENTRIES, key=lambda pin: max(static[f"delay_{pin}_rise"], static[f"delay_{pin}_fall"]))
         rise, fall = static[f"delay_{entry}_rise"], static[f"delay_{entry}_fall"]
         worst = max(rise, fall)
-        for size in SIZES:
+        for size in list(SIZES) + list(DRAWN):
             domino = results[("domino", corner, size)]
             faster = "yes" if domino["delay_ci_g4"] < worst else "no"
             print(f"| {corner} | {size} | {domino['delay_ci_g4'] * 1e12:.1f} | {domino['delay_clk_g4'] * 1e12:.1f} "
@@ -168,7 +187,7 @@ def main():
     print("| Corner | Domino sizes | " + " | ".join(f"CI to {output.upper()} (ps)" for output in OUTPUTS) + " |")
     print("|---|---|" + "---|" * len(OUTPUTS))
     for corner in CORNERS:
-        for size in SIZES:
+        for size in list(SIZES) + list(DRAWN):
             domino = results[("domino", corner, size)]
             delays = " | ".join(f"{domino[f'delay_ci_{output}'] * 1e12:.1f}" for output in OUTPUTS)
             print(f"| {corner} | {size} | {delays} |")

@@ -1,0 +1,4 @@
+* hand-written test case: the carry cell with a port that is not one of its pins
+.subckt ocd_modl4_1 G1 G2 G3 G4 CLK CI GEN1 GEN2 GEN3 GEN4 PROP1 PROP2 PROP3 PROP4 CO VDD VSS
+XMNF F CLK VSS VSS sg13_lv_nmos w=1.28u l=130.00n ng=2
+.ends

@@ -50,6 +50,13 @@ and the report of that run, including what it could not settle about a domino ce
 | ocd_dand2_1 | Z = A & B | 6 | 10.886 | sg13g2_and2_1, 5 sites |
 | ocd_dao22_1 | Z = (A1 & A2) \| (B1 & B2) | 8 | 14.515 | sg13g2_a22oi_1 and sg13g2_inv_1, 9 sites |
 | ocd_dor4_1 | Z = A \| B \| C \| D | 8 | 14.515 | sg13g2_or4_1, 8 sites |
+| ocd_modl4_1 | Gk = GENk \| PROPk & G(k-1), G0 = CI | 24, double height | 87.091 | four sg13g2_a21o_1, 28 sites |
+
+ocd_modl4_1 is a 4-bit Manchester carry chain on the double-height site `ocdom_dh`
+(`lef/ocdom_sites.lef`). Its CI to G4 and CLK to G4 take 76 % of four chained
+sg13g2_a21o_1 at tt and 79 % at ss on the extracted cell (speed_ocd_modl4_1), and PROPk
+must be A xor B, never A or B: its Verilog model gives X on G1 to G4 for an input with GENk
+and PROPk both high. Its layout notes are in `doc/carry_layout.md`.
 
 Delays, energy and the run budget are in `doc/characterisation.md`, and the
 charge-sharing, hold and leakage figures of every cell in `doc/charge_and_hold.md`. ocd_dor4_1 evaluates

@@ -21,6 +21,15 @@ OpenSTA session. Input edges are straight ramps.
 | CLK low | `min_pulse_width_low` | a true evaluation, a precharge of that width during which the data fall, then a false evaluation whose Z must end below 10 % of VDD, on the largest load (0.3 pF) |
 | CLK high | `min_pulse_width_high` | a true evaluation of that width whose Z must pass 90 % of VDD, on the smallest load (1 fF) |
 
+A cell with several outputs (ocd_modl4_1) gets these arcs for every output, and an input
+arc only to the outputs whose function names the input: 8 CLK arcs and 24 input arcs for
+the carry chain. Every side state obeys the cell's legal rule from
+`signoff/ocdom.limits.toml`, with the pin under test both low and high. Arcs that share a
+trigger pin and a side state share their seven table decks, since one deck measures every
+output that switches in it, and the table decks load every output alike. A setup or hold
+is taken in the side state of the pin's slowest arc and judged on every output the pin
+switches there. Energy that several outputs draw together is split equally among them.
+
 In the setup and hold runs the other inputs sit at the pin's slowest sensitising state,
 so that the function follows the pin under test (B high while A is searched in
 ocd_dand2_1). The high pulse is taken on the smallest load because on a larger one it
@@ -30,8 +39,9 @@ no timing check covers it otherwise (review case C2 in `doc/design_review.rst`).
 
 Each setup, hold or pulse width is searched with seven offsets side by side in one deck,
 for four rounds. The first round spans -0.5 to 0.5 ns (setup), -0.3 to 0.7 ns (hold) or
-0 to 1 ns (pulse widths), and each later round places seven offsets inside the bracket
-that the last one found. The value written is the working end of the final bracket,
+0 to 1 ns (pulse widths), and moves one span over, at most twice, when it misses the
+boundary (the setup of PROP4 in the carry chain lies near -0.45 ns at ss). Each later
+round places seven offsets inside the bracket that the last one found. The value written is the working end of the final bracket,
 about 0.3 ps from the boundary. Setup and hold are taken at the smallest index slew
 (18.6 ps) on CLK and data and the smallest load (1 fF).
 

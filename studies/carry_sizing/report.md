@@ -123,3 +123,10 @@ The chosen sizes must be confirmed on the extracted netlist by the speed row at 
 | `Makefile` | `make run` |
 
 For each run, `run.py` writes `corner.inc` (model section, temperature, supply and the Liberty loads) and the sized netlist into the run's temporary folder beside the deck. In the netlist every M device becomes an X instance, because the kit's MOS models are subcircuits, and the wiring capacitors are added inside the subcircuit. Diffusion areas are left to the model, which computes them from W and the finger count. `run.py` also refuses sizes outside the layout limits (fingers of at most 0.90 um, at most four fingers, one-finger GEN devices, chain widths from 1.28 to 2.56 um, output PMOS up to 3.60 um, keeper lengths from 0.24 to 0.40 um, precharge widths from 0.30 to 0.60 um). It imports the Liberty reader and table interpolation from `ocdom`.
+
+## What was drawn
+
+The drawn cell keeps the foot, CI and keepers of this study but takes one 0.90 um finger
+for every PROP and GEN and a 0.90 um G4 output PMOS, because two PROP fingers and a second
+output finger did not fit the first floorplan (`doc/carry_layout.md`). Its extracted
+netlist gives 76.5 % at tt and 79.2 % at ss with the project's speed bench.

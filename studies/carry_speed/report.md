@@ -32,7 +32,7 @@ In `static_<corner>.sp`, three chains of four sg13g2_a21o_1 take the carry on A1
 
 ## Results
 
-Run on 2026-12-20 at 17:06 UTC, `python3 run.py` in `studies/carry_speed` (about 65 s, three ngspice processes at a time). The static columns are for the entry with the largest delay, which is A2 at both corners. "Domino faster" compares CI to G4 with the static worst.
+Run on 2026-12-20 at 20:40 UTC, `python3 run.py` in `studies/carry_speed` (27 s, three ngspice processes at a time), after `signoff extract signoff/ocdom.toml ocd_modl4_1`. The rows "drawn, schematic" and "drawn, extracted" are the drawn cell of `cells/ocd_modl4_1` (foot and CI 2.70 um in three fingers, PROP1..PROP4 and GEN1..GEN4 0.90 um, output PMOS 0.90 um), on its hand-written schematic and on the netlist that `signoff extract` wrote. The trial rows are unchanged from the first run of this study. The static columns are for the entry with the largest delay, which is A2 at both corners. "Domino faster" compares CI to G4 with the static worst.
 
 | Corner | Domino sizes | Domino CI to G4 (ps) | Domino CLK to G4 (ps) | Static entry | Static rise (ps) | Static fall (ps) | Static worst (ps) | Domino faster |
 |---|---|---|---|---|---|---|---|---|
@@ -40,12 +40,14 @@ Run on 2026-12-20 at 17:06 UTC, `python3 run.py` in `studies/carry_speed` (about
 | tt | foot 1.28 | 1051.3 | 1054.4 | A2 | 762.2 | 760.0 | 762.2 | no |
 | tt | wide chain | 551.8 | 561.3 | A2 | 762.2 | 760.0 | 762.2 | yes |
 | tt | tapered | 624.8 | 634.6 | A2 | 762.2 | 760.0 | 762.2 | yes |
+| tt | drawn, schematic | 437.6 | 449.8 | A2 | 762.2 | 760.0 | 762.2 | yes |
+| tt | drawn, extracted | 436.5 | 447.4 | A2 | 762.2 | 760.0 | 762.2 | yes |
 | ss | trial | 2213.2 | 2238.5 | A2 | 1216.5 | 1213.8 | 1216.5 | no |
 | ss | foot 1.28 | 1814.6 | 1825.7 | A2 | 1216.5 | 1213.8 | 1216.5 | no |
 | ss | wide chain | 909.8 | 926.7 | A2 | 1216.5 | 1213.8 | 1216.5 | yes |
 | ss | tapered | 1038.4 | 1055.5 | A2 | 1216.5 | 1213.8 | 1216.5 | yes |
-
-The static chain for each entry:
+| ss | drawn, schematic | 702.3 | 719.8 | A2 | 1216.5 | 1213.8 | 1216.5 | yes |
+| ss | drawn, extracted | 704.8 | 720.2 | A2 | 1216.5 | 1213.8 | 1216.5 | yes |
 
 | Corner | Static entry | Rise (ps) | Fall (ps) |
 |---|---|---|---|
@@ -56,26 +58,26 @@ The static chain for each entry:
 | ss | A2 | 1216.5 | 1213.8 |
 | ss | B1 | 977.6 | 1149.2 |
 
-The A1 rise at tt is close to four times the kit's Liberty value for sg13g2_a21o_1 A1 to X rising at this slew and load (187.5 ps, so 750 ps), which we read from `sg13g2_stdcell_typ_1p20V_25C.lib`.
-
-The domino delay to each output shows where the time goes. With the trial sizes CI to G4 is 3.5 times CI to G1 at tt (3.9 at ss), and with the wide chain it is 2.0 times (2.1 at ss).
-
 | Corner | Domino sizes | CI to G1 (ps) | CI to G2 (ps) | CI to G3 (ps) | CI to G4 (ps) |
 |---|---|---|---|---|---|
 | tt | trial | 357.6 | 604.3 | 983.7 | 1265.3 |
 | tt | foot 1.28 | 314.9 | 515.3 | 829.3 | 1051.3 |
 | tt | wide chain | 277.5 | 388.3 | 498.2 | 551.8 |
 | tt | tapered | 265.7 | 369.9 | 518.1 | 624.8 |
+| tt | drawn, schematic | 218.4 | 307.2 | 391.8 | 437.6 |
+| tt | drawn, extracted | 219.8 | 309.3 | 392.1 | 436.5 |
 | ss | trial | 571.6 | 1007.8 | 1682.5 | 2213.2 |
 | ss | foot 1.28 | 496.3 | 847.3 | 1402.2 | 1814.6 |
 | ss | wide chain | 432.0 | 621.0 | 817.9 | 909.8 |
 | ss | tapered | 414.6 | 592.2 | 851.1 | 1038.4 |
+| ss | drawn, schematic | 338.1 | 485.5 | 627.8 | 702.3 |
+| ss | drawn, extracted | 341.8 | 491.4 | 631.9 | 704.8 |
+
+The A1 rise at tt is close to four times the kit's Liberty value for sg13g2_a21o_1 A1 to X rising at this slew and load (187.5 ps, so 750 ps), which we read from `sg13g2_stdcell_typ_1p20V_25C.lib`.
 
 ## What it means for the drawn cell
 
-With the 0.64 um sizes of the other cells, CI to G4 is 1.66 times the static chain at tt and 1.82 times at ss, and widening the foot alone does not close the gap. The drawn cell must widen the whole discharge path. With the foot, CI and every PROP at 1.28 um (two fingers each), CI to G4 is 28 % faster than the static chain at tt and 25 % at ss, and the tapered chain gives 18 % and 15 %.
-
-These margins come from a schematic without wiring, and the wider PROP devices add junction capacitance to X0..X4. The choice must therefore be confirmed on the extracted cell, together with its charge-sharing margin. A chain split into shorter sections was not simulated.
+With the 0.64 um sizes of the other cells, CI to G4 is 1.66 times the static chain at tt and 1.82 times at ss, and widening the foot alone does not close the gap. The drawn cell widens the foot and CI to three fingers and takes one 0.90 um finger for every PROP. On its extracted netlist CI to G4 is 43 % faster than this study's static chain at tt and 42 % at ss, and the wiring (12.6 fF in all) moves it by under 3 ps against the schematic. This study loads every output with 23.4 fF; the speed row, with 5.7 fF on G1..G3 and a static chain entered at A1, is measured by the project's own bench (`python3 -m ocdom.speed bench ocd_modl4_1`). Sizing for that row is in `studies/carry_sizing`.
 
 ## Files
 
