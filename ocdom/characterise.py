@@ -354,11 +354,15 @@ def edge_measure(times, stimulus, output, rising, vdd, after):
     return t_out - t_in, high - low
 
 
-def shared_energy(energy, count, load, vdd):
-    """Energy per output when count outputs switch together, less the C VDD² of each rising load."""
+def event_energy(energy, count, load, vdd):
+    """Internal energy of an event in which count outputs switch, less the C VDD² of each rising load.
+
+    Every switching output carries the whole event's energy under the `when` of its state,
+    which is what signoff's supplies show for that pin in that state.
+    """
     if count < 1:
         raise CharacterisationError("no output switches to take the energy")
-    return (energy - count * load * vdd ** 2) / count
+    return energy - count * load * vdd ** 2
 
 
 def supply_energy(times, current, vdd, start, stop, baseline):
@@ -374,8 +378,8 @@ def output_columns(outputs, count):
 def job_clock(job):
     """Every output that is true in the state, one copy per load.
 
-    Energy is the whole cell's, shared equally among the outputs that switch, because a
-    timing tool adds the internal power of every output that toggles.
+    Energy is the whole event's for every output that switches, under the `when` of the
+    state, as event_energy explains.
     """
     cell, corner, slew = job["cell"], job["corner"], job["slew"]
     vdd = corner["vdd"]
@@ -398,8 +402,8 @@ def job_clock(job):
         current = waves[f"i(vdd{k})"]
         high_leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
         low_leak = -mean(times, current, tstop - 0.5e-9, tstop)
-        rise_energy = shared_energy(supply_energy(times, current, vdd, start, fall_start, high_leak), count, load, vdd)
-        fall_energy = shared_energy(supply_energy(times, current, vdd, fall_start, tstop, low_leak), count, 0.0, vdd)
+        rise_energy = event_energy(supply_energy(times, current, vdd, start, fall_start, high_leak), count, load, vdd)
+        fall_energy = event_energy(supply_energy(times, current, vdd, fall_start, tstop, low_leak), count, 0.0, vdd)
         for output in outputs:
             z = waves[f"v({output.lower()}{k})"]
             rise_delay, rise_slew = edge_measure(times, clock, z, True, vdd, 0)
@@ -415,7 +419,11 @@ def job_input(job):
     vdd = corner["vdd"]
     settle = 8e-9 + 3 * slew
     clock_rise = ramp(0, 1, 0.5e-9, job["clock_slew"])
-    start = clock_rise[-1][0] + 0.5e-9
+
+    # Outputs that the state already makes true at the CLK edge must settle before the pin
+    # rises, because their keepers still feed the chain while they rise.
+    early = true_outputs(cell, {**job["state"], pin: 0})
+    start = clock_rise[-1][0] + (settle if early else 0.5e-9)
     data_rise = ramp(0, 1, start, slew)
     fall_start = data_rise[-1][0] + settle
     clock_fall = ramp(1, 0, fall_start, job["clock_slew"])
@@ -442,7 +450,7 @@ def job_input(job):
     for k, load in enumerate(job["loads"]):
         current = waves[f"i(vdd{k})"]
         leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
-        energy = shared_energy(supply_energy(times, current, vdd, start, fall_start, leak), count, load, vdd)
+        energy = event_energy(supply_energy(times, current, vdd, start, fall_start, leak), count, load, vdd)
         for output in outputs:
             delay, transition = edge_measure(times, data, waves[f"v({output.lower()}{k})"], True, vdd, 0)
             rows[output].append({"rise_delay": delay, "rise_slew": transition, "rise_energy": energy})
@@ -795,8 +803,11 @@ def output_tables(cell, choice, groups, tables, slews, loads):
     for output in cell["outputs"]:
         rise = tables[groups.index(("CLK", choice["rise"][output]))]
         fall = tables[groups.index(("CLK", choice["fall"][output]))]
+        # the energy of both CLK edges comes from the rising edge's state, the one its `when` names
         clock = {index: [{**{key: value for key, value in rise[index][output][k].items() if key.startswith("rise")},
-                          **{key: value for key, value in fall[index][output][k].items() if key.startswith("fall")}}
+                          **{key: value for key, value in fall[index][output][k].items() if key.startswith("fall")},
+                          "clock_rise_energy": rise[index][output][k]["rise_energy"],
+                          "clock_fall_energy": rise[index][output][k]["fall_energy"]}
                          for k in range(len(loads))] for index in range(len(slews))}
         inputs = {}
         for pin in cell["data"]:

@@ -95,26 +95,48 @@ def cell_group(entry):
     for output in cell["outputs"]:
         if output not in entry["outputs"]:
             raise LibertyError(f"cell {cell['name']}: no tables for output {output}")
-        lines += output_group(output, cell["functions"][output], entry["outputs"][output])
+        lines += output_group(output, cell["functions"][output], entry["outputs"][output], stated_arcs(entry, output))
     lines.append("  }")
     return lines
 
 
-def output_group(output, function, tables):
+def stated_arcs(entry, output):
+    """The `when` of each arc of a cell with several outputs: the side state its tables were taken in.
+
+    Such a cell's outputs load one another through the chain, so a table holds only in its
+    own state. A cell with one output keeps arcs without `when`.
+    """
+    cell = entry["cell"]
+    if len(cell["outputs"]) == 1:
+        return None
+    choice = entry["choice"]
+    data = cell["inputs"][1:]
+    arcs = {"rise": when(choice["rise"][output], data), "fall": when(choice["fall"][output], data)}
+    for pin in data:
+        if output in choice["arcs"][pin]:
+            arcs[pin] = when(choice["arcs"][pin][output], [other for other in data if other != pin])
+    return arcs
+
+
+def output_group(output, function, tables, stated=None):
     clock, inputs = tables["clock"], tables["inputs"]
+
+    def condition(key):
+        return [f'        when : "{stated[key]}";'] if stated else []
+
     lines = [f"    pin ({output}) {{",
              '      direction : "output";',
              f'      function : "{expression(("and", [("pin", "CLK"), function]))}";',
              "      max_capacitance : 0.3;",
              "      timing () {",
              '        related_pin : "CLK";',
-             "        timing_type : rising_edge;"]
+             "        timing_type : rising_edge;"] + condition("rise")
     lines += table("cell_rise", "delay_7x7", clock, "rise_delay", ns, 8)
     lines += table("rise_transition", "delay_7x7", clock, "rise_slew", ns, 8)
     lines += ["      }",
               "      timing () {",
               '        related_pin : "CLK";',
-              "        timing_type : falling_edge;"]
+              "        timing_type : falling_edge;"] + condition("fall")
     lines += table("cell_fall", "delay_7x7", clock, "fall_delay", ns, 8)
     lines += table("fall_transition", "delay_7x7", clock, "fall_slew", ns, 8)
     lines.append("      }")
@@ -122,18 +144,19 @@ def output_group(output, function, tables):
         lines += ["      timing () {",
                   f'        related_pin : "{pin}";',
                   "        timing_sense : positive_unate;",
-                  "        timing_type : combinational;"]
+                  "        timing_type : combinational;"] + condition(pin)
         lines += table("cell_rise", "delay_7x7", rows, "rise_delay", ns, 8)
         lines += table("rise_transition", "delay_7x7", rows, "rise_slew", ns, 8)
         lines.append("      }")
     lines += ["      internal_power () {",
-              '        related_pin : "CLK";']
-    lines += table("rise_power", "energy_7x7", clock, "rise_energy", pj, 8)
-    lines += table("fall_power", "energy_7x7", clock, "fall_energy", pj, 8)
+              '        related_pin : "CLK";'] + condition("rise")
+    energy = ("clock_rise_energy", "clock_fall_energy") if stated else ("rise_energy", "fall_energy")
+    lines += table("rise_power", "energy_7x7", clock, energy[0], pj, 8)
+    lines += table("fall_power", "energy_7x7", clock, energy[1], pj, 8)
     lines.append("      }")
     for pin, rows in inputs.items():
         lines += ["      internal_power () {",
-                  f'        related_pin : "{pin}";']
+                  f'        related_pin : "{pin}";'] + condition(pin)
         lines += table("rise_power", "energy_7x7", rows, "rise_energy", pj, 8)
         lines.append("      }")
     lines.append("    }")

@@ -285,22 +285,27 @@ def test_table_decks_are_shared_between_arcs_of_one_state():
     assert ("A", {"B": 0}) not in groups and ("A", {"B": 1}) in groups
 
 
-def test_shared_energy():
+def test_event_energy_takes_off_every_rising_load():
     energy, load, vdd = 1.234567e-13, 2.3e-15, 1.2
-    assert ch.shared_energy(energy, 1, load, vdd) == energy - load * vdd ** 2
-    assert ch.shared_energy(energy, 4, load, vdd) == pytest.approx(energy / 4 - load * vdd ** 2)
+    assert ch.event_energy(energy, 1, load, vdd) == energy - load * vdd ** 2
+    assert ch.event_energy(energy, 4, load, vdd) == pytest.approx(energy - 4 * load * vdd ** 2)
     with pytest.raises(ch.CharacterisationError):
-        ch.shared_energy(energy, 0, load, vdd)
+        ch.event_energy(energy, 0, load, vdd)
 
 
 # Liberty of a cell with several outputs
 
 def carry_entry(cell, slews, loads):
     row = {"rise_delay": 1e-10, "rise_slew": 5e-11, "rise_energy": 1e-15,
-           "fall_delay": 8e-11, "fall_slew": 4e-11, "fall_energy": 2e-15}
+           "fall_delay": 8e-11, "fall_slew": 4e-11, "fall_energy": 2e-15,
+           "clock_rise_energy": 3e-15, "clock_fall_energy": 4e-15}
     table = {index: [dict(row) for _ in loads] for index in range(len(slews))}
     low, high = ch.extreme_states(cell)
-    return {"cell": cell, "corner": {"name": "tt", "vdd": 1.2, "temp": 25.0},
+    chain = {pin: int(pin.startswith("PROP") or pin == "CI") for pin in cell["data"]}
+    choice = {"rise": {output: chain for output in cell["outputs"]},
+              "fall": {output: chain for output in cell["outputs"]},
+              "arcs": {pin: {output: chain for output in ch.reached(cell, pin)} for pin in cell["data"]}}
+    return {"cell": cell, "corner": {"name": "tt", "vdd": 1.2, "temp": 25.0}, "choice": choice,
             "capacitance": {pin: (1e-15, 1e-15) for pin in cell["inputs"]},
             "leakage": [({"CLK": 0, **low}, 1e-11), ({"CLK": 1, **high}, 2e-11)],
             "pulse_low": 7e-11, "pulse_high": 8e-11,
@@ -405,3 +410,19 @@ def test_search_rounds_fail_past_the_last_move():
     searches = [fake_search("pulse_low", "CLK", -1e-9, ch.PULSE_RANGE)]
     with pytest.raises(ch.CharacterisationError, match="works already"):
         ch.search_rounds(searches, fake_runs, ch.Progress(0))
+
+
+def test_carry_arcs_name_their_side_state(tmp_path):
+    cell = ch.load_cell("ocd_modl4_1")
+    slews, loads = ch.read_kit_indices()
+    path = tmp_path / "ocdom_tt.lib"
+    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads)
+    group = liberty.read(path).one("cell", "ocd_modl4_1")
+    rise = liberty.arc(group, "G3", "CLK", "rising_edge")
+    assert rise.attributes["when"] == "CI&!GEN1&!GEN2&!GEN3&!GEN4&PROP1&PROP2&PROP3&PROP4"
+    from_prop = liberty.arc(group, "G3", "PROP2", "combinational")
+    assert from_prop.attributes["when"] == "CI&!GEN1&!GEN2&!GEN3&!GEN4&PROP1&PROP3&PROP4"
+    power = [entry for entry in group.one("pin", "G3").find("internal_power")
+             if entry.attributes["related_pin"] == "CLK"]
+    assert power[0].attributes["when"] == rise.attributes["when"]
+    assert liberty.values(power[0].one("rise_power"))[0][0] == pytest.approx(3e-3)

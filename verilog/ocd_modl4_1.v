@@ -69,7 +69,7 @@ module ocd_modl4_1 (G1, G2, G3, G4, CLK, CI, GEN1, GEN2, GEN3, GEN4, PROP1, PROP
 		(PROP1 => G4) = (0.441, 0.441);
 		(PROP2 => G4) = (0.393, 0.393);
 		(PROP3 => G4) = (0.314, 0.314);
-		(PROP4 => G4) = (0.216, 0.216);
+		(PROP4 => G4) = (0.215, 0.215);
 		$setuphold(posedge CLK, negedge CI, -0.0364583, 0.177865);
 		$setuphold(posedge CLK, negedge GEN1, -0.0442708, 0.174284);
 		$setuphold(posedge CLK, negedge GEN2, -0.0445964, 0.113086);

@@ -28,7 +28,10 @@ the carry chain. Every side state obeys the cell's legal rule from
 trigger pin and a side state share their seven table decks, since one deck measures every
 output that switches in it, and the table decks load every output alike. A setup or hold
 is taken in the side state of the pin's slowest arc and judged on every output the pin
-switches there. Energy that several outputs draw together is split equally among them.
+switches there. Because the outputs of the chain load one another, each arc of such a
+cell carries the `when` of the side state its tables were taken in, and its internal
+energy is the whole event's in that state, both CLK edges taken in the rising edge's
+state.
 
 In the setup and hold runs the other inputs sit at the pin's slowest sensitising state,
 so that the function follows the pin under test (B high while A is searched in
