@@ -55,10 +55,10 @@ rows stay in ``signoff/pending``.
      - serious
      - Seven loads in one deck, scalar constraints with several offsets per deck and a
        fixed number of rounds, a 10 ps step, budgets in core-minutes.
-     - ``doc/characterisation.md``: 552 runs for four cells at two corners took 18.8
-       core-minutes, and a whole ``.ci/run`` pinned to two cores (``taskset -c 0,1``) took
-       665 s (runs of 2026-12-20). The timed ocd_modl4_1 corner is not done yet, because
-       the cell is not built.
+     - ``doc/characterisation.md``: one whole ocd_modl4_1 corner (223 runs) took 20.7
+       core-minutes, the five built cells at both corners 49.4, and a whole ``.ci/run``
+       pinned to two cores (``taskset -c 0,1``) 29 min 8 s (runs of 2026-12-20). The ten
+       cells are projected at 41 minutes of characterisation on two cores.
    * - R6
      - An unseeded operating point puts a sound OR cell with its keeper at X = 0.44 V.
      - serious

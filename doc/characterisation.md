@@ -67,10 +67,16 @@ thread, and a time step of 10 ps, which moved the CLK to Z delays of ocd_dbuf_1 
 |---|---|---|---|---|
 | ocd_dbuf_1, ocd_dor4_1 | tt, ss | 228 | 2 min 22 s | 9.4 |
 | ocd_dbuf_1, ocd_dand2_1, ocd_dao22_1, ocd_dor4_1 (pulse widths added) | tt, ss | 552 | 2 min 42 s | 18.8 |
+| the same four and ocd_modl4_1 | tt, ss | 984 | 8 min 43 s on 6 cores | 49.4 |
+| ocd_modl4_1 alone | tt | 223 | 3 min 57 s on 6 cores | 20.7 |
 
-The figures are from `make && make views` (the first row also ran `make test`) on
-2026-12-20, `time` of the whole command, whose characterisation dominates (user plus
-system time). A run of one seven-copy deck took 2 to 2.5 core-seconds on average.
+The first two rows are from `make && make views` (the first also ran `make test`), the
+third from `make lib verilog` and the last from
+`python3 -m ocdom.characterise --cells ocd_modl4_1 --corners tt`, all on 2026-12-20 and
+timed whole with `time` (user plus system time). The last two ran pinned to six cores
+(`taskset -c 2-7`) beside a two-core CI run. A run of one seven-copy deck took 2 to 2.5
+core-seconds on average for the single-output cells and about 5.5 for the carry chain,
+whose decks hold four loaded outputs and wait for earlier outputs to settle.
 
 The charge-sharing, hold and leakage benches (`doc/charge_and_hold.md`) run inside
 `signoff run`, not in `make`. Each cell and corner takes 11 ngspice decks (4 for share,
@@ -83,15 +89,20 @@ The charge-sharing, hold and leakage benches (`doc/charge_and_hold.md`) run insi
 That row is `time signoff run signoff/ocdom.toml --only spec` on 2026-12-20 (user plus
 system time, 49 s), which also measured the area rows.
 
-Per cell and corner the count is 1 state run for CLK, 14 table runs for CLK (rise and
-fall, seven slews each), 8 search runs for the two pulse widths, and for every data input
-1 state run, 7 table runs and 8 search runs, plus one capacitance and one leakage run. Scaled to the locked cell list (38
-constrained inputs, about 85 delay arcs), that is about 1,700 runs, or roughly 70
-core-minutes: 9 minutes on 8 cores and 35 on 2. This is above the 30 to 60 core-minutes
-in the plan, because a run takes 2.5 core-seconds here instead of 1 to 2. A whole CI run
-of the four cells (`.ci/run` on a clean clone with an empty HOME, pinned to two cores with
-`taskset -c 0,1`) took 665 s on 2026-12-20. The CI budget must be checked again once
-ocd_modl4_1 is characterised.
+Per cell and corner the count is the state runs (decks of at most 20 copies), 7 table runs
+for each trigger pin and side state (arcs that share both share their decks), 8 search
+runs for the two pulse widths and 8 for the setup and hold of each data input, plus one
+capacitance and one leakage run. ocd_modl4_1 takes 29 state runs, 112 to 126 table runs
+for its 32 arcs in 16 to 18 shared groups, and 80 search runs a corner.
+
+Projected onto the locked cell list, the five built cells take 49 core-minutes and the
+five release 2 cells about 32 more (7 for ocd_dand2_2 and ocd_dor4_2, 11 for ocd_dor8_1,
+13 for ocd_dxor2_1 and 1 for ocd_clkpre_4, scaled from their arcs and inputs). That is about
+81 core-minutes, or 41 minutes on 2 cores, under the 45 minutes allowed but above the 30
+to 60 core-minutes of the plan, because a run takes 2 to 5.5 core-seconds here instead of
+1 to 2. A whole CI run of the five built cells (`.ci/run` of commit 4832b2d on a clean
+clone with an empty HOME, pinned to two cores with `taskset -c 0,1`) took 29 min 8 s on
+2026-12-20, against 665 s for the four single-height cells before.
 
 ## Own checks of what signoff does not simulate
 

@@ -131,11 +131,38 @@ With the keeper gate cut from Z (fault `keeper_gate_cut`, ocd_dor4_1) the floati
 settles well below VDD and the keeper fights the tree, and the same bench read 2.54 uA at tt
 and 3.14 uA at ss in a patched copy, against the 1 uA limit.
 
+### ocd_modl4_1
+
+Every node of the carry chain has its own precharge, so the worst event of each Xk is the
+skew event that joins F to it through GENk (GENk rising 0.3 ns before CLK), and the share
+margin is the lowest over X1..X4. Its F carries the junctions of the three-finger foot and
+CI and of four GEN devices, so the droop is the largest in the library. Figures from
+`signoff run signoff/ocdom.toml` of 2026-12-20 (21:35 UTC).
+
+| Corner | Node | Predicted droop (mV) | Droop (mV) | Keeperless droop (mV) | VM (mV) | Receiver (mV) |
+|---|---|---|---|---|---|---|
+| tt | X1 | 728.0 | 338.0 | 436.7 | 640 | 0.3 |
+| tt | X2 | 727.5 | 337.7 | 436.3 | 640 | 0.3 |
+| tt | X3 | 727.5 | 337.7 | 436.3 | 640 | 0.3 |
+| tt | X4 | 795.4 | 389.9 | 521.5 | 640 | 0.3 |
+| ss | X1 | 666.3 | 328.7 | 420.9 | 580 | 0.2 |
+| ss | X2 | 665.8 | 328.4 | 420.4 | 580 | 0.2 |
+| ss | X3 | 665.9 | 328.4 | 420.4 | 580 | 0.2 |
+| ss | X4 | 728.6 | 389.1 | 512.9 | 580 | 0.3 |
+
+| Corner | Share margin (mV) | Hold margin (mV) | Supply after evaluation (nA) | thold calculated (us) | thold keeperless (us) |
+|---|---|---|---|---|---|
+| tt | 170 | 560 | 0.142 | 62.8 | 119.4 |
+| ss | 111 | 500 | 0.914 | 9.9 | 16.0 |
+
 ## Notes
 
-No margin is under 100 mV. The thinnest share margin is ocd_dor4_1 at ss (401 mV), where
-the foot node of four tree devices and the foot takes charge from X under clock skew
-while the precharge device is still on.
+No margin is under 100 mV. The thinnest share margins are those of ocd_modl4_1 (111 mV at
+ss and 170 mV at tt, at X4) and ocd_dor4_1 at ss (401 mV). In both the foot node takes
+charge from X under clock skew while the precharge device is still on. In the carry chain
+F is shared by the three-finger foot, the three CI fingers and four GEN devices, and X4,
+the end of the chain, holds the least charge of the four nodes (3.9 fF against 4.9 fF in
+the leak bench), so it droops furthest.
 
 For the skew event of ocd_dbuf_1 and ocd_dor4_1 the calculator predicts three to four times
 the keeperless droop, because the precharge device is still on and refills X while F
