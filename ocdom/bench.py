@@ -15,7 +15,7 @@ import tomllib
 
 from ocdom import charge
 from ocdom import netlist as nl
-from ocdom.cell import CellError, evaluate, read_cell
+from ocdom.cell import CellError, read_cell
 from ocdom.characterise import crossing, pwl, run_deck, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -140,7 +140,9 @@ def switching_points(context, subckt=None):
     lines += [".option rshunt=1e13", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"dc Vsweep 0 {vdd:g} {VM_STEP:g}", f"wrdata waves.txt {' '.join(columns)}", ".endc", ".end"]
     waves = run_ngspice(context.folder / "vm", "\n".join(lines) + "\n")
-    sweep = waves.get("v-sweep") or waves.get("sweep") or next(iter(waves.values()))
+    if "v-sweep" not in waves:
+        raise BenchError("the DC sweep wrote no v-sweep column")
+    sweep = waves["v-sweep"]
     points = {}
     for node, name in zip(nodes, columns):
         difference = [out - x for out, x in zip(waves[name], sweep)]
@@ -353,7 +355,7 @@ def hold_bench(context):
     lines += cell_lines(context, "h", "vdd", held, clock) + cell_lines(context, "e", "vdd", evaluated, clock)
     columns = [f"v(xh.{node})" for node in nodes] + [f"v(xe.{node})" for node in nodes]
     lines += [".option rshunt=1e13", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 10p 4n 0 10p", f"wrdata waves.txt {' '.join(columns)}", ".endc", ".end"]
+              "tran 10p 4n 0 10p", f"wrdata waves.txt {' '.join(columns)}", ".endc", ".end"]
     waves = run_ngspice(context.folder / "hold_transient", "\n".join(lines) + "\n")
     reached = {column: waves[column][-1] for column in columns}
     for node in nodes:

@@ -23,6 +23,7 @@ from dataclasses import dataclass, field
 
 from ocdom import netlist as nl
 from ocdom.cell import CellError, evaluate, legal_rule, read_cell
+from ocdom.characterise import integral, mean, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ocdom.limits.toml"
@@ -381,7 +382,6 @@ def ramp(start, stop):
 
 def delivered(waves, column):
     """Charge a holding source delivers into its net over the ramp, less its steady current."""
-    from ocdom.characterise import integral, mean
     times, current = waves["time"], [-value for value in waves[column]]
     baseline = mean(times, current, 0.5 * RAMP, RAMP)
     settled = 3 * RAMP
@@ -389,8 +389,6 @@ def delivered(waves, column):
 
 
 def run_measure(deck, header, folder, note):
-    from ocdom.characterise import run_ngspice
-
     waves = run_ngspice(folder, deck.text(header, note))
     missing = [column for column in deck.columns if column not in waves]
     if missing:
