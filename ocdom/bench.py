@@ -10,12 +10,13 @@ on build/extracted with --corner.
 import argparse
 import os
 import pathlib
+import re
 import sys
 import tomllib
 
 from ocdom import charge
 from ocdom import netlist as nl
-from ocdom.cell import CellError, read_cell
+from ocdom.cell import CellError, legal_states, read_cell
 from ocdom.characterise import crossing, pwl, run_deck, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -29,6 +30,7 @@ NOISE_ALLOWANCE = 0.1
 LEAK_WINDOW = 1e-3
 HOLD_START = 1e-9
 VM_STEP = 1e-3
+PRINTED = re.compile(r"\s*(\S+) = (.*?)\s*")
 
 # event timeline, s
 FULL_CYCLE = (1.0e-9, 2.0e-9)
@@ -47,22 +49,24 @@ class BenchError(Exception):
     pass
 
 
+def bench_inputs(cell, corner_name=None, netlist=None, work=None):
+    """Netlist, model header, supply, corner name and run folder: signoff's, or stand-ins outside it."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return (pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), float(os.environ["SIGNOFF_VDD"]),
+                os.environ.get("SIGNOFF_CORNER", ""), pathlib.Path(os.environ["SIGNOFF_DIR"]))
+    corner = charge.read_corner(corner_name or "tt")
+    return (pathlib.Path(netlist).resolve() if netlist else ROOT / "build" / "extracted" / f"{cell}.spice",
+            charge.default_header(corner), corner["vdd"], corner["name"],
+            pathlib.Path(work) if work else ROOT / "build" / "bench" / f"{cell}_{corner['name']}")
+
+
 class Context:
     """What signoff gives a command bench, or its stand-in outside signoff."""
 
     def __init__(self, cell, corner_name=None, netlist=None, work=None):
         self.cell = read_cell(ROOT / "cells" / cell / "cell.toml")
-        if "SIGNOFF_NETLIST" in os.environ:
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        else:
-            corner = charge.read_corner(corner_name or "tt")
-            self.netlist = netlist or ROOT / "build" / "extracted" / f"{cell}.spice"
-            self.header = charge.default_header(corner)
-            self.vdd = corner["vdd"]
-            self.folder = work or ROOT / "build" / "bench" / f"{cell}_{corner['name']}"
+        self.netlist, self.header, self.vdd, self.corner, self.folder = bench_inputs(cell, corner_name, netlist, work)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.subckt = nl.read_subckt(self.netlist, cell)
         self.topology = charge.Topology(self.subckt, self.cell)
@@ -321,7 +325,7 @@ def share_bench(context):
 def true_state(context):
     """The legal state with the fewest high inputs that discharges every dynamic node with an output."""
     structure = context.structure
-    for state in sorted(charge.legal_states(context.topology.inputs, context.rule), key=lambda s: sum(s.values())):
+    for state in sorted(legal_states(context.topology.inputs, context.rule), key=lambda s: sum(s.values())):
         grounded = charge.reach(structure.vss, context.topology.devices, state, True, structure)
         if all(node in grounded for node in structure.outputs):
             return state
@@ -387,22 +391,28 @@ def hold_bench(context):
            [(f"vm_mv{'' if len(nodes) == 1 else '_' + node}", points[node] * 1e3) for node in nodes], []
 
 
-def printed(output, names):
-    """Values of ngspice's `print NAME` lines."""
+def printed(output, names, where="ngspice"):
+    """Values of the `name = value` lines that ngspice prints (print, or echo after meas).
+
+    Each wanted name must appear once with a number. meas's own lines, which pad the equals
+    sign and add trig and targ, do not match, so a deck may echo what it measured.
+    """
+    wanted = {name.lower(): name for name in names}
     values = {}
     for line in output.splitlines():
-        if "=" not in line:
+        match = PRINTED.fullmatch(line)
+        if not match or match.group(1).lower() not in wanted:
             continue
-        name, _, text = line.partition("=")
-        name = name.strip().lower()
-        if name in [wanted.lower() for wanted in names]:
-            try:
-                values[name] = float(text.split()[0])
-            except (ValueError, IndexError):
-                raise BenchError(f"ngspice printed {line.strip()!r}") from None
+        name, text = match.group(1).lower(), match.group(2)
+        if name in values:
+            raise BenchError(f"{where} printed {wanted[name]} twice")
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise BenchError(f"{where} printed {line.strip()!r}") from None
     missing = [name for name in names if name.lower() not in values]
     if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+        raise BenchError(f"{where} printed no {', '.join(missing)}")
     return {name: values[name.lower()] for name in names}
 
 

@@ -6,6 +6,7 @@ own operators, the characteriser evaluates it for side states, and the charge ca
 evaluates the legal rules with it.
 """
 
+import itertools
 import re
 import tomllib
 from pathlib import Path
@@ -132,6 +133,17 @@ def evaluate(node, values):
     if kind == "xor":
         return sum(bool(evaluate(child, values)) for child in value) % 2 == 1
     return any(evaluate(child, values) for child in value)
+
+
+def states_of(pins):
+    """Every assignment of 0 and 1 to the pins, in counting order."""
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        yield dict(zip(pins, bits))
+
+
+def legal_states(pins, rule):
+    """The states of the pins that the legal rule allows (every state where there is none)."""
+    return [values for values in states_of(pins) if rule is None or evaluate(rule, values)]
 
 
 # cell description

@@ -8,7 +8,6 @@ through wrdata and are measured here, so every figure has one definition in this
 
 import argparse
 import concurrent.futures
-import itertools
 import math
 import os
 import pathlib
@@ -18,7 +17,7 @@ import subprocess
 import sys
 import tomllib
 
-from ocdom.cell import LIMITS, CellError, evaluate, legal_rule, pins_of, read_cell
+from ocdom.cell import LIMITS, CellError, evaluate, legal_rule, legal_states, pins_of, read_cell, states_of
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -109,11 +108,6 @@ def require_legal(cell, values, what):
         raise CharacterisationError(f"{cell['name']}: {what} breaks the legal rule")
 
 
-def states_of(pins):
-    for bits in itertools.product((0, 1), repeat=len(pins)):
-        yield dict(zip(pins, bits))
-
-
 def switches(cell, output, pin, values):
     """Whether the pin, rising in this state of the other inputs, makes the output true."""
     function = cell["functions"][output]
@@ -187,7 +181,7 @@ def slowest(candidates):
 
 def extreme_states(cell):
     """The legal states with the fewest and with the most inputs high, the first and the last in input order."""
-    legal = [values for values in states_of(cell["data"]) if is_legal(cell, values)]
+    legal = legal_states(cell["data"], cell.get("legal"))
     if not legal:
         raise CharacterisationError(f"{cell['name']}: no input state meets the legal rule")
     fewest = min(sum(values.values()) for values in legal)

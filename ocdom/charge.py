@@ -14,7 +14,6 @@ same netlist at the corner in question.
 """
 
 import argparse
-import itertools
 import math
 import pathlib
 import sys
@@ -22,7 +21,7 @@ import tomllib
 from dataclasses import dataclass, field
 
 from ocdom import netlist as nl
-from ocdom.cell import CellError, evaluate, legal_rule, read_cell
+from ocdom.cell import CellError, evaluate, legal_rule, legal_states, read_cell
 from ocdom.characterise import integral, mean, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -154,15 +153,6 @@ def share(cy, nodes, vdd, threshold=None, overlap=0.0, channel=0.0):
 
 
 # legal states and the domino graph
-
-def legal_states(inputs, rule):
-    states = []
-    for bits in itertools.product((0, 1), repeat=len(inputs)):
-        values = dict(zip(inputs, bits))
-        if rule is None or evaluate(rule, values):
-            states.append(values)
-    return states
-
 
 def reach(start, devices, state, clock_high, structure):
     """Nodes joined to start through the devices that conduct in this state."""

@@ -11,13 +11,13 @@ our Liberty beside the kit's at two grid points as a Markdown table.
 import argparse
 import dataclasses
 import itertools
-import os
 import pathlib
 import sys
 import tomllib
 
 from ocdom import charge, liberty
 from ocdom import netlist as nl
+from ocdom.bench import bench_inputs
 from ocdom.cell import CellError, evaluate, legal_rule, parse_expression, read_cell
 from ocdom.characterise import KIT_LIBERTY, CharacterisationError, crossing, pwl, ramp_time, run_ngspice
 
@@ -380,20 +380,8 @@ class Context:
             raise SpeedError(f"{cell}: {error}") from None
         if not self.equivalent:
             raise SpeedError(f"{path}: no static_equivalent")
-        if "SIGNOFF_NETLIST" in os.environ:
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "")
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "speed"
-        else:
-            corner = charge.read_corner(corner_name or "tt")
-            self.netlist = pathlib.Path(netlist).resolve() if netlist else \
-                ROOT / "build" / "extracted" / f"{cell}.spice"
-            self.header = charge.default_header(corner)
-            self.vdd = corner["vdd"]
-            self.corner = corner["name"]
-            self.folder = pathlib.Path(work) if work else ROOT / "build" / "bench" / f"{cell}_{self.corner}" / "speed"
+        self.netlist, self.header, self.vdd, self.corner, folder = bench_inputs(cell, corner_name, netlist)
+        self.folder = pathlib.Path(work) if work else folder / "speed"
         if kit_liberty is None:
             if self.corner not in KIT_CORNERS:
                 raise SpeedError(f"no kit Liberty for corner {self.corner!r}")

@@ -151,3 +151,10 @@ def test_output_node_without_precharge_is_still_watched():
     assert structure.dynamic == ["x1"]
     assert structure.outputs == {"x1": "G1", "x2": "G2"}
     assert sorted(structure.keepers) == ["x1", "x2"]
+
+
+def test_printed_value_twice_fails_and_meas_lines_are_passed_over():
+    meas = "delay_ci_g1         =  2.184e-10 targ=  1.2e-09 trig=  9.8e-10\n"
+    assert bench.printed(meas + "delay_ci_g1 = 2.184e-10\n", ["delay_ci_g1"]) == {"delay_ci_g1": 2.184e-10}
+    with pytest.raises(bench.BenchError, match="twice"):
+        bench.printed("vm = 0.64\nvm = 0.65\n", ["vm"])

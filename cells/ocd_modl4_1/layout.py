@@ -29,7 +29,6 @@ PITCH = 0.51
 HALF_GATE = 0.065
 HALF_CONT = 0.08
 END = 0.13
-TRACK = 0.48
 
 # N strip and its two contact rows
 N_BOTTOM, N_TOP = 0.50, 1.40
@@ -71,7 +70,7 @@ def origin(bit):
     return round(FIRST_SLICE + bit * SLICE, 3)
 
 
-def landing(drawing, half, x, y):
+def landing(half, x, y):
     """A Metal1 pad for a Via1, 0.30 by 0.31."""
     half.box("metal1", x - 0.15, y - 0.155, x + 0.15, y + 0.155)
 
@@ -230,7 +229,7 @@ def draw_upper(drawing):
         # X: inverter gate, keeper drain and the strap's landing
         upper.box("metal1", o + 0.61, HIGH_ROW - 0.13, o + MID_X + 0.08, HIGH_ROW + 0.13)
         upper.box("metal1", o + MID_X - 0.08, HIGH_ROW, o + MID_X + 0.08, 2.34)
-        landing(drawing, upper, o + LANDING_X, HIGH_ROW)
+        landing(upper, o + LANDING_X, HIGH_ROW)
         upper.label(f"X{name}", o + INV_X + 0.3, HIGH_ROW)
 
         # output pin

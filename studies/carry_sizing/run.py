@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Sizes ocd_modl4_1 against four chained sg13g2_a21o_1 at the speed row's point.
 
-Every set of sizes below is applied to the cell's CDL, with 1 fF of wiring on each
+Every set of sizes below is applied to the provisional schematic beside this script
+(the cell's CDL before it was sized), with 1 fF of wiring on each
 dynamic node, and run through carry.sp at tt and ss, each run in its own temporary
 folder with the kit's .spiceinit and one ngspice thread. The static chain is timed
 stage by stage from the kit's Liberty. Prints the results as Markdown tables, and a
@@ -23,12 +24,13 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ocdom import liberty  # noqa: E402
+from ocdom.bench import BenchError, printed  # noqa: E402
 from ocdom.speed import index_values, interpolate  # noqa: E402
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 KIT_LIB = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-CDL = ROOT / "cells" / "ocd_modl4_1" / "ocd_modl4_1.cdl"
+CDL = HERE / "ocd_modl4_1_provisional.cdl"
 DECK = "carry.sp"
 NETLIST = "ocd_modl4_1_sized.spice"
 SUBCKT = "ocd_modl4_1_sized"
@@ -236,26 +238,7 @@ def run_deck(include, netlist):
     for line in output.splitlines():
         if re.search(r"\berror\b|\bfailed\b", line, re.I):
             raise StudyError(f"{DECK}: ngspice says: {line.strip()}")
-    return parse_figures(output)
-
-
-def parse_figures(output):
-    values = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (.*?)\s*", line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, text = match.groups()
-        if name in values:
-            raise StudyError(f"{DECK}: {name} printed twice")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise StudyError(f"{DECK}: {name} is not a number ({text!r})") from None
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise StudyError(f"{DECK}: no value for {', '.join(missing)}")
-    return values
+    return printed(output, FIGURES, DECK)
 
 
 # jobs
@@ -345,6 +328,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StudyError, liberty.LibertyError) as error:
+    except (StudyError, BenchError, liberty.LibertyError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -18,6 +18,10 @@ import sys
 import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+
+from ocdom.bench import BenchError, printed  # noqa: E402
+
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CDL = HERE / "ocd_modl4_1_trial.cdl"
@@ -99,26 +103,7 @@ def run_deck(deck, figures, netlist=None):
     for line in output.splitlines():
         if re.search(r"\berror\b|\bfailed\b", line, re.I):
             raise StudyError(f"{deck}: ngspice says: {line.strip()}")
-    return parse_figures(deck, output, figures)
-
-
-def parse_figures(deck, output, figures):
-    values = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (.*?)\s*", line)
-        if not match or match.group(1) not in figures:
-            continue
-        name, text = match.groups()
-        if name in values:
-            raise StudyError(f"{deck}: {name} printed twice")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise StudyError(f"{deck}: {name} is not a number ({text!r})") from None
-    missing = [name for name in figures if name not in values]
-    if missing:
-        raise StudyError(f"{deck}: no value for {', '.join(missing)}")
-    return values
+    return printed(output, figures, deck)
 
 
 # jobs
@@ -196,6 +181,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except (StudyError, BenchError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(1)

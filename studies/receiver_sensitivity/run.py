@@ -20,6 +20,10 @@ import sys
 import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+
+from ocdom.bench import BenchError, printed  # noqa: E402
+
 EXTRACTED = HERE.parents[1] / "build" / "extracted"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -273,25 +277,6 @@ def run_deck(deck, text, files):
     return output
 
 
-def parse_figures(deck, output, figures):
-    values = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (.*?)\s*", line)
-        if not match or match.group(1) not in figures:
-            continue
-        name, text = match.groups()
-        if name in values:
-            raise StudyError(f"{deck}: {name} printed twice")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise StudyError(f"{deck}: {name} is not a number ({text!r})") from None
-    missing = [name for name in figures if name not in values]
-    if missing:
-        raise StudyError(f"{deck}: no value for {', '.join(missing)}")
-    return values
-
-
 # jobs
 
 def run_vm(job):
@@ -299,7 +284,7 @@ def run_vm(job):
     netlist = read_netlist(cell)
     deck = f"vm_{cell}_{corner}.sp"
     text = vm_deck(cell, corner, ports_of(cell, netlist))
-    vm = parse_figures(deck, run_deck(deck, text, {f"{cell}_vm.spice": vm_netlist(cell, netlist)}), ("vm",))["vm"]
+    vm = printed(run_deck(deck, text, {f"{cell}_vm.spice": vm_netlist(cell, netlist)}), ("vm",), deck)["vm"]
     vdd = CORNERS[corner][0]
     if not 0.2 * vdd < vm < 0.8 * vdd:
         raise StudyError(f"{deck}: VM = {vm:.3f} V is not an inverter's switching point")
@@ -313,7 +298,7 @@ def run_trip(job, vms):
     deck = (f"trip_{cell}_{swept}_{''.join(str(value) for value in state.values())}_{corner}"
             f"_{ramp * 1e9:.0f}ns_{max_step * 1e12:.0f}ps.sp")
     text = trip_deck(cell, corner, ports_of(cell, netlist), swept, state, ramp, max_step, vms[(cell, corner)])
-    values = parse_figures(deck, run_deck(deck, text, {f"{cell}.spice": netlist}), TRIP_FIGURES)
+    values = printed(run_deck(deck, text, {f"{cell}.spice": netlist}), TRIP_FIGURES, deck)
     if values["z_before"] > TRIP_SHARE * vdd or values["x_before"] < 0.9 * vdd:
         raise StudyError(f"{deck}: Z = {values['z_before']:.3f} V and X = {values['x_before']:.3f} V "
                          "before the ramp, the cell did not hold its precharge")
@@ -331,7 +316,7 @@ def run_held(job, changes=()):
     vdd = CORNERS[corner][0]
     deck = f"held_{cell}_{swept}_{''.join(str(value) for value in state.values())}_{corner}.sp"
     text = held_deck(cell, corner, ports_of(cell, netlist), swept, state)
-    values = parse_figures(deck, run_deck(deck, text, {f"{cell}.spice": netlist}), HELD_FIGURES)
+    values = printed(run_deck(deck, text, {f"{cell}.spice": netlist}), HELD_FIGURES, deck)
     if values["z_start"] > TRIP_SHARE * vdd or values["x_start"] < 0.9 * vdd:
         raise StudyError(f"{deck}: the sweep did not start on the held branch")
     if not 0 < values["trip_z"] < vdd:
@@ -444,6 +429,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except (StudyError, BenchError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,6 @@
 # Sizing of ocd_modl4_1
 
-ocd_modl4_1 discharges X4 through six NMOS in series (foot, CI, PROP1 to PROP4), so its speed row, the worse of CI to G4 and CLK to G4 against four chained sg13g2_a21o_1, is set almost entirely by the widths along that chain. We sized the cell on its schematic (`cells/ocd_modl4_1/ocd_modl4_1.cdl`) at the row's point, at tt and ss, before it is drawn. This is a schematic-level study. The only wiring is an allowance of 1 fF to ground on each of X0 to X4 and F, while device junctions come from the model. The row is measured on the extracted cell, so we aimed for 70 % here rather than 100 %.
+ocd_modl4_1 discharges X4 through six NMOS in series (foot, CI, PROP1 to PROP4), so its speed row, the worse of CI to G4 and CLK to G4 against four chained sg13g2_a21o_1, is set almost entirely by the widths along that chain. We sized the cell on its provisional schematic (`ocd_modl4_1_provisional.cdl` beside the script, the cell's CDL before sizing) at the row's point, at tt and ss, before it is drawn. This is a schematic-level study. The only wiring is an allowance of 1 fF to ground on each of X0 to X4 and F, while device junctions come from the model. The row is measured on the extracted cell, so we aimed for 70 % here rather than 100 %.
 
 The chosen sizes give 53 % at tt and 54 % at ss. With 3 fF of wiring on every dynamic node instead of 1 fF they give 62 % and 64 %. The drawn cell takes 2.55 um for the foot and CI, three fingers of 0.85 um on the kit's 5 nm grid.
 
@@ -119,7 +119,8 @@ The chosen sizes must be confirmed on the extracted netlist by the speed row at 
 | File | Contents |
 |---|---|
 | `carry.sp` | CI to G1..G4, CLK to G4 and the false evaluation, over two clock cycles |
-| `run.py` | applies each set of sizes to the cell's CDL, runs the deck at tt and ss, times the static chain from the kit's Liberty and prints the tables above |
+| `ocd_modl4_1_provisional.cdl` | the cell's schematic at the provisional sizes, which every trial starts from |
+| `run.py` | applies each set of sizes to that schematic, runs the deck at tt and ss, times the static chain from the kit's Liberty and prints the tables above |
 | `Makefile` | `make run` |
 
 For each run, `run.py` writes `corner.inc` (model section, temperature, supply and the Liberty loads) and the sized netlist into the run's temporary folder beside the deck. In the netlist every M device becomes an X instance, because the kit's MOS models are subcircuits, and the wiring capacitors are added inside the subcircuit. Diffusion areas are left to the model, which computes them from W and the finger count. `run.py` also refuses sizes outside the layout limits (fingers of at most 0.90 um, at most four fingers, one-finger GEN devices, chain widths from 1.28 to 2.56 um, output PMOS up to 3.60 um, keeper lengths from 0.24 to 0.40 um, precharge widths from 0.30 to 0.60 um). It imports the Liberty reader and table interpolation from `ocdom`.
