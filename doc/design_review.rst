@@ -216,5 +216,52 @@ locked limits. Each row names the run or test that covers it, or the issue that 
      - minor
      - Sizing trials for the new front are run at the row's point and at ss before
        drawing.
-     - The sizing study of the redraw and the speed rows at both corners. Not built yet
-       (issue 10).
+     - ``studies/front_sizing`` (72 speed runs at tt and ss, 96.6 ps and 23.4 fF, on the
+       extractions before the redraw), and the speed rows of ocd_dbuf_1, ocd_dand2_1 and
+       ocd_dao22_1 in ``signoff run signoff/ocdom.toml`` at 23:00 UTC on 2026-12-20
+       (83.2 and 82.6 %, 85.3 and 86.1 %, 80.3 and 82.8 % at tt and ss).
+
+The findings R17 to R19 came with the wide front, which changed the plan's route from the
+keeper gate to Z.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R17
+     - With the output PMOS in two fingers either side of Z, the VDD strap of the right
+       finger and the precharge lies between Z and the keeper, so no Metal1 or poly path
+       from the keeper gate to Z keeps off the output PMOS. A poly jumper above the
+       fingers would hold each to 0.68 um (1.36 um in all, 92 and 93 % for ocd_dand2_1 in
+       the trials against 85 and 86 % at 1.80 um).
+     - serious
+     - The keeper gate reaches Z over a Metal2 jumper of 1.68 by 0.20 um near the top of
+       the cell, written to the LEF as an obstruction. What it costs a router is listed in
+       ``tests/misses.md`` until the release 2 block is routed.
+     - drc, lvs, pex and lef of ocd_dbuf_1, ocd_dand2_1 and ocd_dao22_1, and the hold rows
+       (keeper_release below 0.3 nA at both corners), in ``signoff run
+       signoff/ocdom.toml`` at 23:00 UTC on 2026-12-20.
+   * - R18
+     - The wide front is 0.33 um wider, and ocd_dor4_1 sits on its area bound at 8 sites
+       with 0.06 um to spare.
+     - minor
+     - ocd_dor4_1 keeps the narrow front (``DominoFront``), and its GDS is byte for byte
+       the one before the redraw.
+     - speed_ocd_dor4_1 at 68.4 and 68.0 % and area_ocd_dor4_1 met (18.9648 um2) in the
+       same run.
+   * - R19
+     - The 1.80 um output PMOS and the 0.94 um tree load X more through the same 0.30 um
+       precharge, and VM rises from 640 to 671 mV at tt. CLK must now stay low longer
+       (min_pulse_width_low of ocd_dand2_1 184 ps at ss against 123 ps), and the share
+       and hold margins lose about 30 mV.
+     - minor
+     - None in this change. Every share and hold row still passes with at least 401 mV. The
+       precharge can grow to 0.42 um within the front, whose CLK gate end must clear the
+       keeper gate by 0.18 um, and is sized with the clock-rate study.
+     - min_pulse_width_low in ``lib/ocdom_ss.lib`` and ``tests/test_second_pulse.py``, and
+       the share and hold rows of the same run (``doc/charge_and_hold.md``).

@@ -125,6 +125,40 @@ def test_carry_row_static_chain_from_the_kit_liberty(corner, expected):
     assert branch == pytest.approx(5.745 * FF if corner == "tt" else 5.315 * FF, abs=0.001 * FF)
 
 
+SINGLE_OUTPUT_CELLS = ["ocd_dbuf_1", "ocd_dand2_1", "ocd_dao22_1", "ocd_dor4_1"]
+
+
+def kit_context(tmp_path, cell):
+    return speed.Context(cell, "tt", schematic_netlist(tmp_path, cell), tmp_path / "run")
+
+
+@pytest.mark.parametrize("cell", SINGLE_OUTPUT_CELLS)
+def test_single_output_row_resolves_from_the_kit_liberty(tmp_path, cell):
+    context = kit_context(tmp_path, cell)
+    assert context.kit_liberty == speed.KIT_LIB / speed.KIT_CORNERS["tt"]
+    static, branch = speed.static_side(context, liberty.read(context.kit_liberty))
+    assert static["rise"] > 0 and static["fall"] > 0
+    assert branch == 0.0
+
+
+def test_dao22_row_is_slower_than_its_first_stage_but_faster_than_a22oi_alone_at_the_row_load(tmp_path):
+    # The inverter takes the 23.4 fF off the a22oi_1's series pmos, so the Liberty puts the two
+    # stages at 204.4 ps and the a22oi_1 alone at 226.0 ps.
+    context = kit_context(tmp_path, "ocd_dao22_1")
+    library = liberty.read(context.kit_liberty)
+    static, _ = speed.static_side(context, library)
+    gate = [("sg13g2_a22oi_1", None, None)]
+    first = speed.static_edges(library, gate, speed.SLEW * 1e9, speed.input_capacitance(library, "sg13g2_inv_1", "A"))
+    alone = speed.static_edges(library, gate, speed.SLEW * 1e9, speed.LOAD * 1e12)
+    assert max(first.values()) * 1e-9 < speed.worst(static)[1] < max(alone.values()) * 1e-9
+
+
+def test_or4_row_worst_edge_is_the_fall(tmp_path):
+    context = kit_context(tmp_path, "ocd_dor4_1")
+    static, _ = speed.static_side(context, liberty.read(context.kit_liberty))
+    assert speed.worst(static) == ("fall", pytest.approx(299.5 * PS, abs=0.1 * PS))
+
+
 def test_kit_liberty_at_another_supply_fails():
     library = liberty.read(speed.KIT_LIB / speed.KIT_CORNERS["tt"])
     speed.check_kit_library(library, 1.2)
@@ -273,6 +307,19 @@ def static_chain_deck(corner, row, branch_pin):
     return "\n".join(lines) + "\n"
 
 
+def chain_edges(waves, source, sink, vdd):
+    """Rise and fall through a chain whose input rises before 3 ns and falls after."""
+    level = speed.DELAY_LEVEL * vdd
+    edges = {}
+    for edge, after in (("rise", 0.0), ("fall", 3e-9)):
+        rising = edge == "rise"
+        start = crossing(waves["time"], waves[source], level, rising, after)
+        end = crossing(waves["time"], waves[sink], level, rising, after)
+        assert None not in (start, end), f"the {edge} did not pass the chain"
+        edges[edge] = end - start
+    return edges
+
+
 def test_carry_row_static_chain_against_ngspice(tmp_path):
     # We compare the bench's Liberty reading of the row's static chain at tt with ngspice on the
     # kit's own netlist of that chain: four sg13g2_a21o_1 entered at A1 (A2 high, B1 low), each
@@ -286,15 +333,57 @@ def test_carry_row_static_chain_against_ngspice(tmp_path):
     static, _ = speed.static_side(CarryContext(), library)
 
     waves = run_ngspice(tmp_path / "static", static_chain_deck(corner, row, speed.largest_input(library, row.branch)))
-    level = speed.DELAY_LEVEL * corner["vdd"]
-    simulated = {}
-    for edge, after in (("rise", 0.0), ("fall", 3e-9)):
-        rising = edge == "rise"
-        start = crossing(waves["time"], waves["v(c0)"], level, rising, after)
-        end = crossing(waves["time"], waves["v(c4)"], level, rising, after)
-        assert None not in (start, end), f"the {edge} did not pass the chain"
-        simulated[edge] = end - start
+    simulated = chain_edges(waves, "v(c0)", "v(c4)", corner["vdd"])
 
     for edge in ("rise", "fall"):
         assert simulated[edge] == pytest.approx(static[edge], rel=STATIC_BOUND), edge
     assert speed.worst(simulated)[0] == speed.worst(static)[0]
+
+
+# slowest input and side state of the ocd_dao22_1 row by the kit's tt Liberty, worst as B1 falls
+DAO22_ENTRY = "B1"
+DAO22_SIDE = {"A1": 1, "A2": 0, "B2": 1}
+
+
+def dao22_static_deck(corner):
+    """The ocd_dao22_1 row's static chain from the kit's SPICE netlist, its entry rising at 1 ns and falling at 4 ns."""
+    vdd = corner["vdd"]
+    gate = nl.read_subckt(KIT_SPICE, "sg13g2_a22oi_1")
+    inverter = nl.read_subckt(KIT_SPICE, "sg13g2_inv_1")
+    ramp = ramp_time(speed.SLEW)
+    entry = pwl([(0.0, 0), (1e-9, 0), (1e-9 + ramp, 1), (4e-9, 1), (4e-9 + ramp, 0)], vdd)
+    lines = [f"* sg13g2_a22oi_1 entered at {DAO22_ENTRY} driving sg13g2_inv_1",
+             charge.default_header(corner).rstrip(), f".include {KIT_SPICE}", ".option rshunt=1e13",
+             f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Ventry entry 0 {entry}"]
+    nets = {"Y": "y", DAO22_ENTRY: "entry", "VDD": "vdd", "VSS": "vss"}
+    nets.update({pin: "vdd" if level else "vss" for pin, level in DAO22_SIDE.items()})
+    lines.append(f"Xgate {' '.join(nets[port] for port in gate.ports)} sg13g2_a22oi_1")
+    nets = {"Y": "z", "A": "y", "VDD": "vdd", "VSS": "vss"}
+    lines.append(f"Xinverter {' '.join(nets[port] for port in inverter.ports)} sg13g2_inv_1")
+    lines += [f"Cload z 0 {speed.LOAD:.6e}", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "tran 5p 7n 0 5p", "wrdata waves.txt v(entry) v(z)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_dao22_row_static_chain_against_ngspice(tmp_path):
+    # We compare the bench's Liberty reading of the ocd_dao22_1 row at tt, which takes every a22oi_1
+    # input, with ngspice on the kit's netlist of the slowest input and side state: sg13g2_a22oi_1
+    # entered at B1 (A1 and B2 high, A2 low) driving only sg13g2_inv_1, 23.4 fF on the inverter and a
+    # 96.6 ps ramp in. The state's Liberty fall must be the row's worst edge, and each edge of the
+    # state must agree within STATIC_BOUND. Its fall is over 10 % slower than its rise, so a swapped
+    # edge fails the last line.
+    corner = charge.read_corner("tt")
+    context = kit_context(tmp_path, "ocd_dao22_1")
+    library = liberty.read(context.kit_liberty)
+    static, _ = speed.static_side(context, library)
+    stages = [("sg13g2_a22oi_1", DAO22_ENTRY, DAO22_SIDE), ("sg13g2_inv_1", "A", None)]
+    state = {edge: value * 1e-9 for edge, value in
+             speed.static_edges(library, stages, speed.SLEW * 1e9, speed.LOAD * 1e12).items()}
+    assert speed.worst(static) == ("fall", pytest.approx(state["fall"]))
+
+    waves = run_ngspice(tmp_path / "static", dao22_static_deck(corner))
+    simulated = chain_edges(waves, "v(entry)", "v(z)", corner["vdd"])
+
+    for edge in ("rise", "fall"):
+        assert simulated[edge] == pytest.approx(state[edge], rel=STATIC_BOUND), edge
+    assert speed.worst(simulated)[0] == "fall"

@@ -19,13 +19,13 @@ module ocd_dand2_1 (Z, CLK, A, B);
 	// Timing
 
 	specify
-		(CLK => Z) = (0.219, 0.288);
-		(A => Z) = (0.211, 0.211);
-		(B => Z) = (0.216, 0.216);
-		$setuphold(posedge CLK, negedge A, -0.0651042, 0.0785807);
-		$setuphold(posedge CLK, negedge B, -0.0585937, 0.0717448);
-		$width(posedge CLK, 0.0872396);
-		$width(negedge CLK, 0.0735677);
+		(CLK => Z) = (0.149, 0.331);
+		(A => Z) = (0.141, 0.141);
+		(B => Z) = (0.146, 0.146);
+		$setuphold(posedge CLK, negedge A, -0.0520833, 0.0613281);
+		$setuphold(posedge CLK, negedge B, -0.046875, 0.0551432);
+		$width(posedge CLK, 0.0628255);
+		$width(negedge CLK, 0.0996094);
 	endspecify
 
 endmodule

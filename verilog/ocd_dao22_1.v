@@ -21,17 +21,17 @@ module ocd_dao22_1 (Z, CLK, A1, A2, B1, B2);
 	// Timing
 
 	specify
-		(CLK => Z) = (0.245, 0.322);
-		(A1 => Z) = (0.233, 0.233);
-		(A2 => Z) = (0.237, 0.237);
-		(B1 => Z) = (0.232, 0.232);
-		(B2 => Z) = (0.237, 0.237);
-		$setuphold(posedge CLK, negedge A1, -0.0742187, 0.0935547);
-		$setuphold(posedge CLK, negedge A2, -0.0683594, 0.0867187);
-		$setuphold(posedge CLK, negedge B1, -0.0745443, 0.0935547);
-		$setuphold(posedge CLK, negedge B2, -0.0690104, 0.0873698);
-		$width(posedge CLK, 0.104167);
-		$width(negedge CLK, 0.0865885);
+		(CLK => Z) = (0.170, 0.378);
+		(A1 => Z) = (0.158, 0.158);
+		(A2 => Z) = (0.162, 0.162);
+		(B1 => Z) = (0.158, 0.158);
+		(B2 => Z) = (0.162, 0.162);
+		$setuphold(posedge CLK, negedge A1, -0.0585937, 0.0727214);
+		$setuphold(posedge CLK, negedge A2, -0.0530599, 0.0658854);
+		$setuphold(posedge CLK, negedge B1, -0.0585937, 0.0727214);
+		$setuphold(posedge CLK, negedge B2, -0.0530599, 0.0658854);
+		$width(posedge CLK, 0.0742188);
+		$width(negedge CLK, 0.11849);
 	endspecify
 
 endmodule

@@ -18,11 +18,11 @@ module ocd_dbuf_1 (Z, CLK, A);
 	// Timing
 
 	specify
-		(CLK => Z) = (0.196, 0.272);
-		(A => Z) = (0.195, 0.195);
-		$setuphold(posedge CLK, negedge A, -0.0494792, 0.0606771);
-		$width(posedge CLK, 0.0725911);
-		$width(negedge CLK, 0.0660807);
+		(CLK => Z) = (0.125, 0.311);
+		(A => Z) = (0.123, 0.123);
+		$setuphold(posedge CLK, negedge A, -0.0367839, 0.043099);
+		$width(posedge CLK, 0.0452474);
+		$width(negedge CLK, 0.0888672);
 	endspecify
 
 endmodule

@@ -1,8 +1,8 @@
-"""ocd_dand2_1 layout: 2-input domino AND in 6 sites.
+"""ocd_dand2_1 layout: 2-input domino AND in 7 sites.
 
-The front (inverter, foot, precharge, vertical keeper) comes from ocdom.layout.domino.
-The stack runs from F through B and A to X, so A, the pin for the latest signal, is next
-to X. The node N1 between them is contacted for its label.
+The front (two-finger inverter, foot, precharge, vertical keeper) comes from
+ocdom.layout.domino. The stack runs from F through B and A to X, so A, the pin for the
+latest signal, is next to X. The node N1 between them is contacted for its label.
 
     N strip:  Z | inv | VSS | foot | F | B | N1 | A | X
 """
@@ -14,25 +14,26 @@ import pathlib
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from ocdom.layout import ROOT  # noqa: E402
-from ocdom.layout.domino import DominoFront, FIRST_INPUT_X, MID_X, PAD_ROWS, PITCH  # noqa: E402
+from ocdom.layout.domino import PAD_ROWS, PITCH, WideFront  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 CELL = tomllib.loads((HERE / "cell.toml").read_text())
 DEVICES = CELL["devices"]
 
-GATE_X = {"B": FIRST_INPUT_X, "A": FIRST_INPUT_X + PITCH}
-N1_X = FIRST_INPUT_X + PITCH / 2
-X_CONTACT = FIRST_INPUT_X + 1.5 * PITCH
+FIRST = WideFront.FIRST_INPUT_X
+GATE_X = {"B": FIRST, "A": FIRST + PITCH}
+N1_X = FIRST + PITCH / 2
+X_CONTACT = FIRST + 1.5 * PITCH
 
 # input contacts and pins: (contact x, row, pin span, track)
-PADS = {"B": (1.825, PAD_ROWS[0], (1.715, 2.09), 1.92),
-        "A": (2.25, PAD_ROWS[1], (2.12, 2.48), 2.40)}
+PADS = {"B": (2.16, PAD_ROWS[0], (2.05, 2.48), 2.40),
+        "A": (2.665, PAD_ROWS[1], (2.545, 2.96), 2.88)}
 
 
 def draw(path):
     width = DEVICES["foot"]["w"]
     assert DEVICES["tree_A"]["w"] == DEVICES["tree_B"]["w"] == width
-    front = DominoFront(CELL["name"], CELL["sites"], DEVICES, width)
+    front = WideFront(CELL["name"], CELL["sites"], DEVICES, width)
     front.draw(n_right=X_CONTACT + 0.15, x_end=X_CONTACT + 0.13)
     cell = front.cell
 
@@ -43,9 +44,9 @@ def draw(path):
     front.x_strap(X_CONTACT, 0.99)
 
     # F and N1: label pads
-    for name, x in (("F", MID_X), ("N1", N1_X)):
+    for name, x in (("F", WideFront.MID_X), ("N1", N1_X)):
         cell.contact(x, 0.73)
-        cell.box("metal1", x - 0.13, 0.55, x + 0.13, 0.91)
+        cell.box("metal1", x - 0.13, 0.58, x + 0.13, 0.94)
         cell.label(name, x, 0.73)
 
     cell.write(path)

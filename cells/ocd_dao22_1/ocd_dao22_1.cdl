@@ -6,12 +6,12 @@
 MP0 X CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP1 X Z VDD VDD sg13_lv_pmos m=1 w=300.00n l=240.00n ng=1
 * n-tree, A1 and B1 at the tops next to X, and foot
-MN0 X A1 NA VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 NA A2 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN2 X B1 NB VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN3 NB B2 F VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN4 F CLK VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-* output inverter, skewed for a fast rising Z
-MP2 Z X VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MN0 X A1 NA VSS sg13_lv_nmos m=1 w=940.00n l=130.00n ng=1
+MN1 NA A2 F VSS sg13_lv_nmos m=1 w=940.00n l=130.00n ng=1
+MN2 X B1 NB VSS sg13_lv_nmos m=1 w=940.00n l=130.00n ng=1
+MN3 NB B2 F VSS sg13_lv_nmos m=1 w=940.00n l=130.00n ng=1
+MN4 F CLK VSS VSS sg13_lv_nmos m=1 w=940.00n l=130.00n ng=1
+* output inverter, skewed for a fast rising Z, the PMOS in two fingers
+MP2 Z X VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
 MN5 Z X VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 .ENDS

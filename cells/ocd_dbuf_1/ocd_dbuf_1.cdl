@@ -4,11 +4,11 @@
 *.PININFO CLK:I A:I Z:O VDD:B VSS:B
 * precharge and keeper
 MP0 X CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP1 X Z VDD VDD sg13_lv_pmos m=1 w=300.00n l=300.00n ng=1
+MP1 X Z VDD VDD sg13_lv_pmos m=1 w=300.00n l=240.00n ng=1
 * n-tree and foot
-MN0 X A F VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MN1 F CLK VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-* output inverter, skewed for a fast rising Z
-MP2 Z X VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MN0 X A F VSS sg13_lv_nmos m=1 w=940.00n l=130.00n ng=1
+MN1 F CLK VSS VSS sg13_lv_nmos m=1 w=940.00n l=130.00n ng=1
+* output inverter, skewed for a fast rising Z, the PMOS in two fingers
+MP2 Z X VDD VDD sg13_lv_pmos m=1 w=1.80u l=130.00n ng=2
 MN2 Z X VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 .ENDS

@@ -46,9 +46,9 @@ and the report of that run, including what it could not settle about a domino ce
 
 | Cell | Function during evaluate | Sites | Area (um2) | Static equivalent |
 |---|---|---|---|---|
-| ocd_dbuf_1 | Z = A | 5 | 9.072 | sg13g2_buf_1, 4 sites |
-| ocd_dand2_1 | Z = A & B | 6 | 10.886 | sg13g2_and2_1, 5 sites |
-| ocd_dao22_1 | Z = (A1 & A2) \| (B1 & B2) | 8 | 14.515 | sg13g2_a22oi_1 and sg13g2_inv_1, 9 sites |
+| ocd_dbuf_1 | Z = A | 6 | 10.886 | sg13g2_buf_1, 4 sites |
+| ocd_dand2_1 | Z = A & B | 7 | 12.701 | sg13g2_and2_1, 5 sites |
+| ocd_dao22_1 | Z = (A1 & A2) \| (B1 & B2) | 9 | 16.330 | sg13g2_a22oi_1 and sg13g2_inv_1, 9 sites |
 | ocd_dor4_1 | Z = A \| B \| C \| D | 8 | 14.515 | sg13g2_or4_1, 8 sites |
 | ocd_modl4_1 | Gk = GENk \| PROPk & G(k-1), G0 = CI | 24, double height | 87.091 | four sg13g2_a21o_1, 28 sites |
 
@@ -59,15 +59,19 @@ must be A xor B, never A or B: its Verilog model gives X on G1 to G4 for an inpu
 and PROPk both high. Its layout notes are in `doc/carry_layout.md`.
 
 Delays, energy and the run budget are in `doc/characterisation.md`, and the
-charge-sharing, hold and leakage figures of every cell in `doc/charge_and_hold.md`. ocd_dor4_1 evaluates
-about 35 % faster than sg13g2_or4_1. ocd_dbuf_1 is about 40 % slower than sg13g2_buf_1,
-and ocd_dand2_1 and ocd_dao22_1 about 30 % slower than their static equivalents, for the
-reason given there. In ocd_dand2_1 and ocd_dao22_1 the pin named first in each series pair
-(A, A1, B1) sits at the top of its stack, next to X, for the latest-arriving signal.
-Areas are the LVS figures of `signoff run signoff/ocdom.toml` of 2026-12-20, which agree
-with the width in sites times the 3.78 um row. ocd_dbuf_1 is one site wider than
-sg13g2_buf_1 and ocd_dand2_1 one site wider than sg13g2_and2_1, so both miss their
-stretch area bounds (`tests/misses.md`).
+charge-sharing, hold and leakage figures of every cell in `doc/charge_and_hold.md`. At
+96.6 ps input slew and 23.4 fF the slowest evaluate delay of each extracted cell takes 68 %
+of the worst edge of sg13g2_or4_1 (ocd_dor4_1), 83 % of sg13g2_buf_1 (ocd_dbuf_1), 85 to
+86 % of sg13g2_and2_1 (ocd_dand2_1) and 80 to 83 % of sg13g2_a22oi_1 driving sg13g2_inv_1
+(ocd_dao22_1), at tt and ss (the speed rows of `signoff run signoff/ocdom.toml` at 23:00 UTC
+on 2026-12-20). ocd_dbuf_1, ocd_dand2_1 and ocd_dao22_1 have a two-finger 1.80 um output
+PMOS and a 0.94 um tree, and the keeper gate reaches Z over a short Metal2 jumper, which
+their LEF gives as an obstruction. In ocd_dand2_1 and ocd_dao22_1 the pin named first in
+each series pair (A, A1, B1) sits at the top of its stack, next to X, for the
+latest-arriving signal. Areas are the LVS figures of the same run, which agree with the
+width in sites times the 3.78 um row. ocd_dbuf_1 is two sites wider than sg13g2_buf_1 and
+ocd_dand2_1 two sites wider than sg13g2_and2_1, so both miss their stretch area bounds
+(`tests/misses.md`).
 
 A domino cell precharges its dynamic node X while CLK is low and evaluates while CLK is
 high. Z is the function ANDed with CLK. Once Z has risen it stays high until CLK falls, so an

@@ -131,41 +131,59 @@ high exchanged failed that test.
 
 ## Speed beside the kit
 
-The table sets each cell's evaluate delays beside the worst edge (rise or fall, over every
-input) of its static equivalent in the kit's Liberty of the same corner, at the same input
-slew and load. It is printed by `python3 -m ocdom.speed --cells ocd_dbuf_1 ocd_dand2_1 ocd_dao22_1 ocd_dor4_1`
-on the Liberty of 2026-12-20. For ocd_dao22_1 the static path is sg13g2_a22oi_1 driving
-sg13g2_inv_1, with the inverter's input as the first stage's load and the first stage's
-output slew as the second stage's input, interpolated in the kit's tables.
+The first table sets each cell's evaluate delays in our Liberty beside the worst edge (rise
+or fall, over every input) of its static equivalent in the kit's Liberty of the same
+corner, at two points of the kit's grid. It is printed by
+`python3 -m ocdom.speed --cells ocd_dbuf_1 ocd_dand2_1 ocd_dao22_1 ocd_dor4_1`, once on the
+Liberty of commit ecf035d (before, with the narrow front) and once on the Liberty of
+`make` at 23:00 UTC on 2026-12-20 (now, with ocd_dbuf_1, ocd_dand2_1 and ocd_dao22_1 on
+the wide front). For ocd_dao22_1 the static path is sg13g2_a22oi_1 driving sg13g2_inv_1,
+with the inverter's input as the first stage's load and the first stage's output slew as
+the second stage's input, interpolated in the kit's tables. ocd_dor4_1 kept its layout, and
+its rows are unchanged.
 
-| Corner | Cell | Slew (ns) | Load (pF) | Input to Z (ps) | CLK to Z (ps) | Static equivalent | Worst edge (ps) | Domino faster |
-|---|---|---|---|---|---|---|---|---|
-| tt | ocd_dbuf_1 | 0.0186 | 0.0234 | 159 | 164 | sg13g2_buf_1 | 115 | no |
-| tt | ocd_dbuf_1 | 0.0966 | 0.039 | 254 | 255 | sg13g2_buf_1 | 193 | no |
-| tt | ocd_dand2_1 | 0.0186 | 0.0234 | 185 | 189 | sg13g2_and2_1 | 140 | no |
-| tt | ocd_dand2_1 | 0.0966 | 0.039 | 278 | 280 | sg13g2_and2_1 | 215 | no |
-| tt | ocd_dao22_1 | 0.0186 | 0.0234 | 206 | 214 | sg13g2_a22oi_1 and sg13g2_inv_1 | 167 | no |
-| tt | ocd_dao22_1 | 0.0966 | 0.039 | 300 | 308 | sg13g2_a22oi_1 and sg13g2_inv_1 | 241 | no |
-| tt | ocd_dor4_1 | 0.0186 | 0.0234 | 161 | 173 | sg13g2_or4_1 | 273 | yes |
-| tt | ocd_dor4_1 | 0.0966 | 0.039 | 255 | 265 | sg13g2_or4_1 | 341 | yes |
-| ss | ocd_dbuf_1 | 0.0186 | 0.0234 | 253 | 260 | sg13g2_buf_1 | 177 | no |
-| ss | ocd_dbuf_1 | 0.0966 | 0.039 | 380 | 387 | sg13g2_buf_1 | 286 | no |
-| ss | ocd_dand2_1 | 0.0186 | 0.0234 | 297 | 304 | sg13g2_and2_1 | 217 | no |
-| ss | ocd_dand2_1 | 0.0966 | 0.039 | 427 | 434 | sg13g2_and2_1 | 323 | no |
-| ss | ocd_dao22_1 | 0.0186 | 0.0234 | 334 | 348 | sg13g2_a22oi_1 and sg13g2_inv_1 | 263 | no |
-| ss | ocd_dao22_1 | 0.0966 | 0.039 | 465 | 481 | sg13g2_a22oi_1 and sg13g2_inv_1 | 358 | no |
-| ss | ocd_dor4_1 | 0.0186 | 0.0234 | 256 | 277 | sg13g2_or4_1 | 425 | yes |
-| ss | ocd_dor4_1 | 0.0966 | 0.039 | 383 | 405 | sg13g2_or4_1 | 523 | yes |
+| Corner | Cell | Slew (ns) | Load (pF) | Input to Z before (ps) | Input to Z now (ps) | CLK to Z before (ps) | CLK to Z now (ps) | Static worst edge (ps) | Faster before | Faster now |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | ocd_dbuf_1 | 0.0186 | 0.0234 | 159 | 90 | 164 | 95 | 115 | no | yes |
+| tt | ocd_dbuf_1 | 0.0966 | 0.039 | 254 | 151 | 255 | 153 | 193 | no | yes |
+| tt | ocd_dand2_1 | 0.0186 | 0.0234 | 185 | 116 | 189 | 121 | 140 | no | yes |
+| tt | ocd_dand2_1 | 0.0966 | 0.039 | 278 | 176 | 280 | 178 | 215 | no | yes |
+| tt | ocd_dao22_1 | 0.0186 | 0.0234 | 206 | 132 | 214 | 140 | 167 | no | yes |
+| tt | ocd_dao22_1 | 0.0966 | 0.039 | 300 | 193 | 308 | 200 | 241 | no | yes |
+| tt | ocd_dor4_1 | 0.0186 | 0.0234 | 161 | 161 | 173 | 173 | 273 | yes | yes |
+| tt | ocd_dor4_1 | 0.0966 | 0.039 | 255 | 255 | 265 | 265 | 341 | yes | yes |
+| ss | ocd_dbuf_1 | 0.0186 | 0.0234 | 253 | 139 | 260 | 147 | 177 | no | yes |
+| ss | ocd_dbuf_1 | 0.0966 | 0.039 | 380 | 219 | 387 | 225 | 286 | no | yes |
+| ss | ocd_dand2_1 | 0.0186 | 0.0234 | 297 | 183 | 304 | 191 | 217 | no | yes |
+| ss | ocd_dand2_1 | 0.0966 | 0.039 | 427 | 262 | 434 | 269 | 323 | no | yes |
+| ss | ocd_dao22_1 | 0.0186 | 0.0234 | 334 | 211 | 348 | 224 | 263 | no | yes |
+| ss | ocd_dao22_1 | 0.0966 | 0.039 | 465 | 291 | 481 | 306 | 358 | no | yes |
+| ss | ocd_dor4_1 | 0.0186 | 0.0234 | 256 | 256 | 277 | 277 | 425 | yes | yes |
+| ss | ocd_dor4_1 | 0.0966 | 0.039 | 383 | 383 | 405 | 405 | 523 | yes | yes |
 
-ocd_dor4_1 evaluates 35 to 40 % faster than sg13g2_or4_1, whose four-high PMOS stack sets
-its worst edge. The other three cells are slower than their static equivalents: ocd_dbuf_1
-by about 40 %, ocd_dand2_1 and ocd_dao22_1 by about 30 %. The output stage sets the pace
-at these loads. The output PMOS is 0.90 um wide against the kit's 1.12 um, because the
-keeper's poly jumper runs above it and limits the P diffusion's height, and X falls
-through a stack of two or three NMOS before the output stage starts. A trial on the
-extracted ocd_dand2_1 with the output PMOS widened in the netlist gave 176 ps at 0.90 um,
-150 ps at 1.3 um and 134 ps at 1.8 um (input to Z, 18.6 ps slew, 23.4 fF, tt), against
-140 ps for sg13g2_and2_1. Beating it needs a second output finger, one more column than
-the 6-site target allows. The AND-type cells still present only an NMOS gate to their
-drivers (0.7 to 0.9 fF per data pin against 2 to 3 fF for the kit's gates), which the
-driving stage gains.
+The speed rows take the slowest evaluate delay of the extracted cell in ngspice, after a
+real evaluation and precharge, at 96.6 ps input slew and 23.4 fF, as a share of the static
+worst edge (`python3 -m ocdom.speed bench CELL`). The figures before are that bench on the
+extraction of commit ecf035d, run outside signoff. The figures now are those of
+`signoff run signoff/ocdom.toml` at 23:00 UTC on 2026-12-20.
+
+| Cell | Static equivalent | Before tt (%) | Before ss (%) | Now tt (%) | Now ss (%) | Row |
+|---|---|---|---|---|---|---|
+| ocd_dbuf_1 | sg13g2_buf_1 | 131.2 | 135.0 | 83.2 | 82.6 | stretch, at most 100 |
+| ocd_dand2_1 | sg13g2_and2_1 | 126.2 | 131.0 | 85.3 | 86.1 | stretch, at most 100 |
+| ocd_dao22_1 | sg13g2_a22oi_1 and sg13g2_inv_1 | 116.8 | 123.7 | 80.3 | 82.8 | stretch, at most 100 |
+| ocd_dor4_1 | sg13g2_or4_1 | 68.4 | 68.0 | 68.4 | 68.0 | at most 100 |
+
+Every cell now evaluates faster than its static equivalent at both corners, and CLK to Z is
+the slowest path in each. The narrow front held the output PMOS to one 0.90 um finger under
+the keeper's poly jumper and the tree to 0.64 um under the CLK pad. The wide front
+(`ocdom/layout/domino.py`) draws the output PMOS in two 0.90 um fingers either side of Z and
+the foot and tree at 0.94 um, the whole N region, and the keeper gate reaches Z over a short
+Metal2 jumper. The widths come from the netlist trials of `studies/front_sizing`, which
+found 1.80 and 0.94 um the fastest pair that the front can draw (84.9 % at tt and 85.9 %
+at ss for ocd_dand2_1 on the trial netlist, 85.3 and 86.1 % drawn). No pair within the
+front reaches the 70 % aim, and the trials put 2.24 um, which does not fit, at 81 % for
+ocd_dand2_1. The cost is one site for each of the three cells and a higher VM (671 mV at tt
+against 640 mV), which took about 30 mV off every share and hold margin
+(`doc/charge_and_hold.md`). The AND-type cells still present only an NMOS gate to their
+drivers (1.0 to 1.2 fF per data pin against 2 to 3 fF for the kit's gates).

@@ -78,10 +78,12 @@ The hold time is thold = Cdyn dV / Ileak, with Cdyn the capacitance of X from th
 calculator's measurement, Ileak the leakage out of X at VDD in the keeperless copy, and
 dV = VDD - VM - 0.1 VDD. We keep 10 % of VDD as the noise allowance, so that coupling and
 supply noise on top of the leakage droop still leave X above VM. The model applies only
-where X leaks down over the whole droop (`applies` = 1). In ocd_dand2_1 and ocd_dao22_1 the
-leakage changes sign before X has drooped dV, the keeperless copy never gets there in the
-1 ms window (`reached` = 0), and neither hold time is printed. signoff reports those two
-stretch rows as not measured.
+where X leaks down over the whole droop (`applies` = 1). In ocd_dand2_1 the leakage changes
+sign before X has drooped dV, the keeperless copy never gets there in the 1 ms window
+(`reached` = 0), and no hold time is printed. signoff reports its two stretch rows as not
+measured. ocd_dao22_1 was in the same state before the front was redrawn. With its 0.94 um
+tree its leakage stays positive (16.5 pA at VDD and 2.1 pA at VDD - dV at tt), so both hold
+times are printed.
 
 The hold time was checked by hand at one point. For ocd_dor4_1 at tt the leak bench gave
 Cdyn = 4.112 fF, dV = 0.4403 V and Ileak = 58.95 pA, so thold = 4.112 fF x 0.4403 V /
@@ -90,10 +92,11 @@ copy took 46.2 us, longer, because its leakage falls to 31 pA as X droops.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ocdom.toml --only spec` of 2026-12-20
-(the share, hold and leak benches on signoff's extraction, SIGNOFF PARTIAL with every row
-of the four drawn cells met). The worst events are those that
-`python3 -m ocdom.charge cell` printed on build/extracted of the same day. The receiver
+Every figure below comes from `signoff run signoff/ocdom.toml` of 2026-12-20 (23:00 UTC,
+after the front of ocd_dbuf_1, ocd_dand2_1 and ocd_dao22_1 was redrawn), from the share,
+hold and leak benches on signoff's extraction, with every row of the drawn cells met. The
+worst events are those that `python3 -m ocdom.charge cell` printed on build/extracted of
+the same build. The receiver
 column is the highest output of the receiving ocd_dor4_1 during the event, against a limit
 of 120 mV at tt and 108 mV at ss.
 
@@ -101,31 +104,33 @@ of 120 mV at tt and 108 mV at ss.
 
 | Cell | Worst event, joined node | Predicted droop (mV) | Droop (mV) | Keeperless droop (mV) | Error (%) | VM (mV) | Margin (mV) | Receiver (mV) | thold calculated (us) | thold keeperless (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ocd_dbuf_1 | A before CLK, F | 22.3 | 12.0 | 15.0 | not reported | 640 | 548 | 0.0 | 75.5 | 371.9 |
-| ocd_dand2_1 | A, N1 | 94.7 | 31.1 | 101.3 | 6.6 | 640 | 529 | 0.0 | does not apply | not reached in 1 ms |
-| ocd_dao22_1 | A1 and B1, NA and NB | 195.2 | 58.7 | 178.2 | 9.6 | 640 | 502 | 0.1 | does not apply | not reached in 1 ms |
+| ocd_dbuf_1 | A before CLK, F | 100.9 | 23.3 | 30.4 | not reported | 671 | 505 | 0.0 | 55.5 | 105.8 |
+| ocd_dand2_1 | A, N1 | 112.6 | 37.1 | 103.7 | 8.5 | 671 | 493 | 0.1 | does not apply | not reached in 1 ms |
+| ocd_dao22_1 | A1 and B1, NA and NB | 227.5 | 72.0 | 191.7 | 18.6 | 671 | 458 | 0.1 | 110.3 | 357.1 |
 | ocd_dor4_1 | one input before CLK, F | 432.6 | 96.9 | 132.8 | not reported | 640 | 463 | 0.1 | 30.7 | 46.2 |
 
 ### ss (1.08 V, 125 C)
 
 | Cell | Worst event, joined node | Predicted droop (mV) | Droop (mV) | Keeperless droop (mV) | Error (%) | VM (mV) | Margin (mV) | Receiver (mV) | thold calculated (us) | thold keeperless (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ocd_dbuf_1 | A before CLK, F | 25.8 | 13.1 | 15.8 | not reported | 580 | 487 | 0.0 | 14.6 | 105.7 |
-| ocd_dand2_1 | A, N1 | 93.4 | 34.1 | 103.4 | 9.6 | 580 | 468 | 0.0 | does not apply | not reached in 1 ms |
-| ocd_dao22_1 | A1 and B1, NA and NB | 191.0 | 63.1 | 181.9 | 5.0 | 580 | 439 | 0.1 | does not apply | not reached in 1 ms |
+| ocd_dbuf_1 | A before CLK, F | 100.8 | 26.7 | 33.1 | not reported | 607 | 446 | 0.0 | 8.5 | 14.4 |
+| ocd_dand2_1 | A, N1 | 111.5 | 41.1 | 106.1 | 5.1 | 607 | 436 | 0.1 | does not apply | not reached in 1 ms |
+| ocd_dao22_1 | A1 and B1, NA and NB | 223.6 | 77.1 | 195.0 | 14.7 | 607 | 401 | 0.1 | 20.2 | 48.4 |
 | ocd_dor4_1 | one input before CLK, F | 398.7 | 99.5 | 131.2 | not reported | 580 | 401 | 0.0 | 4.2 | 5.9 |
 
 ### Hold
 
 | Cell | Hold margin tt (mV) | Hold margin ss (mV) | Supply after evaluation tt (nA) | Supply after evaluation ss (nA) |
 |---|---|---|---|---|
-| ocd_dbuf_1 | 560 | 500 | 0.033 | 0.214 |
-| ocd_dand2_1 | 560 | 500 | 0.034 | 0.222 |
-| ocd_dao22_1 | 560 | 500 | 0.034 | 0.222 |
+| ocd_dbuf_1 | 529 | 473 | 0.046 | 0.226 |
+| ocd_dand2_1 | 529 | 473 | 0.046 | 0.226 |
+| ocd_dao22_1 | 529 | 473 | 0.046 | 0.226 |
 | ocd_dor4_1 | 560 | 500 | 0.034 | 0.222 |
 
-The hold margin is the same in every cell, because the keeper holds X at VDD exactly in the
-operating point and all four cells share one output inverter, so it is VDD - VM. The
+The hold margin is VDD - VM, because the keeper holds X at VDD exactly in the operating
+point. It is the same in the three cells on the wide front, whose output inverter has the
+two-finger 1.80 um PMOS, and 31 mV higher in ocd_dor4_1, whose 0.90 um PMOS gives a lower
+VM. The
 supply current after an evaluation is the leakage of that inverter, with the keeper off.
 With the keeper gate cut from Z (fault `keeper_gate_cut`, ocd_dor4_1) the floating gate
 settles well below VDD and the keeper fights the tree, and the same bench read 2.54 uA at tt
@@ -158,8 +163,8 @@ CI and of four GEN devices, so the droop is the largest in the library. Figures 
 ## Notes
 
 No margin is under 100 mV. The thinnest share margins are those of ocd_modl4_1 (111 mV at
-ss and 170 mV at tt, at X4) and ocd_dor4_1 at ss (401 mV). In both the foot node takes
-charge from X under clock skew while the precharge device is still on. In the carry chain
+ss and 170 mV at tt, at X4) and ocd_dor4_1 and ocd_dao22_1 at ss (401 mV). In the first two
+the foot node takes charge from X under clock skew while the precharge device is still on. In the carry chain
 F is shared by the three-finger foot, the three CI fingers and four GEN devices, and X4,
 the end of the chain, holds the least charge of the four nodes (3.9 fF against 4.9 fF in
 the leak bench), so it droops furthest.
@@ -167,6 +172,8 @@ the leak bench), so it droops furthest.
 For the skew event of ocd_dbuf_1 and ocd_dor4_1 the calculator predicts three to four times
 the keeperless droop, because the precharge device is still on and refills X while F
 charges. That prediction is an upper bound, and no error is reported for these cells. For
-the stacked cells the prediction is within 10 % of the keeperless copy at both corners,
-once the start voltages below ground are taken in. Assuming the joined nodes start at 0 V,
-as the plain balance does, gives 2.4 mV for ocd_dand2_1 at tt against 101 mV simulated.
+the stacked cells the prediction is within 9 % of the keeperless copy for ocd_dand2_1 and
+within 19 % for ocd_dao22_1, once the start voltages below ground are taken in. The error
+of ocd_dao22_1 grew from 10 % when its tree went from 0.64 to 0.94 um, and it gates
+nothing. On ocd_dand2_1 as first drawn, assuming the joined nodes start at 0 V, as the
+plain balance does, gave 2.4 mV at tt against 101 mV simulated.
