@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds lef extract lib verilog views test signoff clean
+.PHONY: all gds lef extract lib verilog views datasheets pages test signoff clean
 
 all: gds lef lib verilog
 
@@ -49,6 +49,13 @@ views: lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# datasheet pictures and PDFs from the committed pages; the pages come from a signoff run
+datasheets: gds | $(PYTHON)
+	$(PYTHON) -m ocdom.datasheet render --cells $(CELLS)
+
+pages: | $(PYTHON)
+	$(PYTHON) -m ocdom.datasheet pages --cells $(CELLS)
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -90,8 +90,8 @@ ROWS = {
 
 # Liberty tables
 
-def index_values(library, template):
-    group = library.one("lu_table_template", template)
+def index_values(library, template, kind="lu_table_template"):
+    group = library.one(kind, template)
     return [[float(value) for value in group.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
 
 
@@ -393,14 +393,18 @@ class Context:
 
 # static side
 
-def static_side(context, library):
-    """Rise and fall of the static chain in s, and the branch load in F."""
-    row = context.row
+def static_chain(library, equivalent, row, slew, load, grid=None):
+    """Rise and fall of a row's static chain in s at a slew in s and a load in F, and the branch load in F."""
     branch = input_capacitance(library, row.branch, largest_input(library, row.branch)) if row.branch else 0.0
-    edges = static_edges(library, row_stages(context.equivalent, row), SLEW * 1e9, row.load * 1e12, branch=branch)
+    edges = static_edges(library, row_stages(equivalent, row), slew * 1e9, load * 1e12, grid, branch)
     if set(edges) != {"rise", "fall"}:
         raise liberty.LibertyError(f"the static chain has no {'rise' if 'rise' not in edges else 'fall'} edge")
     return {edge: value * 1e-9 for edge, value in edges.items()}, branch * 1e-12
+
+
+def static_side(context, library):
+    """Rise and fall of the static chain at the row's point in s, and the branch load in F."""
+    return static_chain(library, context.equivalent, context.row, SLEW, context.row.load)
 
 
 # domino side

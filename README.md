@@ -21,6 +21,8 @@ of open items in `signoff/pending`, which is not a sign-off.
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, logic, Liberty and spec checks |
 | Python 3.11 with venv | generators, writers, characteriser, tests (`requirements.txt`, installed by `make`) |
+| fpdf2 (from PyPI, in `requirements.txt`) | the one-page PDF datasheets (`make datasheets`) |
+| pdftoppm (Debian's poppler-utils) | the datasheet test, which checks that each PDF is one page |
 | KLayout 0.30 (Python module `klayout`) | drawing and reading layout |
 | Icarus Verilog | tests of the Verilog models |
 | Yosys | a read test of the Verilog models |
@@ -73,6 +75,15 @@ width in sites times the 3.78 um row. ocd_dbuf_1 is two sites wider than sg13g2_
 ocd_dand2_1 two sites wider than sg13g2_and2_1, so both miss their stretch area bounds
 (`tests/misses.md`).
 
+Each cell has a one-page datasheet in `doc/datasheets/<cell>.md`: function, layout and
+devices, the phases and input conditions, pins with capacitance, setup, hold and energy,
+delays at three slews and three loads beside the static equivalent, and the charge-sharing
+and hold figures, at tt and ss. The pages are written by `make pages` from the committed
+Liberty and the spec figures of the last `signoff run`, and `.ci/run` writes them again
+after its own run and fails if they differ from the committed ones. `make datasheets` draws
+each layout into `build/datasheets/<cell>.png` with the kit's layer colours and sets it
+with its page on one PDF page, `build/datasheets/<cell>.pdf`, with fpdf2.
+
 A domino cell precharges its dynamic node X while CLK is low and evaluates while CLK is
 high. Z is the function ANDed with CLK. Once Z has risen it stays high until CLK falls, so an
 input must never fall while CLK is high.
@@ -83,10 +94,10 @@ input must never fall while CLK is high.
 |---|---|
 | `tech/template.toml` | the template numbers |
 | `cells/<cell>/` | `layout.py`, the hand-written schematic `<cell>.cdl`, and `cell.toml` |
-| `ocdom/` | drawing helpers, LEF, Liberty and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), and the share, hold and leak benches that signoff runs (`python3 -m ocdom.bench`) |
+| `ocdom/` | drawing helpers, LEF, Liberty and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), the share, hold, leak and speed benches that signoff runs (`python3 -m ocdom.bench`, `python3 -m ocdom.speed bench`), and the datasheet writer (`python3 -m ocdom.datasheet`) |
 | `benches/` | the receiver that the charge-sharing benches drive |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by signoff (`make views` copies them from build/) |
 | `signoff/` | `ocdom.toml`, the locked `ocdom.limits.toml`, and `pending` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere |
 | `studies/` | studies and their reports |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, and the datasheets in `doc/datasheets/` |
