@@ -200,19 +200,11 @@ def device_groups(cdl, name):
     for device in subckt.devices:
         params = dict(item.split("=", 1) for item in device.params.split() if "=" in item)
         try:
-            size = tuple(spice_um(params[key]) for key in ("w", "l")) + (int(params.get("ng", "1")),)
-        except (KeyError, ValueError):
+            size = tuple(nl.spice_number(params[key]) * 1e6 for key in ("w", "l")) + (int(params.get("ng", "1")),)
+        except (KeyError, ValueError, nl.NetlistError):
             raise DatasheetError(f"{cdl}: {device.name} has no readable w, l or ng") from None
         groups.setdefault((device.model,) + size, []).append(f"{device.name} ({device.gate})")
     return [(model, w, l, fingers, names) for (model, w, l, fingers), names in groups.items()]
-
-
-def spice_um(text):
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([unpm]?)", text.lower())
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * scale.get(match.group(2), 1e6)
 
 
 def build_page(name, libraries, kits, values, run):

@@ -11,6 +11,7 @@ import re
 from dataclasses import dataclass, field
 
 MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+SCALE_SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class NetlistError(Exception):
@@ -68,6 +69,17 @@ class Subckt:
         lines += self.others
         lines.append(f".ends {name or self.name}")
         return "\n".join(lines) + "\n"
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (2.70u, 96.09999f, 1e-6), in SI units."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([a-z]?)", text.strip().lower())
+    if not match or match.group(2) not in SCALE_SUFFIXES:
+        raise NetlistError(f"cannot read the SPICE value {text!r}")
+    try:
+        return float(match.group(1)) * SCALE_SUFFIXES[match.group(2)]
+    except ValueError:
+        raise NetlistError(f"cannot read the SPICE value {text!r}") from None
 
 
 def logical_lines(text):

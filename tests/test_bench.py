@@ -158,3 +158,15 @@ def test_printed_value_twice_fails_and_meas_lines_are_passed_over():
     assert bench.printed(meas + "delay_ci_g1 = 2.184e-10\n", ["delay_ci_g1"]) == {"delay_ci_g1": 2.184e-10}
     with pytest.raises(bench.BenchError, match="twice"):
         bench.printed("vm = 0.64\nvm = 0.65\n", ["vm"])
+
+
+@pytest.mark.parametrize("text, value", [("2.70u", 2.70e-6), ("130.00n", 130e-9), ("96.09999f", 96.09999e-15),
+                                         ("0.126p", 0.126e-12), ("1e-6", 1e-6), ("3m", 3e-3), ("12", 12.0)])
+def test_spice_number_reads_each_scale_suffix(text, value):
+    assert nl.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1.2x", "1..2u", "meg", "1.2uu"])
+def test_spice_number_refuses_a_garbled_value(text):
+    with pytest.raises(nl.NetlistError, match="cannot read"):
+        nl.spice_number(text)

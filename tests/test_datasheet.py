@@ -134,6 +134,11 @@ def drop_version(run):
 
 # the committed page against the Liberty
 
+def blank_picture(path, size):
+    Image.new("RGB", size, "white").save(path)
+    return path
+
+
 def test_dand2_page_agrees_with_the_liberty(libraries):
     tables, text = read_tables(PAGES / f"{CELL}.md")
     cells = {corner: libraries[corner].one("cell", CELL) for corner in CORNERS}
@@ -274,8 +279,7 @@ def test_page_longer_than_one_sheet_fails(tmp_path):
     table = lines[start:lines.index("", start) + 1]
     page = tmp_path / "long.md"
     page.write_text("\n".join(lines + [""] + table * 20) + "\n")
-    picture = tmp_path / "picture.png"
-    Image.new("RGB", (120, 60), "white").save(picture)
+    picture = blank_picture(tmp_path / "picture.png", (120, 60))
     with pytest.raises(datasheet.DatasheetError, match="pages, not one"):
         datasheet.write_pdf(page, picture, tmp_path / "long.pdf")
     assert not (tmp_path / "long.pdf").exists()
@@ -305,16 +309,14 @@ def test_empty_layout_fails(tmp_path):
 def test_text_the_pdf_font_cannot_set_fails(tmp_path):
     page = tmp_path / "wide.md"
     page.write_text((PAGES / f"{CELL}.md").read_text().replace("2-input domino AND.", "AND, VM \u2265 0.6 V."))
-    picture = tmp_path / "picture.png"
-    Image.new("RGB", (120, 60), "white").save(picture)
+    picture = blank_picture(tmp_path / "picture.png", (120, 60))
     with pytest.raises(datasheet.DatasheetError, match="wide.md"):
         datasheet.write_pdf(page, picture, tmp_path / "wide.pdf")
     assert not (tmp_path / "wide.pdf").exists()
 
 
 def test_picture_past_the_foot_of_the_page_fails(tmp_path):
-    picture = tmp_path / "tall.png"
-    Image.new("RGB", (60, 600), "white").save(picture)
+    picture = blank_picture(tmp_path / "tall.png", (60, 600))
     with pytest.raises(datasheet.DatasheetError, match="past the foot"):
         datasheet.write_pdf(PAGES / f"{CELL}.md", picture, tmp_path / "tall.pdf")
     assert not (tmp_path / "tall.pdf").exists()

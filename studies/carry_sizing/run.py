@@ -24,6 +24,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ocdom import liberty  # noqa: E402
+from ocdom import netlist as nl  # noqa: E402
 from ocdom.bench import BenchError, printed  # noqa: E402
 from ocdom.speed import index_values, interpolate  # noqa: E402
 
@@ -157,10 +158,10 @@ def read_devices(cdl_text):
 
 
 def spice_um(text):
-    match = re.fullmatch(r"([0-9.]+)([un])", text)
-    if not match:
-        raise StudyError(f"{CDL.name}: cannot read size {text!r}")
-    return float(match.group(1)) * (1.0 if match.group(2) == "u" else 1e-3)
+    try:
+        return nl.spice_number(text) * 1e6
+    except nl.NetlistError as error:
+        raise StudyError(f"{CDL.name}: {error}") from None
 
 
 def apply(devices, changes):

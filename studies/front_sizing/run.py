@@ -49,7 +49,6 @@ PMOS = "sg13_lv_pmos"
 NMOS = "sg13_lv_nmos"
 
 SPEED_FIGURES = ("ratio_pct", "domino_ps", "static_ps")
-SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class StudyError(Exception):
@@ -118,13 +117,6 @@ def extract_reference():
 
 # netlist
 
-def spice_value(text, where):
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([a-z]?)", text.lower())
-    if not match or match.group(2) not in SUFFIXES:
-        raise StudyError(f"{where}: cannot read {text!r}")
-    return float(match.group(1)) * SUFFIXES[match.group(2)]
-
-
 def drawn(cell):
     return CHECKOUT / "build" / "extracted" / f"{cell}.spice"
 
@@ -158,6 +150,13 @@ def resized(cell, out_p, tree):
         raise StudyError(f"{path.name}: found {output_p} output PMOS, {output_n} output NMOS and {others} "
                          f"other NMOS, expected one, one and some")
     return "\n".join(lines) + "\n"
+
+
+def spice_value(text, where):
+    try:
+        return nl.spice_number(text)
+    except nl.NetlistError as error:
+        raise StudyError(f"{where}: {error}") from None
 
 
 def scaled(line, width, where):
