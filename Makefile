@@ -38,7 +38,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) $(wildcard cells/*/cell.toml) ocdom/cell.py ocdom/characterise.py ocdom/liberty.py | $(PYTHON)
+$(LIBS) &: $(EXTRACTED) $(wildcard cells/*/cell.toml) ocdom/cell.py ocdom/characterise.py ocdom/liberty.py ocdom/spice.py | $(PYTHON)
 	$(PYTHON) -m ocdom.characterise --cells $(CELLS) --out build/lib
 
 verilog: $(LIBS) | $(PYTHON)

@@ -10,14 +10,13 @@ on build/extracted with --corner.
 import argparse
 import os
 import pathlib
-import re
 import sys
 import tomllib
 
 from ocdom import charge
 from ocdom import netlist as nl
-from ocdom.cell import CellError, legal_states, read_cell
-from ocdom.characterise import crossing, pwl, run_deck, run_ngspice
+from ocdom.cell import CellError, legal_rule, legal_states, read_cell
+from ocdom.spice import SpiceError, bench_inputs, crossing, printed, pwl, run_deck, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RECEIVER = ROOT / "benches" / "receiver.toml"
@@ -30,7 +29,6 @@ NOISE_ALLOWANCE = 0.1
 LEAK_WINDOW = 1e-3
 HOLD_START = 1e-9
 VM_STEP = 1e-3
-PRINTED = re.compile(r"\s*(\S+) = (.*?)\s*")
 
 # event timeline, s
 FULL_CYCLE = (1.0e-9, 2.0e-9)
@@ -49,18 +47,6 @@ class BenchError(Exception):
     pass
 
 
-def bench_inputs(cell, corner_name=None, netlist=None, work=None):
-    """Netlist, model header, supply, corner name and run folder: signoff's, or stand-ins outside it."""
-    if "SIGNOFF_NETLIST" in os.environ:
-        return (pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(), float(os.environ["SIGNOFF_VDD"]),
-                os.environ.get("SIGNOFF_CORNER", ""), pathlib.Path(os.environ["SIGNOFF_DIR"]))
-    corner = charge.read_corner(corner_name or "tt")
-    return (pathlib.Path(netlist).resolve() if netlist else ROOT / "build" / "extracted" / f"{cell}.spice",
-            charge.default_header(corner), corner["vdd"], corner["name"],
-            pathlib.Path(work) if work else ROOT / "build" / "bench" / f"{cell}_{corner['name']}")
-
-
 class Context:
     """What signoff gives a command bench, or its stand-in outside signoff."""
 
@@ -71,7 +57,7 @@ class Context:
         self.subckt = nl.read_subckt(self.netlist, cell)
         self.topology = charge.Topology(self.subckt, self.cell)
         self.structure = self.topology.structure
-        self.rule = charge.legal_rule(cell)
+        self.rule = legal_rule(cell)
 
     def other_cell(self, name):
         """Another cell's netlist, from signoff's netlist or beside the cell's own."""
@@ -391,31 +377,6 @@ def hold_bench(context):
            [(f"vm_mv{'' if len(nodes) == 1 else '_' + node}", points[node] * 1e3) for node in nodes], []
 
 
-def printed(output, names, where="ngspice"):
-    """Values of the `name = value` lines that ngspice prints (print, or echo after meas).
-
-    Each wanted name must appear once with a number. meas's own lines, which pad the equals
-    sign and add trig and targ, do not match, so a deck may echo what it measured.
-    """
-    wanted = {name.lower(): name for name in names}
-    values = {}
-    for line in output.splitlines():
-        match = PRINTED.fullmatch(line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name, text = match.group(1).lower(), match.group(2)
-        if name in values:
-            raise BenchError(f"{where} printed {wanted[name]} twice")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise BenchError(f"{where} printed {line.strip()!r}") from None
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise BenchError(f"{where} printed no {', '.join(missing)}")
-    return {name: values[name.lower()] for name in names}
-
-
 # leakage hold time
 
 def leak_bench(context):
@@ -495,7 +456,7 @@ def main(argv=None):
         context = Context(args.cell, args.corner, args.netlist)
         run = {"share": share_bench, "hold": hold_bench, "leak": leak_bench}[args.bench]
         figures, failures = run(context)
-    except (BenchError, charge.ChargeError, nl.NetlistError, CellError, OSError) as error:
+    except (BenchError, charge.ChargeError, SpiceError, nl.NetlistError, CellError, OSError) as error:
         print(f"ocdom.bench: {error}", file=sys.stderr)
         return 1
     except Exception as error:  # ngspice and its waveforms

@@ -6,6 +6,7 @@ own operators, the characteriser evaluates it for side states, and the charge ca
 evaluates the legal rules with it.
 """
 
+import dataclasses
 import itertools
 import re
 import tomllib
@@ -243,3 +244,42 @@ def legal_rule(cell_name, limits=LIMITS):
         return parse_expression(rule)
     except CellError as error:
         raise CellError(f"legal rule of {cell_name}: {error}") from None
+
+
+# speed rows
+
+ROW_SLEW = 96.6e-12
+ROW_LOAD = 23.4e-15
+DRIVE_2_LOAD = 180e-15
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    """What a speed row fixes beyond its cell and the cell's static equivalent.
+
+    output and inputs default to the cell's only output and all its data inputs, and state holds
+    side inputs at fixed levels. entry and static_state pick the static arc of every stage (None
+    for the worst input), and branch names a kit cell whose largest input every intermediate
+    static output and every unmeasured domino output also drives.
+    """
+    output: str | None = None
+    inputs: tuple | None = None
+    state: dict = dataclasses.field(default_factory=dict)
+    entry: str | None = None
+    static_state: dict | None = None
+    branch: str | None = None
+    load: float = ROW_LOAD
+
+
+CARRY_STATE = {**{f"PROP{bit}": 1 for bit in range(1, 5)}, **{f"GEN{bit}": 0 for bit in range(1, 5)}}
+
+ROWS = {
+    "ocd_modl4_1": Row(output="G4", inputs=("CI",), state=CARRY_STATE, entry="A1",
+                       static_state={"A2": 1, "B1": 0}, branch="sg13g2_xor2_1"),
+    "ocd_dand2_2": Row(load=DRIVE_2_LOAD),
+    "ocd_dor4_2": Row(load=DRIVE_2_LOAD),
+}
+
+
+def speed_row(cell_name):
+    return ROWS.get(cell_name, Row())

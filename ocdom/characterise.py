@@ -12,22 +12,18 @@ import math
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 
+from ocdom import liberty
 from ocdom.cell import LIMITS, CellError, evaluate, legal_rule, legal_states, pins_of, read_cell, states_of
+from ocdom.liberty import KIT_LIBERTY
+from ocdom.spice import SLEW_LEVELS, SpiceError, crossing, integral, mean, pwl, ramp, ramp_time, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-KIT_LIBERTY = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
 STEP = 10e-12
 DELAY_LEVEL = 0.5
-SLEW_LEVELS = (0.2, 0.8)
 LOW_OK = 0.1
 HIGH_OK = 0.9
 SEARCH_OFFSETS = 7
@@ -191,53 +187,6 @@ def extreme_states(cell):
     return low, high
 
 
-# waveforms
-
-def ramp_time(slew):
-    """Full 0-100 % time of a straight ramp whose 20-80 % time is slew."""
-    return slew / (SLEW_LEVELS[1] - SLEW_LEVELS[0])
-
-
-def ramp(level_from, level_to, start, slew):
-    return [(start, level_from), (start + ramp_time(slew), level_to)]
-
-
-def pwl(points, vdd):
-    if len(points) == 1:
-        points = points + [(1e-3, points[0][1])]
-    text = " ".join(f"{time:.6e} {level * vdd:.6g}" for time, level in points)
-    return f"PWL({text})"
-
-
-def crossing(times, values, level, rising, after=0.0):
-    for index in range(1, len(times)):
-        if times[index] < after:
-            continue
-        low, high = values[index - 1], values[index]
-        if rising and low < level <= high or not rising and low > level >= high:
-            fraction = (level - low) / (high - low)
-            return times[index - 1] + fraction * (times[index] - times[index - 1])
-    return None
-
-
-def integral(times, values, start, stop):
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = times[index - 1], times[index]
-        if right <= start or left >= stop:
-            continue
-        a, b = max(left, start), min(right, stop)
-        span = right - left
-        va = values[index - 1] + (values[index] - values[index - 1]) * (a - left) / span
-        vb = values[index - 1] + (values[index] - values[index - 1]) * (b - left) / span
-        total += 0.5 * (va + vb) * (b - a)
-    return total
-
-
-def mean(times, values, start, stop):
-    return integral(times, values, start, stop) / (stop - start)
-
-
 # ngspice
 
 def deck_text(title, cell, corner, netlist, copies, tstop, columns, options=""):
@@ -269,54 +218,6 @@ def deck_text(title, cell, corner, netlist, copies, tstop, columns, options=""):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run_ngspice(folder, text):
-    run_deck(folder, text)
-    return read_waves(pathlib.Path(folder) / "waves.txt")
-
-
-def run_deck(folder, text):
-    """Runs deck.sp in a new folder and gives back what ngspice printed."""
-    folder = pathlib.Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    if shutil.which("ngspice") is None:
-        raise CharacterisationError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacterisationError(f"{folder}: ngspice exited {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.I) and "warning" not in line.lower():
-            raise CharacterisationError(f"{folder}: ngspice says: {line.strip()}")
-    return result.stdout
-
-
-def read_waves(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: no waveform file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise CharacterisationError(f"{path}: waveform file is empty")
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise CharacterisationError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            for name, field in zip(names, fields):
-                columns[name].append(float(field))
-        except ValueError:
-            raise CharacterisationError(f"{path}:{number}: not a number in {line!r}") from None
-    return columns
 
 
 # jobs
@@ -933,13 +834,12 @@ def main(argv=None):
     parser.add_argument("--extracted", help="folder of the netlists (default build/extracted)")
     parser.add_argument("--work", help="folder of the runs (default build/char)")
     args = parser.parse_args(argv)
-    from ocdom import liberty
     try:
         results, slews, loads = characterise(args.cells, args.corners, args.workers, args.extracted, args.work)
         for corner in args.corners:
             entries = [results[(name, corner)] for name in args.cells]
             liberty.write(pathlib.Path(args.out) / f"ocdom_{corner}.lib", corner, entries, slews, loads)
-    except CharacterisationError as error:
+    except (CharacterisationError, SpiceError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
     return 0

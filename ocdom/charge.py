@@ -17,15 +17,13 @@ import argparse
 import math
 import pathlib
 import sys
-import tomllib
 from dataclasses import dataclass, field
 
 from ocdom import netlist as nl
 from ocdom.cell import CellError, evaluate, legal_rule, legal_states, read_cell
-from ocdom.characterise import integral, mean, run_ngspice
+from ocdom.spice import SpiceError, default_header, integral, mean, read_corner, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "ocdom.limits.toml"
 
 PHI = 0.8
 CUTOFF_CURRENT = 20e-9
@@ -308,21 +306,6 @@ def worst_event(events, capacitance, vdd, threshold):
 
 # ngspice charge measurement
 
-def default_header(corner):
-    return (f".lib cornerMOSlv.lib mos_{corner['process']}\n"
-            f".temp {corner['temp']:g}\n"
-            f".param vdd={corner['vdd']:g}\n")
-
-
-def read_corner(name, limits=LIMITS):
-    data = tomllib.loads(pathlib.Path(limits).read_text())
-    for corner in data.get("corner", []):
-        if corner["name"] == name:
-            return {"name": name, "process": corner["process"], "vdd": float(corner["vdd"]),
-                    "temp": float(corner["temp"])}
-    raise ChargeError(f"no corner {name!r} in {limits}")
-
-
 class MeasureDeck:
     """Copies of the cell, each with some internal nets brought out and held by sources."""
 
@@ -554,7 +537,7 @@ def main(argv=None):
         for prediction in predict(subckt, description, corner["vdd"], default_header(corner), folder,
                                   legal_rule(args.cell), args.node):
             print_prediction(prediction)
-    except (ChargeError, nl.NetlistError, CellError, OSError) as error:
+    except (ChargeError, SpiceError, nl.NetlistError, CellError, OSError) as error:
         print(f"ocdom.charge: {error}", file=sys.stderr)
         return 2
     except Exception as error:  # ngspice and its waveforms

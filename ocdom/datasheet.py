@@ -17,9 +17,9 @@ import re
 import sys
 import tomllib
 
-from ocdom import liberty, speed
+from ocdom import liberty
 from ocdom import netlist as nl
-from ocdom.cell import CellError, read_cell
+from ocdom.cell import CellError, read_cell, speed_row
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tech" / "template.toml"
@@ -118,7 +118,7 @@ def table_at(library, table, slew_index, load_index, where):
     """A table's value at grid indices of the library's template."""
     try:
         kind = "power_lut_template" if library.find("power_lut_template", table.args[0]) else "lu_table_template"
-        index_1, index_2 = speed.table_grid(library, table, speed.index_values(library, table.args[0], kind))
+        index_1, index_2 = liberty.table_grid(library, table, liberty.index_values(library, table.args[0], kind))
         rows = liberty.values(table)
         return rows[slew_index][load_index], index_1[slew_index], index_2[load_index]
     except (liberty.LibertyError, IndexError, KeyError, ValueError) as error:
@@ -216,7 +216,7 @@ def build_page(name, libraries, kits, values, run):
     data = read_toml(cell_path)
     template = read_toml(TEMPLATE)
     limits = read_toml(LIMITS)
-    row = speed.ROWS.get(name, speed.Row())
+    row = speed_row(name)
     output = row.output or cell["outputs"][0]
     equivalent = data.get("static_equivalent")
     if not equivalent:
@@ -311,7 +311,7 @@ def build_page(name, libraries, kits, values, run):
                 groups = [timing for pin in data_pins for timing in timings(cell_group, output, pin, {"combinational"})]
                 data_rise, data_pin, _, _ = slowest(library, groups, "cell_rise", slew_index, load_index, place)
                 try:
-                    static, _ = speed.static_chain(kit, equivalent, row, slew * 1e-9, load * 1e-12)
+                    static, _ = liberty.static_chain(kit, equivalent, row, slew * 1e-9, load * 1e-12)
                 except liberty.LibertyError as error:
                     raise DatasheetError(f"kit Liberty, {corner}: {error}") from None
                 if line is None:
@@ -403,7 +403,7 @@ def row_note(row):
 
 def write_pages(cells, lib_dir, run, out):
     libraries = {corner: liberty.read(pathlib.Path(lib_dir) / f"ocdom_{corner}.lib") for corner in CORNERS}
-    kits = {corner: liberty.read(speed.KIT_LIB / speed.KIT_CORNERS[corner]) for corner in CORNERS}
+    kits = {corner: liberty.read(liberty.KIT_LIB / liberty.KIT_CORNERS[corner]) for corner in CORNERS}
     values = read_values(run)
     run_name = signoff_run(run)
     texts = {}

@@ -1,13 +1,24 @@
-"""Liberty writer for the characterised OCDOM cells, in the kit's units and thresholds."""
+"""Liberty for the library: the writer of our characterised cells, in the kit's units and
+thresholds, and the reader of ours and the kit's, with table lookup and the static chains that
+the speed rows and the datasheets set beside our cells.
+"""
 
 import pathlib
 import re
 import tomllib
 
-from ocdom.cell import render
+from ocdom.cell import CellError, evaluate, parse_expression, render
+from ocdom.spice import KIT
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = tomllib.loads((ROOT / "tech" / "template.toml").read_text())
+KIT_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
+KIT_LIBERTY = KIT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+OUTPUT_EDGES = {"positive_unate": {"rise": ("rise",), "fall": ("fall",)},
+                "negative_unate": {"rise": ("fall",), "fall": ("rise",)},
+                "non_unate": {"rise": ("rise", "fall"), "fall": ("rise", "fall")}}
 
 OPERATOR = {"and": "&", "or": "|", "not": "!"}
 
@@ -357,3 +368,164 @@ def arc(cell, output, related, timing_type):
         raise LibertyError(f"cell {cell.args[0]}: expected one {timing_type} arc from {related} to {output}, "
                            f"found {len(found)}")
     return found[0]
+
+
+# tables
+
+def index_values(library, template, kind="lu_table_template"):
+    group = library.one(kind, template)
+    return [[float(value) for value in group.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
+
+
+def table_grid(library, table, grid=None):
+    """A table's own indices, else the given grid, else its template's."""
+    if "index_1" in table.attributes and "index_2" in table.attributes:
+        try:
+            return [[float(value) for value in table.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
+        except ValueError:
+            raise LibertyError(f"{table.kind}: indices are not numbers") from None
+    if grid is not None:
+        return grid
+    return index_values(library, table.args[0])
+
+
+def interpolate(table, index_1, index_2, x, y):
+    """Bilinear within the grid, linear beyond its last interval."""
+    def locate(index, value):
+        for k in range(len(index) - 2):
+            if value <= index[k + 1]:
+                return k
+        return len(index) - 2
+
+    if len(index_1) < 2 or len(index_2) < 2 or len(table) != len(index_1) or \
+            any(len(row) != len(index_2) for row in table):
+        raise LibertyError(f"a {len(table)}-row table does not fit its "
+                           f"{len(index_1)} by {len(index_2)} indices")
+    i, j = locate(index_1, x), locate(index_2, y)
+    tx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    ty = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    low = table[i][j] + (table[i][j + 1] - table[i][j]) * ty
+    high = table[i + 1][j] + (table[i + 1][j + 1] - table[i + 1][j]) * ty
+    return low + (high - low) * tx
+
+
+# arcs and pins of the kit's cells
+
+def when_holds(timing, state):
+    """False only where the arc's `when` contradicts the side state; a pin it leaves out may be either."""
+    text = timing.attributes.get("when")
+    if not text or not state:
+        return True
+    try:
+        return bool(evaluate(parse_expression(text.replace("*", "&").replace("+", "|")), state))
+    except CellError as error:
+        raise LibertyError(f"when {text!r}: {error}") from None
+    except KeyError:
+        return True
+
+
+def combinational_arcs(library, name, pin=None, state=None):
+    """Combinational arcs of a static cell, from one input or all: (sense, {edge: (delay, transition)} tables)."""
+    cell = library.one("cell", name)
+    found = []
+    for output in cell.find("pin"):
+        for timing in output.find("timing"):
+            if timing.attributes.get("timing_type", "combinational") != "combinational":
+                continue
+            if pin is not None and timing.attributes.get("related_pin") != pin:
+                continue
+            if not when_holds(timing, state):
+                continue
+            tables = {}
+            for edge in ("rise", "fall"):
+                if timing.find(f"cell_{edge}"):
+                    tables[edge] = (timing.one(f"cell_{edge}"), timing.one(f"{edge}_transition"))
+            found.append((timing.attributes.get("timing_sense", "positive_unate"), tables))
+    if not found:
+        raise LibertyError(f"cell {name}: no combinational arc" + (f" from {pin}" if pin else ""))
+    return found
+
+
+def input_capacitance(library, name, pin=None):
+    """One input's capacitance, or the largest of the cell's inputs, in the Liberty's unit."""
+    cell = library.one("cell", name)
+    pins = [cell.one("pin", pin)] if pin is not None else \
+        [group for group in cell.find("pin") if group.attributes.get("direction") == "input"]
+    try:
+        capacitances = [float(group.attributes["capacitance"]) for group in pins]
+    except (KeyError, ValueError):
+        raise LibertyError(f"cell {name}: an input without a capacitance") from None
+    if not capacitances:
+        raise LibertyError(f"cell {name}: no input capacitance")
+    return max(capacitances)
+
+
+def largest_input(library, name):
+    cell = library.one("cell", name)
+    pins = [group.args[0] for group in cell.find("pin") if group.attributes.get("direction") == "input"]
+    if not pins:
+        raise LibertyError(f"cell {name}: no input")
+    return max(pins, key=lambda pin: input_capacitance(library, name, pin))
+
+
+# static chains
+
+def static_edges(library, stages, slew, load, grid=None, branch=0.0):
+    """Largest rise and fall delay at the end of a chain of (cell, entry pin, side state) stages.
+
+    An entry of None takes every input's arcs. Each intermediate output carries the next stage's
+    entry pin (its largest input for None) plus branch. Units are the Liberty's.
+    """
+    paths = [(0.0, slew, edge) for edge in ("rise", "fall")]
+    for position, (name, pin, state) in enumerate(stages):
+        if position == len(stages) - 1:
+            stage_load = load
+        else:
+            following, following_pin, _ = stages[position + 1]
+            stage_load = input_capacitance(library, following, following_pin) + branch
+        following_paths = []
+        for delay, transition, edge in paths:
+            for sense, tables in combinational_arcs(library, name, pin, state):
+                if sense not in OUTPUT_EDGES:
+                    raise LibertyError(f"cell {name}: timing_sense {sense!r}")
+                for out_edge in OUTPUT_EDGES[sense][edge]:
+                    if out_edge not in tables:
+                        continue
+                    delays, transitions = tables[out_edge]
+                    try:
+                        stage_delay = interpolate(values(delays), *table_grid(library, delays, grid),
+                                                  transition, stage_load)
+                        stage_slew = interpolate(values(transitions), *table_grid(library, transitions, grid),
+                                                 transition, stage_load)
+                    except LibertyError as error:
+                        where = f"cell {name}, {out_edge} from {pin or 'any input'}"
+                        raise LibertyError(f"{where}: {error}") from None
+                    following_paths.append((delay + stage_delay, stage_slew, out_edge))
+        if not following_paths:
+            raise LibertyError(f"cell {name}: no arc carries the chain on")
+        paths = following_paths
+    edges = {}
+    for delay, _, edge in paths:
+        edges[edge] = max(edges.get(edge, delay), delay)
+    return edges
+
+
+def static_worst(library, names, slew, load, grid):
+    """Largest rise or fall delay through a chain of static cells, each driving the next at its worst input."""
+    if isinstance(names, str):
+        names = [names]
+    return max(static_edges(library, [(name, None, None) for name in names], slew, load, grid).values())
+
+
+def row_stages(equivalent, row):
+    names = [equivalent] if isinstance(equivalent, str) else list(equivalent)
+    return [(name, row.entry, row.static_state) for name in names]
+
+
+def static_chain(library, equivalent, row, slew, load, grid=None):
+    """Rise and fall of a speed row's static chain in s at a slew in s and a load in F, and the branch load in F."""
+    branch = input_capacitance(library, row.branch, largest_input(library, row.branch)) if row.branch else 0.0
+    edges = static_edges(library, row_stages(equivalent, row), slew * 1e9, load * 1e12, grid, branch)
+    if set(edges) != {"rise", "fall"}:
+        raise LibertyError(f"the static chain has no {'rise' if 'rise' not in edges else 'fall'} edge")
+    return {edge: value * 1e-9 for edge, value in edges.items()}, branch * 1e-12

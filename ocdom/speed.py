@@ -15,20 +15,13 @@ import pathlib
 import sys
 import tomllib
 
-from ocdom import charge, liberty
+from ocdom import liberty
 from ocdom import netlist as nl
-from ocdom.bench import bench_inputs
-from ocdom.cell import CellError, evaluate, legal_rule, parse_expression, read_cell
-from ocdom.characterise import KIT_LIBERTY, CharacterisationError, crossing, pwl, ramp_time, run_ngspice
+from ocdom.cell import ROW_SLEW, CellError, evaluate, legal_rule, read_cell, speed_row
+from ocdom.liberty import KIT_CORNERS, KIT_LIB, index_values, static_chain, static_worst
+from ocdom.spice import SpiceError, bench_inputs, crossing, pwl, ramp_time, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-KIT_LIB = KIT_LIBERTY.parent
-KIT_CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-
-# the rows' point
-SLEW = 96.6e-12
-LOAD = 23.4e-15
-DRIVE_2_LOAD = 180e-15
 
 # thresholds the bench measures at, which the kit's Liberty must share
 KIT_THRESHOLDS = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
@@ -51,189 +44,9 @@ STEP = 5e-12
 DELAY_LEVEL = 0.5
 LOW_OK = 0.1
 
-OUTPUT_EDGES = {"positive_unate": {"rise": ("rise",), "fall": ("fall",)},
-                "negative_unate": {"rise": ("fall",), "fall": ("rise",)},
-                "non_unate": {"rise": ("rise", "fall"), "fall": ("rise", "fall")}}
-
 
 class SpeedError(Exception):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Row:
-    """What a speed row fixes beyond its cell and the cell's static equivalent.
-
-    output and inputs default to the cell's only output and all its data inputs, and state holds
-    side inputs at fixed levels. entry and static_state pick the static arc of every stage (None
-    for the worst input), and branch names a kit cell whose largest input every intermediate
-    static output and every unmeasured domino output also drives.
-    """
-    output: str | None = None
-    inputs: tuple | None = None
-    state: dict = dataclasses.field(default_factory=dict)
-    entry: str | None = None
-    static_state: dict | None = None
-    branch: str | None = None
-    load: float = LOAD
-
-
-CARRY_STATE = {**{f"PROP{bit}": 1 for bit in range(1, 5)}, **{f"GEN{bit}": 0 for bit in range(1, 5)}}
-
-ROWS = {
-    "ocd_modl4_1": Row(output="G4", inputs=("CI",), state=CARRY_STATE, entry="A1",
-                       static_state={"A2": 1, "B1": 0}, branch="sg13g2_xor2_1"),
-    "ocd_dand2_2": Row(load=DRIVE_2_LOAD),
-    "ocd_dor4_2": Row(load=DRIVE_2_LOAD),
-}
-
-
-# Liberty tables
-
-def index_values(library, template, kind="lu_table_template"):
-    group = library.one(kind, template)
-    return [[float(value) for value in group.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
-
-
-def table_grid(library, table, grid=None):
-    """A table's own indices, else the given grid, else its template's."""
-    if "index_1" in table.attributes and "index_2" in table.attributes:
-        try:
-            return [[float(value) for value in table.attributes[key][0].split(",")] for key in ("index_1", "index_2")]
-        except ValueError:
-            raise liberty.LibertyError(f"{table.kind}: indices are not numbers") from None
-    if grid is not None:
-        return grid
-    return index_values(library, table.args[0])
-
-
-def interpolate(table, index_1, index_2, x, y):
-    """Bilinear within the grid, linear beyond its last interval."""
-    def locate(index, value):
-        for k in range(len(index) - 2):
-            if value <= index[k + 1]:
-                return k
-        return len(index) - 2
-
-    if len(index_1) < 2 or len(index_2) < 2 or len(table) != len(index_1) or \
-            any(len(row) != len(index_2) for row in table):
-        raise liberty.LibertyError(f"a {len(table)}-row table does not fit its "
-                                   f"{len(index_1)} by {len(index_2)} indices")
-    i, j = locate(index_1, x), locate(index_2, y)
-    tx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    ty = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    low = table[i][j] + (table[i][j + 1] - table[i][j]) * ty
-    high = table[i + 1][j] + (table[i + 1][j + 1] - table[i + 1][j]) * ty
-    return low + (high - low) * tx
-
-
-def when_holds(timing, state):
-    """False only where the arc's `when` contradicts the side state; a pin it leaves out may be either."""
-    text = timing.attributes.get("when")
-    if not text or not state:
-        return True
-    try:
-        return bool(evaluate(parse_expression(text.replace("*", "&").replace("+", "|")), state))
-    except CellError as error:
-        raise liberty.LibertyError(f"when {text!r}: {error}") from None
-    except KeyError:
-        return True
-
-
-def arcs(library, name, pin=None, state=None):
-    """Combinational arcs of a static cell, from one input or all: (sense, {edge: (delay, transition)} tables)."""
-    cell = library.one("cell", name)
-    found = []
-    for output in cell.find("pin"):
-        for timing in output.find("timing"):
-            if timing.attributes.get("timing_type", "combinational") != "combinational":
-                continue
-            if pin is not None and timing.attributes.get("related_pin") != pin:
-                continue
-            if not when_holds(timing, state):
-                continue
-            tables = {}
-            for edge in ("rise", "fall"):
-                if timing.find(f"cell_{edge}"):
-                    tables[edge] = (timing.one(f"cell_{edge}"), timing.one(f"{edge}_transition"))
-            found.append((timing.attributes.get("timing_sense", "positive_unate"), tables))
-    if not found:
-        raise liberty.LibertyError(f"cell {name}: no combinational arc" + (f" from {pin}" if pin else ""))
-    return found
-
-
-def input_capacitance(library, name, pin=None):
-    """One input's capacitance, or the largest of the cell's inputs, in the Liberty's unit."""
-    cell = library.one("cell", name)
-    pins = [cell.one("pin", pin)] if pin is not None else \
-        [group for group in cell.find("pin") if group.attributes.get("direction") == "input"]
-    try:
-        values = [float(group.attributes["capacitance"]) for group in pins]
-    except (KeyError, ValueError):
-        raise liberty.LibertyError(f"cell {name}: an input without a capacitance") from None
-    if not values:
-        raise liberty.LibertyError(f"cell {name}: no input capacitance")
-    return max(values)
-
-
-def largest_input(library, name):
-    cell = library.one("cell", name)
-    pins = [group.args[0] for group in cell.find("pin") if group.attributes.get("direction") == "input"]
-    if not pins:
-        raise liberty.LibertyError(f"cell {name}: no input")
-    return max(pins, key=lambda pin: input_capacitance(library, name, pin))
-
-
-def static_edges(library, stages, slew, load, grid=None, branch=0.0):
-    """Largest rise and fall delay at the end of a chain of (cell, entry pin, side state) stages.
-
-    An entry of None takes every input's arcs. Each intermediate output carries the next stage's
-    entry pin (its largest input for None) plus branch. Units are the Liberty's.
-    """
-    paths = [(0.0, slew, edge) for edge in ("rise", "fall")]
-    for position, (name, pin, state) in enumerate(stages):
-        if position == len(stages) - 1:
-            stage_load = load
-        else:
-            following, following_pin, _ = stages[position + 1]
-            stage_load = input_capacitance(library, following, following_pin) + branch
-        following_paths = []
-        for delay, transition, edge in paths:
-            for sense, tables in arcs(library, name, pin, state):
-                if sense not in OUTPUT_EDGES:
-                    raise liberty.LibertyError(f"cell {name}: timing_sense {sense!r}")
-                for out_edge in OUTPUT_EDGES[sense][edge]:
-                    if out_edge not in tables:
-                        continue
-                    delays, transitions = tables[out_edge]
-                    try:
-                        stage_delay = interpolate(liberty.values(delays), *table_grid(library, delays, grid),
-                                                  transition, stage_load)
-                        stage_slew = interpolate(liberty.values(transitions), *table_grid(library, transitions, grid),
-                                                 transition, stage_load)
-                    except liberty.LibertyError as error:
-                        where = f"cell {name}, {out_edge} from {pin or 'any input'}"
-                        raise liberty.LibertyError(f"{where}: {error}") from None
-                    following_paths.append((delay + stage_delay, stage_slew, out_edge))
-        if not following_paths:
-            raise liberty.LibertyError(f"cell {name}: no arc carries the chain on")
-        paths = following_paths
-    edges = {}
-    for delay, _, edge in paths:
-        edges[edge] = max(edges.get(edge, delay), delay)
-    return edges
-
-
-def static_worst(library, names, slew, load, grid):
-    """Largest rise or fall delay through a chain of static cells, each driving the next at its worst input."""
-    if isinstance(names, str):
-        names = [names]
-    return max(static_edges(library, [(name, None, None) for name in names], slew, load, grid).values())
-
-
-def row_stages(equivalent, row):
-    names = [equivalent] if isinstance(equivalent, str) else list(equivalent)
-    return [(name, row.entry, row.static_state) for name in names]
 
 
 def check_kit_library(library, vdd):
@@ -388,36 +201,27 @@ class Context:
             kit_liberty = KIT_LIB / KIT_CORNERS[self.corner]
         self.kit_liberty = pathlib.Path(kit_liberty)
         self.subckt = nl.read_subckt(self.netlist, cell)
-        self.row = ROWS.get(cell, Row())
+        self.row = speed_row(cell)
 
 
 # static side
 
-def static_chain(library, equivalent, row, slew, load, grid=None):
-    """Rise and fall of a row's static chain in s at a slew in s and a load in F, and the branch load in F."""
-    branch = input_capacitance(library, row.branch, largest_input(library, row.branch)) if row.branch else 0.0
-    edges = static_edges(library, row_stages(equivalent, row), slew * 1e9, load * 1e12, grid, branch)
-    if set(edges) != {"rise", "fall"}:
-        raise liberty.LibertyError(f"the static chain has no {'rise' if 'rise' not in edges else 'fall'} edge")
-    return {edge: value * 1e-9 for edge, value in edges.items()}, branch * 1e-12
-
-
 def static_side(context, library):
     """Rise and fall of the static chain at the row's point in s, and the branch load in F."""
-    return static_chain(library, context.equivalent, context.row, SLEW, context.row.load)
+    return static_chain(library, context.equivalent, context.row, ROW_SLEW, context.row.load)
 
 
 # domino side
 
 def clock_points():
-    ramp = ramp_time(SLEW)
+    ramp = ramp_time(ROW_SLEW)
     first, second = CLOCK_RISES
     return [(0.0, 0), (first, 0), (first + ramp, 1), (CLOCK_FALL, 1), (CLOCK_FALL + ramp, 0),
             (second, 0), (second + ramp, 1)]
 
 
 def input_points():
-    ramp = ramp_time(SLEW)
+    ramp = ramp_time(ROW_SLEW)
     first, second = CLOCK_RISES
     fall = CLOCK_FALL + INPUT_FALL_LAG
     return [(0.0, 0), (first + INPUT_LAG, 0), (first + INPUT_LAG + ramp, 1), (fall, 1), (fall + ramp, 0),
@@ -498,7 +302,7 @@ def domino_side(context, branch):
     loads = {output: row.load if output == measured else other for output in cell["outputs"]}
     try:
         waves = run_ngspice(context.folder, domino_deck(context, paths, loads))
-    except CharacterisationError as error:
+    except SpiceError as error:
         raise SpeedError(f"{error}{ngspice_complaint(context.folder)}") from None
     times = waves["time"]
     delays = {}
@@ -545,8 +349,7 @@ def bench_main(argv):
     try:
         context = Context(args.cell, args.corner, args.netlist, args.work, args.liberty)
         figures = speed_bench(context)
-    except (SpeedError, liberty.LibertyError, CharacterisationError, charge.ChargeError, nl.NetlistError,
-            OSError) as error:
+    except (SpeedError, liberty.LibertyError, SpiceError, nl.NetlistError, OSError) as error:
         print(f"ocdom.speed: {error}", file=sys.stderr)
         return 1
     except Exception as error:  # garbled Liberty numbers and ngspice waveforms

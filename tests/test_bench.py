@@ -76,20 +76,6 @@ def test_hold_time_needs_a_node_that_leaks_down():
         bench.hold_time(4 * FF, -0.01, 1e-12)
 
 
-# ngspice output
-
-def test_printed_values_are_read():
-    output = "Circuit: x\nv(xh.x) = 1.199000e+00\ni(vdde) = -3.4e-11\n"
-    assert bench.printed(output, ["v(xh.x)", "i(vdde)"]) == {"v(xh.x)": 1.199, "i(vdde)": -3.4e-11}
-
-
-def test_printed_value_missing_or_garbled_fails():
-    with pytest.raises(bench.BenchError, match="printed no"):
-        bench.printed("v(xh.x) = 1.2\n", ["v(xh.x)", "i(vdde)"])
-    with pytest.raises(bench.BenchError, match="printed"):
-        bench.printed("v(xh.x) = high\n", ["v(xh.x)"])
-
-
 # netlist copies
 
 def test_keeperless_copy_opens_only_the_keeper_drain():
@@ -151,13 +137,6 @@ def test_output_node_without_precharge_is_still_watched():
     assert structure.dynamic == ["x1"]
     assert structure.outputs == {"x1": "G1", "x2": "G2"}
     assert sorted(structure.keepers) == ["x1", "x2"]
-
-
-def test_printed_value_twice_fails_and_meas_lines_are_passed_over():
-    meas = "delay_ci_g1         =  2.184e-10 targ=  1.2e-09 trig=  9.8e-10\n"
-    assert bench.printed(meas + "delay_ci_g1 = 2.184e-10\n", ["delay_ci_g1"]) == {"delay_ci_g1": 2.184e-10}
-    with pytest.raises(bench.BenchError, match="twice"):
-        bench.printed("vm = 0.64\nvm = 0.65\n", ["vm"])
 
 
 @pytest.mark.parametrize("text, value", [("2.70u", 2.70e-6), ("130.00n", 130e-9), ("96.09999f", 96.09999e-15),

@@ -7,10 +7,11 @@ import tomllib
 
 import pytest
 
-from ocdom import charge, liberty, speed
+from ocdom import liberty, speed
 from ocdom import netlist as nl
+from ocdom import cell as cells
 from ocdom.cell import legal_rule, read_cell
-from ocdom.characterise import KIT, crossing, pwl, ramp_time, run_ngspice
+from ocdom.spice import KIT, crossing, default_header, pwl, ramp_time, read_corner, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "speed"
@@ -35,7 +36,7 @@ class CarryContext:
     """The parts of a bench context that the static side reads."""
 
     def __init__(self):
-        self.row = speed.ROWS["ocd_modl4_1"]
+        self.row = cells.ROWS["ocd_modl4_1"]
         self.equivalent = read_cell_toml("ocd_modl4_1")["static_equivalent"]
 
 
@@ -85,8 +86,8 @@ def test_static_chain_takes_the_slower_edge_in_either_order():
     # rise_slower.lib: the A arc rises in 0.3 ns and falls in 0.1 ns per stage; fall_slower.lib the other way
     stages = [("stage", "A", None)] * 2
     grid = ([0.05, 0.2], [0.001, 0.05])
-    rise = speed.static_edges(liberty.read(CASES / "rise_slower.lib"), stages, 0.1, 0.02, grid)
-    fall = speed.static_edges(liberty.read(CASES / "fall_slower.lib"), stages, 0.1, 0.02, grid)
+    rise = liberty.static_edges(liberty.read(CASES / "rise_slower.lib"), stages, 0.1, 0.02, grid)
+    fall = liberty.static_edges(liberty.read(CASES / "fall_slower.lib"), stages, 0.1, 0.02, grid)
     assert rise == pytest.approx({"rise": 0.6, "fall": 0.2})
     assert fall == pytest.approx({"rise": 0.2, "fall": 0.6})
     assert speed.worst(rise) == ("rise", pytest.approx(0.6))
@@ -97,29 +98,29 @@ def test_static_chain_times_only_the_entry_pin_and_its_side_state():
     # stage B is slower than A, and A has a slower arc under !S, so entry A with S high gives 2 x 0.1 ns
     library = liberty.read(CASES / "rise_slower.lib")
     grid = ([0.05, 0.2], [0.001, 0.05])
-    assert speed.static_edges(library, [("entry", "A", {"S": 1})] * 2, 0.1, 0.02, grid)["rise"] == pytest.approx(0.2)
-    assert speed.static_edges(library, [("entry", "A", {"S": 0})] * 2, 0.1, 0.02, grid)["rise"] == pytest.approx(0.4)
-    assert speed.static_edges(library, [("entry", None, None)] * 2, 0.1, 0.02, grid)["rise"] == pytest.approx(0.8)
+    assert liberty.static_edges(library, [("entry", "A", {"S": 1})] * 2, 0.1, 0.02, grid)["rise"] == pytest.approx(0.2)
+    assert liberty.static_edges(library, [("entry", "A", {"S": 0})] * 2, 0.1, 0.02, grid)["rise"] == pytest.approx(0.4)
+    assert liberty.static_edges(library, [("entry", None, None)] * 2, 0.1, 0.02, grid)["rise"] == pytest.approx(0.8)
 
 
 def test_intermediate_load_is_the_next_entry_pin_plus_the_branch():
     # delay grows 1 ns per pF of load; entry pin 2 fF, branch 5 fF, last load 20 fF
     library = liberty.read(CASES / "load_slope.lib")
     grid = ([0.05, 0.2], [0.0, 0.1])
-    edges = speed.static_edges(library, [("slope", "A", None)] * 3, 0.1, 0.020, grid, branch=0.005)
+    edges = liberty.static_edges(library, [("slope", "A", None)] * 3, 0.1, 0.020, grid, branch=0.005)
     assert edges["rise"] == pytest.approx(0.007 + 0.007 + 0.020)
 
 
 def test_branch_is_the_larger_xor_input_of_the_kit():
-    library = liberty.read(speed.KIT_LIB / speed.KIT_CORNERS["tt"])
-    assert speed.largest_input(library, "sg13g2_xor2_1") == "A"
-    pins = {pin: speed.input_capacitance(library, "sg13g2_xor2_1", pin) for pin in ("A", "B")}
+    library = liberty.read(liberty.KIT_LIB / liberty.KIT_CORNERS["tt"])
+    assert liberty.largest_input(library, "sg13g2_xor2_1") == "A"
+    pins = {pin: liberty.input_capacitance(library, "sg13g2_xor2_1", pin) for pin in ("A", "B")}
     assert pins["A"] > pins["B"]
 
 
 @pytest.mark.parametrize("corner, expected", [("tt", 553.5), ("ss", 855.9)])
 def test_carry_row_static_chain_from_the_kit_liberty(corner, expected):
-    library = liberty.read(speed.KIT_LIB / speed.KIT_CORNERS[corner])
+    library = liberty.read(liberty.KIT_LIB / liberty.KIT_CORNERS[corner])
     static, branch = speed.static_side(CarryContext(), library)
     assert speed.worst(static) == ("fall", pytest.approx(expected * PS, abs=0.1 * PS))
     assert branch == pytest.approx(5.745 * FF if corner == "tt" else 5.315 * FF, abs=0.001 * FF)
@@ -135,7 +136,7 @@ def kit_context(tmp_path, cell):
 @pytest.mark.parametrize("cell", SINGLE_OUTPUT_CELLS)
 def test_single_output_row_resolves_from_the_kit_liberty(tmp_path, cell):
     context = kit_context(tmp_path, cell)
-    assert context.kit_liberty == speed.KIT_LIB / speed.KIT_CORNERS["tt"]
+    assert context.kit_liberty == liberty.KIT_LIB / liberty.KIT_CORNERS["tt"]
     static, branch = speed.static_side(context, liberty.read(context.kit_liberty))
     assert static["rise"] > 0 and static["fall"] > 0
     assert branch == 0.0
@@ -148,8 +149,8 @@ def test_dao22_row_is_slower_than_its_first_stage_but_faster_than_a22oi_alone_at
     library = liberty.read(context.kit_liberty)
     static, _ = speed.static_side(context, library)
     gate = [("sg13g2_a22oi_1", None, None)]
-    first = speed.static_edges(library, gate, speed.SLEW * 1e9, speed.input_capacitance(library, "sg13g2_inv_1", "A"))
-    alone = speed.static_edges(library, gate, speed.SLEW * 1e9, speed.LOAD * 1e12)
+    first = liberty.static_edges(library, gate, cells.ROW_SLEW * 1e9, liberty.input_capacitance(library, "sg13g2_inv_1", "A"))
+    alone = liberty.static_edges(library, gate, cells.ROW_SLEW * 1e9, cells.ROW_LOAD * 1e12)
     assert max(first.values()) * 1e-9 < speed.worst(static)[1] < max(alone.values()) * 1e-9
 
 
@@ -160,7 +161,7 @@ def test_or4_row_worst_edge_is_the_fall(tmp_path):
 
 
 def test_kit_liberty_at_another_supply_fails():
-    library = liberty.read(speed.KIT_LIB / speed.KIT_CORNERS["tt"])
+    library = liberty.read(liberty.KIT_LIB / liberty.KIT_CORNERS["tt"])
     speed.check_kit_library(library, 1.2)
     with pytest.raises(liberty.LibertyError, match="nom_voltage"):
         speed.check_kit_library(library, 1.08)
@@ -170,16 +171,16 @@ def test_kit_liberty_at_another_supply_fails():
 
 def test_carry_row_times_ci_and_clk_with_every_prop_high():
     cell = read_cell(ROOT / "cells" / "ocd_modl4_1" / "cell.toml")
-    paths = speed.domino_paths(cell, speed.ROWS["ocd_modl4_1"], legal_rule("ocd_modl4_1"))
+    paths = speed.domino_paths(cell, cells.ROWS["ocd_modl4_1"], legal_rule("ocd_modl4_1"))
     assert [path.pin for path in paths] == ["CLK", "CI"]
     for path in paths:
-        assert path.state == {**speed.CARRY_STATE, "CI": 1}
+        assert path.state == {**cells.CARRY_STATE, "CI": 1}
         assert path.outputs == ["G1", "G2", "G3", "G4"]
 
 
 def test_single_output_row_takes_every_input_and_true_state():
     cell = read_cell(ROOT / "cells" / "ocd_dor4_1" / "cell.toml")
-    paths = speed.domino_paths(cell, speed.Row(), None)
+    paths = speed.domino_paths(cell, cells.Row(), None)
     assert sum(path.pin == "CLK" for path in paths) == 15
     assert sorted(path.pin for path in paths if path.pin != "CLK") == ["A", "B", "C", "D"]
     assert all(sum(path.state.values()) == 1 for path in paths if path.pin != "CLK")
@@ -188,7 +189,7 @@ def test_single_output_row_takes_every_input_and_true_state():
 def test_row_naming_a_pin_the_cell_lacks_fails():
     cell = read_cell(ROOT / "cells" / "ocd_dor4_1" / "cell.toml")
     with pytest.raises(speed.SpeedError, match="not a pin"):
-        speed.domino_paths(cell, speed.Row(inputs=("CI",)), None)
+        speed.domino_paths(cell, cells.Row(inputs=("CI",)), None)
 
 
 # the domino measure
@@ -225,7 +226,7 @@ def test_path_delay_fails_without_a_real_cycle(case, message):
 
 def signoff_env(tmp_path, netlist, corner="tt", vdd="1.2"):
     header = tmp_path / "header.spice"
-    header.write_text(charge.default_header(charge.read_corner(corner)))
+    header.write_text(default_header(read_corner(corner)))
     return dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header), SIGNOFF_VDD=vdd,
                 SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(tmp_path / "run"))
 
@@ -290,10 +291,10 @@ def static_chain_deck(corner, row, branch_pin):
     vdd = corner["vdd"]
     stage = nl.read_subckt(KIT_SPICE, "sg13g2_a21o_1")
     branch = nl.read_subckt(KIT_SPICE, row.branch)
-    ramp = ramp_time(speed.SLEW)
+    ramp = ramp_time(cells.ROW_SLEW)
     carry = pwl([(0.0, 0), (1e-9, 0), (1e-9 + ramp, 1), (4e-9, 1), (4e-9 + ramp, 0)], vdd)
     lines = ["* four sg13g2_a21o_1 entered at A1, each carry also into an sg13g2_xor2_1 input",
-             charge.default_header(corner).rstrip(), f".include {KIT_SPICE}", ".option rshunt=1e13",
+             default_header(corner).rstrip(), f".include {KIT_SPICE}", ".option rshunt=1e13",
              f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Vcarry c0 0 {carry}"]
     for index in range(1, 5):
         nets = {"X": f"c{index}", row.entry: f"c{index - 1}", "VDD": "vdd", "VSS": "vss"}
@@ -327,12 +328,12 @@ def test_carry_row_static_chain_against_ngspice(tmp_path):
     # 96.6 ps ramp in. Each edge must agree within STATIC_BOUND, which catches a factor of 2 or a
     # wrong table. Rise and fall differ by under 2 %, so a swapped edge is caught by the last line,
     # which asks both for the same slower edge.
-    corner = charge.read_corner("tt")
-    row = speed.ROWS["ocd_modl4_1"]
-    library = liberty.read(speed.KIT_LIB / speed.KIT_CORNERS["tt"])
+    corner = read_corner("tt")
+    row = cells.ROWS["ocd_modl4_1"]
+    library = liberty.read(liberty.KIT_LIB / liberty.KIT_CORNERS["tt"])
     static, _ = speed.static_side(CarryContext(), library)
 
-    waves = run_ngspice(tmp_path / "static", static_chain_deck(corner, row, speed.largest_input(library, row.branch)))
+    waves = run_ngspice(tmp_path / "static", static_chain_deck(corner, row, liberty.largest_input(library, row.branch)))
     simulated = chain_edges(waves, "v(c0)", "v(c4)", corner["vdd"])
 
     for edge in ("rise", "fall"):
@@ -350,17 +351,17 @@ def dao22_static_deck(corner):
     vdd = corner["vdd"]
     gate = nl.read_subckt(KIT_SPICE, "sg13g2_a22oi_1")
     inverter = nl.read_subckt(KIT_SPICE, "sg13g2_inv_1")
-    ramp = ramp_time(speed.SLEW)
+    ramp = ramp_time(cells.ROW_SLEW)
     entry = pwl([(0.0, 0), (1e-9, 0), (1e-9 + ramp, 1), (4e-9, 1), (4e-9 + ramp, 0)], vdd)
     lines = [f"* sg13g2_a22oi_1 entered at {DAO22_ENTRY} driving sg13g2_inv_1",
-             charge.default_header(corner).rstrip(), f".include {KIT_SPICE}", ".option rshunt=1e13",
+             default_header(corner).rstrip(), f".include {KIT_SPICE}", ".option rshunt=1e13",
              f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Ventry entry 0 {entry}"]
     nets = {"Y": "y", DAO22_ENTRY: "entry", "VDD": "vdd", "VSS": "vss"}
     nets.update({pin: "vdd" if level else "vss" for pin, level in DAO22_SIDE.items()})
     lines.append(f"Xgate {' '.join(nets[port] for port in gate.ports)} sg13g2_a22oi_1")
     nets = {"Y": "z", "A": "y", "VDD": "vdd", "VSS": "vss"}
     lines.append(f"Xinverter {' '.join(nets[port] for port in inverter.ports)} sg13g2_inv_1")
-    lines += [f"Cload z 0 {speed.LOAD:.6e}", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [f"Cload z 0 {cells.ROW_LOAD:.6e}", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "tran 5p 7n 0 5p", "wrdata waves.txt v(entry) v(z)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -372,13 +373,13 @@ def test_dao22_row_static_chain_against_ngspice(tmp_path):
     # 96.6 ps ramp in. The state's Liberty fall must be the row's worst edge, and each edge of the
     # state must agree within STATIC_BOUND. Its fall is over 10 % slower than its rise, so a swapped
     # edge fails the last line.
-    corner = charge.read_corner("tt")
+    corner = read_corner("tt")
     context = kit_context(tmp_path, "ocd_dao22_1")
     library = liberty.read(context.kit_liberty)
     static, _ = speed.static_side(context, library)
     stages = [("sg13g2_a22oi_1", DAO22_ENTRY, DAO22_SIDE), ("sg13g2_inv_1", "A", None)]
     state = {edge: value * 1e-9 for edge, value in
-             speed.static_edges(library, stages, speed.SLEW * 1e9, speed.LOAD * 1e12).items()}
+             liberty.static_edges(library, stages, cells.ROW_SLEW * 1e9, cells.ROW_LOAD * 1e12).items()}
     assert speed.worst(static) == ("fall", pytest.approx(state["fall"]))
 
     waves = run_ngspice(tmp_path / "static", dao22_static_deck(corner))

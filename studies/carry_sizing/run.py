@@ -2,22 +2,18 @@
 """Sizes ocd_modl4_1 against four chained sg13g2_a21o_1 at the speed row's point.
 
 Every set of sizes below is applied to the provisional schematic beside this script
-(the cell's CDL before it was sized), with 1 fF of wiring on each
-dynamic node, and run through carry.sp at tt and ss, each run in its own temporary
-folder with the kit's .spiceinit and one ngspice thread. The static chain is timed
-stage by stage from the kit's Liberty. Prints the results as Markdown tables, and a
+(the cell's CDL before it was sized), with 1 fF of wiring on each dynamic node, and run
+through carry.sp at tt and ss, each run in its own folder under build/studies with the
+kit's .spiceinit and one ngspice thread. The static chain is timed stage by stage from
+the kit's Liberty. Prints the results as Markdown tables, and a
 missing figure, a failed check or an ngspice error stops the run.
 """
 
 import concurrent.futures
 import math
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -25,12 +21,10 @@ sys.path.insert(0, str(ROOT))
 
 from ocdom import liberty  # noqa: E402
 from ocdom import netlist as nl  # noqa: E402
-from ocdom.bench import BenchError, printed  # noqa: E402
-from ocdom.speed import index_values, interpolate  # noqa: E402
+from ocdom.liberty import KIT_LIB, index_values, interpolate  # noqa: E402
+from ocdom.spice import SpiceError, printed, run_deck  # noqa: E402
 
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-KIT_LIB = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+RUNS = ROOT / "build" / "studies" / "carry_sizing"
 CDL = HERE / "ocd_modl4_1_provisional.cdl"
 DECK = "carry.sp"
 NETLIST = "ocd_modl4_1_sized.spice"
@@ -218,36 +212,14 @@ def corner_include(corner, sum_pin):
 
 # ngspice
 
-def run_deck(include, netlist):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StudyError("ngspice is not on PATH")
-    if not SPICEINIT.is_file():
-        raise StudyError(f"{SPICEINIT}: not found")
-    with tempfile.TemporaryDirectory(prefix="carry_sizing_") as name:
-        folder = pathlib.Path(name)
-        shutil.copy(HERE / DECK, folder / DECK)
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
-        (folder / "corner.inc").write_text(include)
-        (folder / NETLIST).write_text(netlist)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", DECK], executable=ngspice, cwd=folder, env=env,
-                                capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise StudyError(f"{DECK}: ngspice exited {result.returncode}\n{output[-2000:]}")
-    for line in output.splitlines():
-        if re.search(r"\berror\b|\bfailed\b", line, re.I):
-            raise StudyError(f"{DECK}: ngspice says: {line.strip()}")
-    return printed(output, FIGURES, DECK)
-
-
 # jobs
 
 def run_trial(trial, corner, sizes, static):
     devices = apply(read_devices(CDL.read_text()), sizes["devices"])
     netlist = spice_netlist(CDL.read_text(), devices, sizes["wire"])
-    values = run_deck(corner_include(corner, static["sum_pin"]), netlist)
+    files = {"corner.inc": corner_include(corner, static["sum_pin"]), NETLIST: netlist}
+    output = run_deck(RUNS / f"{re.sub(r'[^a-z0-9.]+', '_', trial.lower())}_{corner}", (HERE / DECK).read_text(), files)
+    values = printed(output, FIGURES, f"{DECK} of {trial} at {corner}")
     supply = CORNERS[corner][1]
     for name, value in values.items():
         if name.startswith("delay_") and value <= 0:
@@ -329,6 +301,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StudyError, BenchError, liberty.LibertyError) as error:
+    except (StudyError, SpiceError, liberty.LibertyError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs the carry-path decks at tt and ss and prints the comparison as Markdown tables.
 
-Every deck runs in its own temporary folder with the kit's .spiceinit and one ngspice
+Every deck runs in its own folder under build/studies with the kit's .spiceinit and one ngspice
 thread. The domino deck runs once for each set of sizes below, on a netlist written here
 from the trial CDL, and once each on the drawn cell's schematic and on its extracted
 netlist (build/extracted, from `make extract` at the top). A missing figure, a figure that
@@ -9,21 +9,16 @@ is not a number, or an ngspice error stops the run.
 """
 
 import concurrent.futures
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
-from ocdom.bench import BenchError, printed  # noqa: E402
+from ocdom import spice  # noqa: E402
 
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+RUNS = HERE.parents[1] / "build" / "studies" / "carry_speed"
 CDL = HERE / "ocd_modl4_1_trial.cdl"
 DRAWN_CDL = HERE.parents[1] / "cells" / "ocd_modl4_1" / "ocd_modl4_1.cdl"
 EXTRACTED = HERE.parents[1] / "build" / "extracted" / "ocd_modl4_1.spice"
@@ -82,28 +77,10 @@ def spice_netlist(cdl_text, sizes):
 
 # ngspice
 
-def run_deck(deck, figures, netlist=None):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StudyError("ngspice is not on PATH")
-    if not SPICEINIT.is_file():
-        raise StudyError(f"{SPICEINIT}: not found")
-    with tempfile.TemporaryDirectory(prefix="carry_speed_") as name:
-        folder = pathlib.Path(name)
-        shutil.copy(HERE / deck, folder / deck)
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
-        if netlist is not None:
-            (folder / NETLIST).write_text(netlist)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-        result = subprocess.run([ngspice, "-b", deck], cwd=folder, env=env,
-                                capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise StudyError(f"{deck}: ngspice exited {result.returncode}\n{output[-2000:]}")
-    for line in output.splitlines():
-        if re.search(r"\berror\b|\bfailed\b", line, re.I):
-            raise StudyError(f"{deck}: ngspice says: {line.strip()}")
-    return printed(output, figures, deck)
+def run_deck(deck, figures, netlist=None, folder=None):
+    files = {NETLIST: netlist} if netlist is not None else {}
+    output = spice.run_deck(RUNS / (folder or pathlib.Path(deck).stem), (HERE / deck).read_text(), files)
+    return spice.printed(output, figures, deck)
 
 
 # jobs
@@ -128,7 +105,7 @@ def run_job(job):
     if kind == "static":
         return run_deck(f"static_{corner}.sp", STATIC_FIGURES)
     netlist = drawn_netlist(size) if size in DRAWN else spice_netlist(CDL.read_text(), SIZES[size])
-    values = run_deck(f"domino_{corner}.sp", DOMINO_FIGURES, netlist)
+    values = run_deck(f"domino_{corner}.sp", DOMINO_FIGURES, netlist, f"domino_{corner}_{re.sub(r'[^a-z0-9.]+', '_', size)}")
     for name in ("g4_before_ci", "g4_before_clk"):
         if values[name] > LOW_OK * CORNERS[corner]:
             raise StudyError(f"domino {corner} {size}: {name} = {values[name]:.3f} V, G4 did not start low")
@@ -181,6 +158,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StudyError, BenchError) as error:
+    except (StudyError, spice.SpiceError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 from ocdom import bench, charge  # noqa: E402
 from ocdom import netlist as nl  # noqa: E402
 from ocdom.cell import CellError  # noqa: E402
-from ocdom.characterise import CharacterisationError  # noqa: E402
+from ocdom.spice import SpiceError, printed  # noqa: E402
 
 WORK = ROOT / "build" / "front_sizing"
 TRIALS = WORK / "trials"
@@ -198,7 +198,7 @@ def speed(cell, corner, netlist, folder):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise StudyError(f"speed bench {folder.name} exited {result.returncode}: {result.stderr.strip()}")
-    return bench.printed(result.stdout, SPEED_FIGURES, f"speed bench {folder.name}")
+    return printed(result.stdout, SPEED_FIGURES, f"speed bench {folder.name}")
 
 
 def switching_point(cell, corner, netlist, folder):
@@ -282,7 +282,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StudyError, bench.BenchError, charge.ChargeError, nl.NetlistError, CellError, CharacterisationError,
+    except (StudyError, bench.BenchError, charge.ChargeError, nl.NetlistError, CellError, SpiceError,
             OSError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(1)

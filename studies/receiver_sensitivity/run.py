@@ -5,28 +5,25 @@ Every data input of every drawn cell ramps slowly from 0 to VDD during evaluate,
 inputs in each legal state that leaves it the only missing link, and the input voltage at which
 Z crosses 10 % of VDD is measured on the extracted netlist at tt and ss. A DC sweep along the
 held branch gives the limit of an infinitely slow ramp, and a DC sweep of the output inverter
-in the same netlist gives each cell's VM. Every deck runs in its own temporary folder with the
-kit's .spiceinit and one ngspice thread, and a missing figure or an ngspice error stops the run.
+in the same netlist gives each cell's VM. Every deck runs in its own folder under build/studies
+with the kit's .spiceinit and one ngspice thread, and a missing figure or an ngspice error stops
+the run.
 """
 
 import concurrent.futures
 import itertools
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
-from ocdom.bench import BenchError, printed  # noqa: E402
+from ocdom import spice  # noqa: E402
+from ocdom.spice import SpiceError, printed  # noqa: E402
 
 EXTRACTED = HERE.parents[1] / "build" / "extracted"
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+RUNS = HERE.parents[1] / "build" / "studies" / "receiver_sensitivity"
 
 CORNERS = {"tt": (1.20, 25), "ss": (1.08, 125)}
 WORKERS = 3
@@ -254,27 +251,7 @@ def held_deck(cell, corner, ports, swept, state):
 # ngspice
 
 def run_deck(deck, text, files):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StudyError("ngspice is not on PATH")
-    if not SPICEINIT.is_file():
-        raise StudyError(f"{SPICEINIT}: not found")
-    with tempfile.TemporaryDirectory(prefix="receiver_sensitivity_") as name:
-        folder = pathlib.Path(name)
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
-        (folder / deck).write_text(text)
-        for file_name, content in files.items():
-            (folder / file_name).write_text(content)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-        result = subprocess.run([ngspice, "-b", deck], cwd=folder, env=env,
-                                capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise StudyError(f"{deck}: ngspice exited {result.returncode}\n{output[-2000:]}")
-    for line in output.splitlines():
-        if re.search(r"\berror\b|\bfailed\b", line, re.I):
-            raise StudyError(f"{deck}: ngspice says: {line.strip()}")
-    return output
+    return spice.run_deck(RUNS / pathlib.Path(deck).stem, text, files)
 
 
 # jobs
@@ -314,7 +291,8 @@ def run_held(job, changes=()):
     cell, swept, state, corner = job
     netlist = resized(cell, read_netlist(cell), changes)
     vdd = CORNERS[corner][0]
-    deck = f"held_{cell}_{swept}_{''.join(str(value) for value in state.values())}_{corner}.sp"
+    variant = "".join(f"_{part}_{key}_{value}" for part, key, value in changes)
+    deck = f"held_{cell}_{swept}_{''.join(str(value) for value in state.values())}_{corner}{variant}.sp"
     text = held_deck(cell, corner, ports_of(cell, netlist), swept, state)
     values = printed(run_deck(deck, text, {f"{cell}.spice": netlist}), HELD_FIGURES, deck)
     if values["z_start"] > TRIP_SHARE * vdd or values["x_start"] < 0.9 * vdd:
@@ -429,6 +407,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StudyError, BenchError) as error:
+    except (StudyError, SpiceError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         sys.exit(1)

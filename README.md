@@ -94,7 +94,7 @@ input must never fall while CLK is high.
 |---|---|
 | `tech/template.toml` | the template numbers |
 | `cells/<cell>/` | `layout.py`, the hand-written schematic `<cell>.cdl`, and `cell.toml` |
-| `ocdom/` | drawing helpers, LEF, Liberty and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), the share, hold, leak and speed benches that signoff runs (`python3 -m ocdom.bench`, `python3 -m ocdom.speed bench`), and the datasheet writer (`python3 -m ocdom.datasheet`) |
+| `ocdom/` | the ground floor that every tool imports (the cell reader `cell.py`, the netlist reader `netlist.py`, the Liberty reader and writer `liberty.py`, and the ngspice runner `spice.py`), and on it the drawing helpers, LEF and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), the share, hold, leak and speed benches that signoff runs (`python3 -m ocdom.bench`, `python3 -m ocdom.speed bench`), and the datasheet writer (`python3 -m ocdom.datasheet`) |
 | `benches/` | the receiver that the charge-sharing benches drive |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by signoff (`make views` copies them from build/) |
 | `signoff/` | `ocdom.toml`, the locked `ocdom.limits.toml`, and `pending` |
