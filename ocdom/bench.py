@@ -8,6 +8,7 @@ on build/extracted with --corner.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import sys
@@ -29,6 +30,7 @@ NOISE_ALLOWANCE = 0.1
 LEAK_WINDOW = 1e-3
 HOLD_START = 1e-9
 VM_STEP = 1e-3
+LEAK_LEVELS = 9
 
 # event timeline, s
 FULL_CYCLE = (1.0e-9, 2.0e-9)
@@ -166,6 +168,26 @@ def hold_time(cdyn, drop, leakage):
     if cdyn <= 0 or drop <= 0:
         raise BenchError(f"hold time needs a positive capacitance and droop, not {cdyn:g} F and {drop:g} V")
     return cdyn * drop / leakage if leakage > 0 else None
+
+
+def hold_time_integrated(cdyn, leakage):
+    """Cdyn times the integral of dV / Ileak(V) over the droop, from (X, Ileak) pairs in any order.
+
+    The leakage is taken as straight between neighbouring levels, so two levels give the closed
+    form Cdyn dV ln(I1 / I2) / (I1 - I2). None where the node stops leaking down on the way.
+    """
+    if cdyn <= 0:
+        raise BenchError(f"hold time needs a positive capacitance, not {cdyn:g} F")
+    levels = sorted(leakage, reverse=True)
+    if len(levels) < 2 or len({level for level, _ in levels}) != len(levels):
+        raise BenchError("the integrated hold time needs leakage at two or more distinct levels")
+    if any(current <= 0 for _, current in levels):
+        return None
+    total = 0.0
+    for (top, high), (bottom, low) in zip(levels, levels[1:]):
+        span = top - bottom
+        total += span / high if high == low else span * math.log(high / low) / (high - low)
+    return cdyn * total
 
 
 def allowed_droop(vdd, vm):
@@ -330,6 +352,77 @@ def cell_lines(context, tag, supply, state_waves_text, clock_text):
     return lines
 
 
+def discharging_states(context, node):
+    """The legal states that discharge the node through the tree with CLK high, none of them
+    holding another as a subset, so that every weakest path is among them."""
+    structure = context.structure
+    found = [state for state in legal_states(context.topology.inputs, context.rule)
+             if node in charge.reach(structure.vss, context.topology.devices, state, True, structure)]
+    highs = [frozenset(pin for pin, level in state.items() if level) for state in found]
+    return [state for state, high in zip(found, highs) if not any(other < high for other in highs)]
+
+
+def greatest(values):
+    """The (name, value) with the highest value; on a tie the first."""
+    if not values:
+        raise BenchError("no value to choose from")
+    return max(values.items(), key=lambda item: item[1])
+
+
+def keeper_ratios(context, points):
+    """Keeper current over tree current, each output node held at its output stage's VM with CLK high.
+
+    The bench's copy opens each keeper's drain onto a net of its own, held at VM as X is, so
+    one source gives the keeper's current and the other the tree's. Each discharging state
+    of the node is a copy; the figures of the largest ratio come back as
+    (node, state, keeper current, tree current).
+    """
+    structure, inputs, vdd = context.structure, context.topology.inputs, context.vdd
+    nodes = [node for node in structure.outputs if node in structure.keepers]
+    if not nodes:
+        raise BenchError(f"{context.subckt.name}: no output node with a keeper")
+    keeperless = nl.without_keepers(context.subckt, structure)
+    lines = [f"* {context.subckt.name} keeper against tree at VM", context.header.rstrip(),
+             f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0"]
+    copies = []
+    for number, node in enumerate(nodes):
+        opened = [nl.open_keeper_net(device) for device in structure.keepers[node]]
+        promoted = nl.with_ports(keeperless, [node] + opened)
+        name = f"{context.subckt.name}_k{number}"
+        lines.append(promoted.text(name=name).rstrip())
+        for state in discharging_states(context, node):
+            tag = f"k{len(copies)}"
+            nets = {structure.vdd: "vdd", structure.vss: "vss", structure.clock: "vdd"}
+            nets.update({pin: "vdd" if state[pin] else "vss" for pin in inputs})
+            nets.update({port: f"{tag}_{port.lower()}" for port in context.topology.outputs})
+            nets[node] = f"{tag}_x"
+            lines.append(f"Vx_{tag} {tag}_x 0 {points[node]:.6g}")
+            for index, net in enumerate(opened):
+                nets[net] = f"{tag}_k{index}"
+                lines.append(f"Vk_{tag}_{index} {tag}_k{index} 0 {points[node]:.6g}")
+            lines.append(instance(tag, name, promoted.ports, nets))
+            copies.append((node, state, tag, len(opened)))
+    if not copies:
+        raise BenchError(f"{context.subckt.name}: no legal state discharges an output node")
+    prints = [f"i(vx_{tag})" for _, _, tag, _ in copies]
+    prints += [f"i(vk_{tag}_{index})" for _, _, tag, count in copies for index in range(count)]
+    lines += [".option rshunt=1e13", ".control", "set num_threads=1", "op",
+              *[f"print {item}" for item in prints], ".endc", ".end"]
+    current = printed(run_deck(context.folder / "keeper_ratio", "\n".join(lines) + "\n"), prints)
+
+    # a source delivering current into its net reads negative
+    ratios, figures = {}, {}
+    for node, state, tag, count in copies:
+        keeper = sum(current[f"i(vk_{tag}_{index})"] for index in range(count))
+        tree = -current[f"i(vx_{tag})"]
+        if keeper <= 0 or tree <= 0:
+            raise BenchError(f"{node} at VM in {state}: keeper {keeper:.3g} A and tree {tree:.3g} A, "
+                             "expected both to flow towards VSS")
+        ratios[tag] = keeper / tree
+        figures[tag] = (node, state, keeper, tree)
+    return figures[greatest(ratios)[0]]
+
+
 def hold_bench(context):
     structure, inputs, vdd = context.structure, context.topology.inputs, context.vdd
     nodes = list(structure.outputs)
@@ -372,8 +465,10 @@ def hold_bench(context):
     values = printed(output, prints)
 
     margin = least({node: values[f"v(xh.{node})"] - points[node] for node in nodes})[1]
+    _, _, keeper, tree = keeper_ratios(context, points)
     return [("hold_margin_mv", margin * 1e3),
-            ("eval_idd_ua", -values["i(vdde)"] * 1e6)] + \
+            ("eval_idd_ua", -values["i(vdde)"] * 1e6),
+            ("keeper_ratio_pct", keeper / tree * 100), ("keeper_ua", keeper * 1e6), ("tree_ua", tree * 1e6)] + \
            [(f"vm_mv{'' if len(nodes) == 1 else '_' + node}", points[node] * 1e3) for node in nodes], []
 
 
@@ -387,16 +482,17 @@ def leak_bench(context):
     capacitance, _ = charge.measure_nodes(context.subckt, context.topology, nodes, [], vdd, context.header,
                                           context.folder / "leak_capacitance")
 
-    # leakage out of each dynamic node held at VDD and at the end of its allowed droop
+    # leakage out of each dynamic node held at levels from VDD to the end of its allowed droop
     name = f"{context.subckt.name}_keeperless"
     promoted = nl.with_ports(keeperless, nodes)
     lines = [f"* {context.subckt.name} leakage at the dynamic nodes", context.header.rstrip(),
              promoted.text(name=name).rstrip(), f"Vdd vdd 0 {vdd:g}", "Vss vss 0 0", f"Vclk clk 0 {vdd:g}"]
-    prints, drops = [], {}
+    prints, drops, levels = [], {}, {}
     for node in nodes:
         drops[node] = allowed_droop(vdd, points[node])
-        for tag, level in (("top", vdd), ("end", vdd - drops[node])):
-            index = f"{tag}_{nl.safe_name(node)}"
+        levels[node] = [vdd - drops[node] * step / (LEAK_LEVELS - 1) for step in range(LEAK_LEVELS)]
+        for step, level in enumerate(levels[node]):
+            index = f"l{step}_{nl.safe_name(node)}"
             nets = {structure.vdd: "vdd", structure.vss: "vss", structure.clock: "clk"}
             nets.update({pin: "vss" for pin in inputs})
             nets.update({port: f"{index}_{port.lower()}" for port in context.topology.outputs})
@@ -423,23 +519,28 @@ def leak_bench(context):
               ".endc", ".end"]
     waves = run_ngspice(context.folder / "leak_transient", "\n".join(lines) + "\n")
 
-    figures, calculated, simulated = [], {}, {}
+    figures, calculated, integrated, simulated, leaking = [], {}, {}, {}, {}
     for node in nodes:
-        top, end = (-current[f"i(vh_{tag}_{nl.safe_name(node)})"] for tag in ("top", "end"))
+        leakage = [(level, -current[f"i(vh_l{step}_{nl.safe_name(node)})"])
+                   for step, level in enumerate(levels[node])]
+        top, end = leakage[0][1], leakage[-1][1]
         suffix = "" if len(nodes) == 1 else f"_{node}"
         figures += [(f"cdyn_ff{suffix}", capacitance[node] * 1e15), (f"dv_mv{suffix}", drops[node] * 1e3),
                     (f"ileak_pa{suffix}", top * 1e12), (f"ileak_end_pa{suffix}", end * 1e12)]
+        calculated[node] = hold_time(capacitance[node], drops[node], top)
+        integrated[node] = hold_time_integrated(capacitance[node], leakage)
         # the constant-current model holds only while the node leaks down over the whole droop
-        if end > 0:
-            calculated[node] = hold_time(capacitance[node], drops[node], top)
+        leaking[node] = all(value > 0 for _, value in leakage)
         when = crossing(waves["time"], waves[f"v(xbare.{node})"], vdd - drops[node], rising=False, after=HOLD_START)
         simulated[node] = None if when is None else when - HOLD_START
-    applies = all(calculated.get(node) is not None for node in nodes)
+    applies = all(leaking.values())
     reached = all(simulated[node] is not None for node in nodes)
     figures += [("window_ns", (LEAK_WINDOW - HOLD_START) * 1e9), ("noise_allowance_mv", NOISE_ALLOWANCE * vdd * 1e3),
-                ("applies", int(applies)), ("reached", int(reached))]
-    if applies:
-        figures.append(("thold_calc_ns", least(calculated)[1] * 1e9))
+                ("levels", LEAK_LEVELS), ("applies", int(applies)), ("reached", int(reached))]
+    for figure, times in (("thold_calc_ns", calculated), ("thold_int_ns", integrated)):
+        known = {node: value for node, value in times.items() if value is not None}
+        if known:
+            figures.append((figure, least(known)[1] * 1e9))
     if reached:
         figures.append(("thold_keeperless_ns", least(simulated)[1] * 1e9))
     return figures, []

@@ -241,11 +241,16 @@ def without_keepers(subckt, structure):
     for device in subckt.devices:
         if device.name in keeper_names:
             node = device.other_end(structure.vdd)
-            loose = f"keeper_open_{device.name.lower()}"
+            loose = open_keeper_net(device)
             drain, source = (loose, device.source) if device.drain == node else (device.drain, loose)
             device = Device(device.name, drain, device.gate, source, device.bulk, device.model, device.params)
         devices.append(device)
     return Subckt(subckt.name, list(subckt.ports), devices, list(subckt.others))
+
+
+def open_keeper_net(device):
+    """The net that a keeper's drain ends on in the keeperless copy."""
+    return f"keeper_open_{device.name.lower()}"
 
 
 def with_ports(subckt, nets):

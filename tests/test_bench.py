@@ -5,8 +5,9 @@ import sys
 
 import pytest
 
-from ocdom import bench
+from ocdom import bench, spice
 from ocdom import netlist as nl
+from test_speed import schematic_netlist as schematic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "charge"
@@ -74,6 +75,77 @@ def test_hold_time_needs_a_node_that_leaks_down():
         bench.hold_time(0.0, 0.44, 1e-12)
     with pytest.raises(bench.BenchError):
         bench.hold_time(4 * FF, -0.01, 1e-12)
+
+
+def test_integrated_hold_time_against_a_hand_calculation():
+    # ocd_dor4_1 at tt, 58.95 pA at VDD and 31.0 pA at the end of the droop, straight between:
+    # 4.112 fF x 0.4403 V x ln(58.95 / 31.0) / 27.95 pA = 41.63 us by hand
+    ends = [(1.2, 58.95e-12), (1.2 - 0.4403, 31.0e-12)]
+    assert bench.hold_time_integrated(4.112 * FF, ends) == pytest.approx(41.63e-6, rel=1e-3)
+    assert bench.hold_time_integrated(4.112 * FF, ends[::-1]) == pytest.approx(41.63e-6, rel=1e-3)
+
+
+def test_integrated_hold_time_adds_the_steps_and_takes_a_flat_leakage():
+    flat = [(1.2, 50e-12), (1.0, 50e-12), (0.8, 50e-12)]
+    assert bench.hold_time_integrated(5 * FF, flat) == pytest.approx(5 * FF * 0.4 / 50e-12)
+    falling = [(1.2, 60e-12), (1.0, 40e-12), (0.8, 20e-12)]
+    halves = bench.hold_time_integrated(5 * FF, falling[:2]) + bench.hold_time_integrated(5 * FF, falling[1:])
+    assert bench.hold_time_integrated(5 * FF, falling) == pytest.approx(halves)
+
+
+def test_integrated_hold_time_needs_leakage_down_over_the_whole_droop():
+    assert bench.hold_time_integrated(4 * FF, [(1.2, 50e-12), (0.8, 1e-15)]) > 0
+    assert bench.hold_time_integrated(4 * FF, [(1.2, 50e-12), (0.8, 0.0)]) is None
+    assert bench.hold_time_integrated(4 * FF, [(1.2, 50e-12), (1.0, -1e-12), (0.8, 5e-12)]) is None
+    with pytest.raises(bench.BenchError):
+        bench.hold_time_integrated(4 * FF, [(1.2, 50e-12)])
+    with pytest.raises(bench.BenchError):
+        bench.hold_time_integrated(4 * FF, [(1.2, 50e-12), (1.2, 40e-12)])
+    with pytest.raises(bench.BenchError):
+        bench.hold_time_integrated(0.0, [(1.2, 50e-12), (0.8, 40e-12)])
+
+
+# keeper against tree
+
+def test_greatest_picks_the_higher_value_in_either_order():
+    assert bench.greatest({"k0": 0.012, "k1": 0.015}) == ("k1", 0.015)
+    assert bench.greatest({"k1": 0.015, "k0": 0.012}) == ("k1", 0.015)
+    with pytest.raises(bench.BenchError):
+        bench.greatest({})
+
+
+def test_discharging_states_keep_only_the_weakest_paths(tmp_path):
+    context = bench.Context("ocd_dao22_1", "tt", schematic(tmp_path, "ocd_dao22_1"), tmp_path / "run")
+    states = bench.discharging_states(context, context.structure.dynamic[0])
+    assert sorted(sorted(pin for pin, level in state.items() if level) for state in states) == \
+        [["A1", "A2"], ["B1", "B2"]]
+
+
+def test_keeper_ratio_against_a_second_simulation(tmp_path):
+    """ocd_dor4_1 at tt on its schematic: the keeper and the tree (A and the foot) simulated alone at VM."""
+    context = bench.Context("ocd_dor4_1", "tt", schematic(tmp_path, "ocd_dor4_1"), tmp_path / "run")
+    points = bench.switching_points(context)
+    node, state, keeper, tree = bench.keeper_ratios(context, points)
+    assert node == "X" and sum(state.values()) == 1
+    vm = points["X"]
+    deck = "\n".join([
+        "* ocd_dor4_1 keeper and tree devices alone at VM", ".lib cornerMOSlv.lib mos_tt", ".temp 25",
+        "Vdd vdd 0 1.2", f"Vgate z 0 {vm:.6g}", f"Vkeeper k 0 {vm:.6g}", f"Vtree t 0 {vm:.6g}",
+        "Xkeeper k z vdd vdd sg13_lv_pmos w=300n l=240n ng=1",
+        "Xinput t vdd f 0 sg13_lv_nmos w=640n l=130n ng=1",
+        "Xfoot f vdd 0 0 sg13_lv_nmos w=640n l=130n ng=1",
+        ".control", "set num_threads=1", "op", "print i(vkeeper)", "print i(vtree)", ".endc", ".end", ""])
+    alone = spice.printed(spice.run_deck(tmp_path / "alone", deck), ["i(vkeeper)", "i(vtree)"])
+    by_hand = alone["i(vkeeper)"] / -alone["i(vtree)"]
+    assert keeper / tree == pytest.approx(by_hand, rel=0.03)
+    assert keeper == pytest.approx(alone["i(vkeeper)"], rel=0.03)
+
+
+def test_keeper_ratio_needs_a_keeper(tmp_path):
+    context = bench.Context("ocd_dor4_1", "tt", schematic(tmp_path, "ocd_dor4_1"), tmp_path / "run")
+    context.structure.keepers.clear()
+    with pytest.raises(bench.BenchError, match="no output node with a keeper"):
+        bench.keeper_ratios(context, bench.switching_points(context))
 
 
 # netlist copies
