@@ -10,7 +10,10 @@ picture on one PDF page.
 
 import argparse
 import csv
+import io
+import itertools
 import json
+import math
 import os
 import pathlib
 import re
@@ -37,11 +40,13 @@ LOAD_POINTS = (1, 3, 5)
 ROW_SLEW = 1
 ROW_LOAD = 1
 
-BENCH_ROWS = (("share_margin", "Charge-sharing margin", "mV"),
-              ("hold_margin", "Hold margin", "mV"),
-              ("thold_calc", "thold, calculated", "ns"),
-              ("thold_keeperless", "thold, keeperless copy", "ns"),
-              ("speed", "Slowest evaluate delay against the static equivalent", "%"))
+BENCH_ROWS = (("share_margin", "Charge-sharing margin", "mV", 1),
+              ("hold_margin", "Hold margin", "mV", 1),
+              ("keeper_ratio", "Keeper current over tree current, X at VM", "%", 2),
+              ("thold_calc", "thold, calculated at the leakage at VDD", "ns", 1),
+              ("thold_int", "thold, leakage integrated over the droop", "ns", 1),
+              ("thold_keeperless", "thold, keeperless copy", "ns", 1),
+              ("speed", "Slowest evaluate delay against the static equivalent", "%", 1))
 
 LEGAL_NOTES = {"ocd_modl4_1": "PROPk must be Ak xor Bk, never Ak or Bk, so that GENk and PROPk are never "
                               "high together."}
@@ -328,7 +333,7 @@ def build_page(name, libraries, kits, values, run):
     # benches
     page.heading("Bench figures")
     bench_rows = []
-    for key, label, unit in BENCH_ROWS:
+    for key, label, unit, digits in BENCH_ROWS:
         line = [label]
         for corner in CORNERS:
             found = values.get((f"{key}_{name}", corner))
@@ -338,7 +343,7 @@ def build_page(name, libraries, kits, values, run):
             value, found_unit = found
             if found_unit != unit:
                 raise DatasheetError(f"spec/values.csv: {key}_{name} in {found_unit!r}, expected {unit!r}")
-            line.append(f"{value / 1000:.1f} us" if unit == "ns" else f"{value:.1f} {unit}")
+            line.append(f"{value / 1000:.{digits}f} us" if unit == "ns" else f"{value:.{digits}f} {unit}")
         bench_rows.append(line)
     page.table(["Bench figure on the extracted cell", "tt", "ss"], bench_rows)
     return page
@@ -427,20 +432,40 @@ PICTURE_WIDTH = 1200
 PAGE_MARGIN = 10
 PICTURE_MM = 75
 
+# pin labels, drawn over the picture
+# The rose is far from every fill and frame colour of the kit's layer properties, which use most other hues.
+LABEL_MM = 2.2
+LABEL_COLOUR = (230, 0, 126)
+LABEL_WEIGHT = 2
+LABEL_HALO = 8
+LABEL_STEP = 4
+LABEL_REACH = 80
+
 
 def draw_picture(gds, png):
-    """The layout with the kit's layer properties and its pin labels, on white."""
+    """The layout with the kit's layer properties on white, and its pin labels over it.
+
+    Returns the labels as (name, pin, box) in pixels of the picture.
+    """
     import klayout.db as db
     import klayout.lay as lay
+    from PIL import Image
 
     if not pathlib.Path(gds).is_file():
         raise DatasheetError(f"{gds}: no layout, run make gds first")
     if not LAYER_PROPERTIES.is_file():
         raise DatasheetError(f"{LAYER_PROPERTIES}: no layer properties")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds}: {error}") from None
     if layout.top_cell() is None or layout.top_cell().dbbox().empty():
         raise DatasheetError(f"{gds}: empty layout")
+    pins = pin_labels(layout)
+    if not pins:
+        raise DatasheetError(f"{gds}: no pin labels")
+
     view = lay.LayoutView()
     for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "true"),
                        ("default-text-size", "0.2"), ("text-font", "0")):
@@ -450,7 +475,69 @@ def draw_picture(gds, png):
     view.max_hier()
     view.zoom_fit()
     box = view.box()
-    view.save_image(str(png), PICTURE_WIDTH, int(PICTURE_WIDTH * box.height() / box.width()))
+    width, height = PICTURE_WIDTH, int(PICTURE_WIDTH * box.height() / box.width())
+    picture = Image.open(io.BytesIO(view.get_pixels(width, height).to_png_data())).convert("RGB")
+
+    scale = width / box.width()
+    try:
+        labels = draw_labels(picture, [(name, (x - box.left) * scale, (box.top - y) * scale) for name, x, y in pins])
+    except ValueError as error:
+        raise DatasheetError(f"{gds}: {error}") from None
+    picture.save(png)
+    return labels
+
+
+def pin_labels(layout):
+    """Texts on the Metal1 label layer that sit on a Metal1 pin shape: (name, x, y) in um."""
+    import klayout.db as db
+
+    layers = read_toml(TEMPLATE)["layers"]
+    top = layout.top_cell()
+    texts = db.Texts(top.begin_shapes_rec(layout.layer(*layers["metal1_label"])))
+    pins = db.Region(top.begin_shapes_rec(layout.layer(*layers["metal1_pin"])))
+    return [(text.string, text.x * layout.dbu, text.y * layout.dbu) for text in texts.interacting(pins).each()]
+
+
+def label_font():
+    """Pillow's own font at LABEL_MM cap height on the page, and that height in pixels."""
+    from PIL import ImageFont
+
+    probe = ImageFont.load_default(100).getbbox("H")
+    cap = LABEL_MM * PICTURE_WIDTH / PICTURE_MM
+    return ImageFont.load_default(round(100 * cap / (probe[3] - probe[1]))), cap
+
+
+def draw_labels(picture, pins):
+    """Each label centred on its pin, or moved the least that clears the labels before it and still covers the pin."""
+    from PIL import ImageDraw
+
+    draw = ImageDraw.Draw(picture)
+    font, cap = label_font()
+    steps = range(-LABEL_REACH, LABEL_REACH + 1, LABEL_STEP)
+    offsets = sorted(itertools.product(steps, steps), key=lambda offset: math.hypot(*offset))
+    placed = []
+    for name, x, y in pins:
+        for dx, dy in offsets:
+            at = (x + dx, y + dy + cap / 2)
+            box = draw.textbbox(at, name, font=font, anchor="ms", stroke_width=LABEL_HALO)
+            if inside(box, (0, 0, picture.width, picture.height)) and inside((x, y, x, y), box) \
+                    and not any(overlap(box, other) for _, _, other in placed):
+                break
+        else:
+            raise ValueError(f"no room for the label of {name}")
+        draw.text(at, name, font=font, anchor="ms", fill="white", stroke_width=LABEL_HALO, stroke_fill="white")
+        draw.text(at, name, font=font, anchor="ms", fill=LABEL_COLOUR, stroke_width=LABEL_WEIGHT,
+                  stroke_fill=LABEL_COLOUR)
+        placed.append((name, (x, y), box))
+    return placed
+
+
+def inside(box, frame):
+    return frame[0] <= box[0] and frame[1] <= box[1] and box[2] <= frame[2] and box[3] <= frame[3]
+
+
+def overlap(first, second):
+    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
 
 
 def read_page(path):

@@ -1,25 +1,33 @@
 import csv
 import json
+import math
 import pathlib
 import re
 import shutil
 import subprocess
+import xml.etree.ElementTree as ElementTree
 
 import pytest
 from PIL import Image
 
 from ocdom import datasheet, liberty
+from ocdom.cell import read_cell
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUN = ROOT / "tests" / "fixtures" / "signoff_run"
 PAGES = ROOT / "doc" / "datasheets"
 GDS = ROOT / "build" / "gds"
 CELL = "ocd_dand2_1"
+DOUBLE = "ocd_modl4_1"
 CORNERS = ("tt", "ss")
 
 # the speed row's point (96.6 ps, 23.4 fF), as indices of the 7 by 7 tables
 SLEW = 1
 LOAD = 1
+
+# least cap height of a pin label on the printed page, and least RGB distance of its colour from a layer's
+LABEL_MM = 2.0
+LABEL_CONTRAST = 80
 
 
 @pytest.fixture(scope="module")
@@ -293,6 +301,74 @@ def test_page_without_the_generated_line_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="not a page that ocdom/datasheet.py wrote"):
         datasheet.write_pdf(page, tmp_path / "picture.png", tmp_path / "edited.pdf")
     assert not (tmp_path / "edited.pdf").exists()
+
+
+def label_rows(picture, box):
+    """Rows of a box that hold a pixel of the label colour."""
+    left, top, right, bottom = (round(value) for value in box)
+    return sum(any(picture.getpixel((x, y)) == datasheet.LABEL_COLOUR for x in range(left, right))
+               for y in range(top, bottom))
+
+
+@pytest.mark.parametrize("name", [CELL, DOUBLE])
+def test_every_pin_label_reads_at_its_pin(name, tmp_path):
+    labels = datasheet.draw_picture(GDS / f"{name}.gds", tmp_path / "picture.png")
+    picture = Image.open(tmp_path / "picture.png").convert("RGB")
+    cell = read_cell(ROOT / "cells" / name / "cell.toml")
+    assert {label for label, _, _ in labels} == set(cell["inputs"] + cell["outputs"] + ["VDD", "VSS"])
+
+    # each label covers its pin and is at least LABEL_MM tall at the page's picture width
+    cap = LABEL_MM * picture.width / datasheet.PICTURE_MM
+    for label, (x, y), box in labels:
+        assert box[0] <= x <= box[2] and box[1] <= y <= box[3], label
+        assert label_rows(picture, box) >= cap, label
+
+    # no two labels overlap
+    for index, (label, _, box) in enumerate(labels):
+        for other, _, other_box in labels[index + 1:]:
+            assert not datasheet.overlap(box, other_box), (label, other)
+
+
+def test_label_colour_stands_off_every_layer_colour():
+    layers = ElementTree.parse(datasheet.LAYER_PROPERTIES).getroot().iter("properties")
+    colours = {layer.findtext(key) for layer in layers for key in ("fill-color", "frame-color")} - {None}
+    assert len(colours) > 10
+    for colour in colours:
+        rgb = [int(colour[index:index + 2], 16) for index in (1, 3, 5)]
+        assert math.dist(rgb, datasheet.LABEL_COLOUR) >= LABEL_CONTRAST, colour
+
+
+def crowded_layout(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    top = layout.create_cell(CELL)
+    top.shapes(layout.layer(8, 2)).insert(db.Box(0, 0, 200, 200))
+    for index in range(20):
+        top.shapes(layout.layer(8, 25)).insert(db.Text(f"PIN{index}", 100, 100))
+    layout.write(str(path))
+
+
+def unlabelled_layout(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    top = layout.create_cell(CELL)
+    top.shapes(layout.layer(8, 2)).insert(db.Box(0, 0, 1000, 1000))
+    top.shapes(layout.layer(8, 25)).insert(db.Text("X", 2000, 2000))
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("write, message", [
+    (lambda path: path.write_bytes(b"not a layout"), "bad.gds: "),
+    (unlabelled_layout, "no pin labels"),
+    (crowded_layout, "no room for the label of PIN"),
+], ids=["garbled", "no pin labels", "crowded"])
+def test_layout_without_readable_pin_labels_fails(write, message, tmp_path):
+    write(tmp_path / "bad.gds")
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        datasheet.draw_picture(tmp_path / "bad.gds", tmp_path / "bad.png")
+    assert not (tmp_path / "bad.png").exists()
 
 
 def test_empty_layout_fails(tmp_path):
