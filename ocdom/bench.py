@@ -372,10 +372,11 @@ def greatest(values):
 def keeper_ratios(context, points):
     """Keeper current over tree current, each output node held at its output stage's VM with CLK high.
 
-    The bench's copy opens each keeper's drain onto a net of its own, held at VM as X is, so
-    one source gives the keeper's current and the other the tree's. Each discharging state
-    of the node is a copy; the figures of the largest ratio come back as
-    (node, state, keeper current, tree current).
+    This is the fight at the start of an evaluation, before the output has moved, so every
+    output is held at VSS and the keeper is fully on. The bench's copy opens each keeper's
+    drain onto a net of its own, held at VM as X is, so one source gives the keeper's current
+    and the other the tree's. Each discharging state of the node is a copy; the figures of
+    the largest ratio come back as (node, state, keeper current, tree current).
     """
     structure, inputs, vdd = context.structure, context.topology.inputs, context.vdd
     nodes = [node for node in structure.outputs if node in structure.keepers]
@@ -394,7 +395,7 @@ def keeper_ratios(context, points):
             tag = f"k{len(copies)}"
             nets = {structure.vdd: "vdd", structure.vss: "vss", structure.clock: "vdd"}
             nets.update({pin: "vdd" if state[pin] else "vss" for pin in inputs})
-            nets.update({port: f"{tag}_{port.lower()}" for port in context.topology.outputs})
+            nets.update({port: "vss" for port in context.topology.outputs})
             nets[node] = f"{tag}_x"
             lines.append(f"Vx_{tag} {tag}_x 0 {points[node]:.6g}")
             for index, net in enumerate(opened):

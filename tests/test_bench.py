@@ -122,7 +122,7 @@ def test_discharging_states_keep_only_the_weakest_paths(tmp_path):
 
 
 def test_keeper_ratio_against_a_second_simulation(tmp_path):
-    """ocd_dor4_1 at tt on its schematic: the keeper and the tree (A and the foot) simulated alone at VM."""
+    """ocd_dor4_1 at tt on its schematic: the keeper (gate at VSS) and the tree (A and the foot) alone at VM."""
     context = bench.Context("ocd_dor4_1", "tt", schematic(tmp_path, "ocd_dor4_1"), tmp_path / "run")
     points = bench.switching_points(context)
     node, state, keeper, tree = bench.keeper_ratios(context, points)
@@ -130,7 +130,7 @@ def test_keeper_ratio_against_a_second_simulation(tmp_path):
     vm = points["X"]
     deck = "\n".join([
         "* ocd_dor4_1 keeper and tree devices alone at VM", ".lib cornerMOSlv.lib mos_tt", ".temp 25",
-        "Vdd vdd 0 1.2", f"Vgate z 0 {vm:.6g}", f"Vkeeper k 0 {vm:.6g}", f"Vtree t 0 {vm:.6g}",
+        "Vdd vdd 0 1.2", "Vgate z 0 0", f"Vkeeper k 0 {vm:.6g}", f"Vtree t 0 {vm:.6g}",
         "Xkeeper k z vdd vdd sg13_lv_pmos w=300n l=240n ng=1",
         "Xinput t vdd f 0 sg13_lv_nmos w=640n l=130n ng=1",
         "Xfoot f vdd 0 0 sg13_lv_nmos w=640n l=130n ng=1",
