@@ -3,8 +3,9 @@ import pathlib
 import pytest
 
 from ocdom import characterise as ch
-from ocdom import liberty
-from ocdom.cell import parse_expression
+from ocdom import liberty, spice
+from ocdom.cell import ROW_LOAD, ROW_SLEW, parse_expression
+from ocdom.spice import ramp
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -65,6 +66,35 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     (tmp_path / "cells").symlink_to(ROOT / "cells")
     with pytest.raises(ch.CharacterisationError, match="no extracted netlist"):
         ch.characterise(["ocd_dbuf_1"], ["tt"], 1)
+
+
+def test_clock_deck_is_the_bound_of_a_long_precharge(tmp_path):
+    """ocd_dao22_1 at tt, 96.6 ps and 23.4 fF, A1, A2 and B1 high.
+
+    The CLK deck starts from the DC operating point with CLK low, where the tree nodes that the
+    inputs join to X have crept up as after an endless precharge, so the Liberty's CLK to Z is
+    the slowest case. After one evaluation and 10 ns of precharge the same deck is 3.3 % faster
+    (164.2 against 169.9 ps in studies/precharge_length).
+    """
+    cell, corner = ch.load_cell("ocd_dao22_1"), ch.read_corners()["tt"]
+    netlist = ROOT / "build" / "extracted" / "ocd_dao22_1.spice"
+    state = {"A1": 1, "A2": 1, "B1": 1, "B2": 0}
+    job = {"kind": "clock", "cell": cell, "corner": corner, "netlist": str(netlist), "work": tmp_path,
+           "slew": ROW_SLEW, "loads": [ROW_LOAD], "state": state, "tag": ("dc",)}
+    from_dc = ch.run_job(job)["Z"][0]["rise_delay"]
+    tables = liberty.arc(liberty.read(ROOT / "lib" / "ocdom_tt.lib").one("cell", "ocd_dao22_1"), "Z", "CLK",
+                         "rising_edge")
+    assert from_dc == pytest.approx(liberty.values(tables.one("cell_rise"))[1][1] * 1e-9, rel=5e-3)
+
+    pins, _, _, _ = ch.clock_stimulus(cell, state, ROW_SLEW, 4e-9)
+    fall = ramp(1, 0, pins["CLK"][2][0] + 4e-9, ROW_SLEW)
+    start = fall[-1][0] + 10e-9
+    pins["CLK"] = pins["CLK"][:3] + fall + ramp(0, 1, start, ROW_SLEW)
+    waves = spice.run_ngspice(tmp_path / "precharged", ch.deck_text("ocd_dao22_1 after 10 ns of precharge", cell,
+                                                                    corner, netlist, [(pins, ROW_LOAD)], start + 2e-9,
+                                                                    ["v(clk0)", "v(z0)"]))
+    precharged, _ = ch.edge_measure(waves["time"], waves["v(clk0)"], waves["v(z0)"], True, corner["vdd"], start)
+    assert 0.95 < precharged / from_dc < 0.98
 
 
 def test_kit_indices_are_seven_by_seven():

@@ -33,6 +33,18 @@ cell carries the `when` of the side state its tables were taken in, and its inte
 energy is the whole event's in that state, both CLK edges taken in the rising edge's
 state.
 
+A CLK deck starts from the DC operating point with CLK low and the data inputs at their
+state. There the foot and the nodes between series devices, which the high inputs join to
+X, have charged as after an endless precharge, and the evaluation that follows is the
+slowest. The Liberty therefore holds for a clock that stays low for any time, as a gated
+clock can. The speed rows time the evaluation after 10 ns of precharge, which is up to
+3.7 % faster (ocd_dao22_1 at ss, `studies/precharge_length`).
+
+| CLK to Z of ocd_dao22_1, 96.6 ps and 23.4 fF (ps) | 1 ns | 10 ns | 100 ns | 1 us | DC start and Liberty |
+|---|---|---|---|---|---|
+| tt | 162.2 | 164.2 | 166.1 | 167.9 | 169.9 |
+| ss | 243.3 | 248.6 | 252.4 | 255.7 | 257.9 |
+
 In the setup and hold runs the other inputs sit at the pin's slowest sensitising state,
 so that the function follows the pin under test (B high while A is searched in
 ocd_dand2_1). The high pulse is taken on the smallest load because on a larger one it
