@@ -77,8 +77,8 @@ ocd_dand2_1 two sites wider than sg13g2_and2_1, so both miss their stretch area 
 
 Each cell has a one-page datasheet in `doc/datasheets/<cell>.md`: function, layout and
 devices, the phases and input conditions, pins with capacitance, setup, hold and energy,
-delays at three slews and three loads beside the static equivalent, and the charge-sharing
-and hold figures, at tt and ss. The pages are written by `make pages` from the committed
+delays at three slews and three loads beside the static equivalent, and the charge-sharing,
+keeper and hold figures, at tt and ss. The pages are written by `make pages` from the committed
 Liberty and the spec figures of the last `signoff run`, and `.ci/run` writes them again
 after its own run and fails if they differ from the committed ones. `make datasheets` draws
 each layout into `build/datasheets/<cell>.png` with the kit's layer colours and sets it

@@ -91,15 +91,18 @@ core-seconds on average for the single-output cells and about 5.5 for the carry 
 whose decks hold four loaded outputs and wait for earlier outputs to settle.
 
 The charge-sharing, hold and leakage benches (`doc/charge_and_hold.md`) run inside
-`signoff run`, not in `make`. Each cell and corner takes 11 ngspice decks (4 for share,
-3 for hold, 4 for leak).
+`signoff run`, not in `make`. Each cell and corner takes 12 ngspice decks (4 for share,
+4 for hold, 4 for leak).
 
 | Benches | Cells | Corners | Decks | Wall time on 8 cores | Core-minutes |
 |---|---|---|---|---|---|
 | share, hold, leak | ocd_dbuf_1, ocd_dand2_1, ocd_dao22_1, ocd_dor4_1 | tt, ss | 88 | 9 s | 0.8 |
 
 That row is `time signoff run signoff/ocdom.toml --only spec` on 2026-12-20 (user plus
-system time, 49 s), which also measured the area rows.
+system time, 49 s), which also measured the area rows, before the hold bench took its
+fourth deck (the keeper ratio, one operating point). A whole `signoff run` of the five
+cells took 2 min 56 s on 8 cores at 02:21 UTC on 2026-12-21 (14.6 core-minutes, with the
+speed benches, DRC, LVS and extraction).
 
 Per cell and corner the count is the state runs (decks of at most 20 copies), 7 table runs
 for each trigger pin and side state (arcs that share both share their decks), 8 search

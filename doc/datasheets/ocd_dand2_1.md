@@ -63,6 +63,8 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to Z rising and falli
 |---|---|---|
 | Charge-sharing margin | 492.8 mV | 436.4 mV |
 | Hold margin | 528.8 mV | 473.1 mV |
-| thold, calculated | not measured | not measured |
+| Keeper current over tree current, X at VM | 23.75 % | 25.11 % |
+| thold, calculated at the leakage at VDD | 139.6 us | 34.8 us |
+| thold, leakage integrated over the droop | not measured | not measured |
 | thold, keeperless copy | not measured | not measured |
 | Slowest evaluate delay against the static equivalent | 85.3 % | 86.1 % |

@@ -63,8 +63,10 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to Z rising and falli
 
 | Bench figure on the extracted cell | tt | ss |
 |---|---|---|
-| Charge-sharing margin | 458.3 mV | 401.0 mV |
+| Charge-sharing margin | 458.2 mV | 401.0 mV |
 | Hold margin | 528.8 mV | 473.1 mV |
-| thold, calculated | 110.3 us | 20.2 us |
+| Keeper current over tree current, X at VM | 23.75 % | 25.11 % |
+| thold, calculated at the leakage at VDD | 110.3 us | 20.2 us |
+| thold, leakage integrated over the droop | 363.6 us | 48.5 us |
 | thold, keeperless copy | 357.1 us | 48.4 us |
 | Slowest evaluate delay against the static equivalent | 80.3 % | 82.8 % |

@@ -62,6 +62,8 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to Z rising and falli
 |---|---|---|
 | Charge-sharing margin | 505.4 mV | 446.3 mV |
 | Hold margin | 528.8 mV | 473.1 mV |
-| thold, calculated | 55.5 us | 8.5 us |
+| Keeper current over tree current, X at VM | 16.39 % | 17.35 % |
+| thold, calculated at the leakage at VDD | 55.5 us | 8.5 us |
+| thold, leakage integrated over the droop | 104.3 us | 13.9 us |
 | thold, keeperless copy | 105.8 us | 14.4 us |
 | Slowest evaluate delay against the static equivalent | 83.2 % | 82.6 % |

@@ -63,8 +63,10 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to Z rising and falli
 
 | Bench figure on the extracted cell | tt | ss |
 |---|---|---|
-| Charge-sharing margin | 463.4 mV | 400.9 mV |
+| Charge-sharing margin | 463.4 mV | 400.8 mV |
 | Hold margin | 560.3 mV | 500.3 mV |
-| thold, calculated | 30.7 us | 4.2 us |
+| Keeper current over tree current, X at VM | 25.81 % | 27.49 % |
+| thold, calculated at the leakage at VDD | 30.7 us | 4.2 us |
+| thold, leakage integrated over the droop | 44.3 us | 5.6 us |
 | thold, keeperless copy | 46.2 us | 5.9 us |
 | Slowest evaluate delay against the static equivalent | 68.4 % | 68.0 % |

@@ -72,8 +72,10 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to G4 rising and fall
 
 | Bench figure on the extracted cell | tt | ss |
 |---|---|---|
-| Charge-sharing margin | 170.5 mV | 111.3 mV |
+| Charge-sharing margin | 170.4 mV | 111.1 mV |
 | Hold margin | 560.3 mV | 500.3 mV |
-| thold, calculated | 62.8 us | 9.9 us |
+| Keeper current over tree current, X at VM | 26.17 % | 27.16 % |
+| thold, calculated at the leakage at VDD | 62.8 us | 9.9 us |
+| thold, leakage integrated over the droop | 127.7 us | 16.9 us |
 | thold, keeperless copy | 119.4 us | 16.0 us |
 | Slowest evaluate delay against the static equivalent | 76.5 % | 79.2 % |
