@@ -126,7 +126,7 @@ simulation that shows it, on the extracted netlists of 2026-12-20.
        (ocd_dor4_1, ss) and Z at 0, because its keeper holds X. The most sensitive domino
        input of the library was then ocd_dor4_1 A (one 0.64 um device and the foot against
        the keeper), which trips at 0.737 V at tt and 0.688 V at ss, 97 and 108 mV above VM,
-       and since the wide front it is ocd_dbuf_1 A (R24). Every share bench drives the most
+       and since the wide front it is ocd_dbuf_1 A (R28). Every share bench drives the most
        sensitive input from Z during the event, with the receiver already evaluating, and
        fails if its output rises above 10 % of VDD.
      - ``studies/review_cases`` (``receiver_dbuf_tt.sp``, ``receiver_dor4_ss.sp``),
@@ -267,9 +267,10 @@ keeper gate to Z.
      - min_pulse_width_low in ``lib/ocdom_ss.lib`` and ``tests/test_second_pulse.py``, and
        the share and hold rows of the same run (``doc/charge_and_hold.md``).
 
-The cases R20 to R24 come from the review of release 1 (a clean clone's ``.ci/run`` of
+The cases R24 to R28 come from the review of release 1 (a clean clone's ``.ci/run`` of
 commit ddaa795) and from the rerun of ``studies/receiver_sensitivity`` that the move of the
-ngspice runner called for.
+ngspice runner called for. R20 to R23 are the numbers of the review of the release 2 plan,
+whose rows come with the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +281,7 @@ ngspice runner called for.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - R20
+   * - R24
      - A keeper of ocd_dand2_1 at L = 0.13 um instead of 0.24 um (``keeper_too_strong``)
        passed every gate with the views rebuilt. It slowed the evaluation from 85 to 93 %
        of sg13g2_and2_1, and nothing in the library bounds the fight between keeper and
@@ -293,7 +294,7 @@ ngspice runner called for.
      - ``tests/test_bench.py`` (the ratio of ocd_dor4_1 at tt against the keeper and the
        tree simulated alone), ``tests/misses.md``, and the keeper ratios of every drawn
        cell and of the patched copy in ``doc/charge_and_hold.md``.
-   * - R21
+   * - R25
      - ocd_dand2_1 printed no calculated hold time, although Cdyn dV / Ileak at VDD exists,
        and the calculated figures were 1.5 to 3.2 times shorter than the keeperless
        simulations, because the leakage falls as X droops.
@@ -302,7 +303,7 @@ ngspice runner called for.
        hold time with the leakage integrated over nine levels of the droop.
      - ``tests/test_bench.py`` (the integral against a hand calculation, in both orders,
        and leakage that changes sign), and the leak rows in ``doc/charge_and_hold.md``.
-   * - R22
+   * - R26
      - The pin labels of the datasheet's layout picture were a few pixels high on the
        printed page.
      - minor
@@ -310,7 +311,7 @@ ngspice runner called for.
        white halo, clear of one another.
      - ``tests/test_datasheet.py`` (size, colour against every layer of the kit's layer
        properties, overlap), and the page of ocd_dand2_1 opened as a picture at 100 dpi.
-   * - R23
+   * - R27
      - CLK to Z of ocd_dao22_1 in the Liberty was 3.5 % above the speed bench's delay after
        a real precharge.
      - minor
@@ -320,7 +321,7 @@ ngspice runner called for.
        clock held low for any time, and the speed bench times a 10 ns precharge.
      - ``tests/test_characterise.py`` (the CLK deck against the Liberty and the same deck
        after 10 ns of precharge), and ``studies/precharge_length``.
-   * - R24
+   * - R28
      - Since the wide front, the most sensitive domino input is ocd_dbuf_1 A (0.663 V at
        tt, 8 mV below the VM of the wide-front cells), but the share benches drove
        ocd_dor4_1 A (0.737 V).
