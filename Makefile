@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds lef extract lib verilog views datasheets pages test signoff clean
+.PHONY: all gds lef extract lib verilog views datasheets pages test signoff block timing block-picture clean
 
 all: gds lef lib verilog
 
@@ -57,11 +57,39 @@ datasheets: gds | $(PYTHON)
 pages: | $(PYTHON)
 	$(PYTHON) -m ocdom.datasheet pages --cells $(CELLS)
 
-test: | $(PYTHON)
-	$(PYTHON) -m pytest -q tests
-
 signoff: all
 	signoff run signoff/ocdom.toml
+
+# placed and routed block, ORFS work folders under build/block
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_CORES ?= 4
+BLOCK_CELLS := ocd_dbuf_1 ocd_dand2_1 ocd_dao22_1 ocd_dor4_1 ocd_modl4_1
+BLOCK_SOURCES := block/ocdom_block.v block/config.mk block/constraint.sdc block/make_tracks.tcl block/clk_driver_keep.tcl block/clk_driver_release.tcl block/dh_rows.tcl
+BLOCK_VIEWS := $(BLOCK_CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=lef/%.lef) lef/ocdom_sites.lef $(wildcard lib/*.lib)
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/ocdom_block/base
+BLOCK := build/block/6_final.odb build/block/6_final.gds build/block/6_final.v build/block/6_final.spef
+
+block: $(BLOCK)
+
+$(BLOCK) &: $(BLOCK_SOURCES) $(BLOCK_VIEWS)
+	rm -rf build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(BLOCK_CORES)
+	cp $(BLOCK:build/block/%=$(BLOCK_RESULTS)/%) build/block/
+
+# the routed block against the clock plan of block/constraint.sdc, at tt and ss
+CLOCK_PERIOD := $(shell sed -n 's/^set clk_period //p' block/constraint.sdc)
+CLOCK_HIGH := $(shell sed -n 's/^set clk_high //p' block/constraint.sdc)
+
+timing: $(BLOCK) | $(PYTHON)
+	$(PYTHON) -m ocdom.timing check --netlist routed --corner tt --period $(CLOCK_PERIOD) --high $(CLOCK_HIGH)
+	$(PYTHON) -m ocdom.timing check --netlist routed --corner ss --period $(CLOCK_PERIOD) --high $(CLOCK_HIGH)
+
+block-picture: $(BLOCK) | $(PYTHON)
+	$(PYTHON) block/picture.py build/block/6_final.gds build/block/6_final.png
+
+# the tests simulate and check the routed netlist too
+test: $(BLOCK) | $(PYTHON)
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

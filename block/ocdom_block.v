@@ -15,7 +15,7 @@ module ocdom_block (CLK, RST_N, A, B, CI, CS, CF, G, ZERO);
 	wire clk_n, dclk;
 	wire [7:0] a_q, b_q, gen, prop;
 	wire ci_q, cs_q, cs_qn, cf_q, ci_dom, cin;
-	wire [8:1] g;
+	wire [8:1] g_dom;
 	wire [3:0] nz_part;
 	wire nz;
 
@@ -67,8 +67,8 @@ module ocdom_block (CLK, RST_N, A, B, CI, CS, CF, G, ZERO);
 	ocd_dao22_1 u_ci_sel (.CLK(dclk), .A1(ci_dom), .A2(cs_q), .B1(cf_q), .B2(cs_qn), .Z(cin));
 
 	// carry chain, G4 of the low half into CI of the high half
-	ocd_modl4_1 u_carry_0 (.CLK(dclk), .CI(cin), .GEN1(gen[0]), .GEN2(gen[1]), .GEN3(gen[2]), .GEN4(gen[3]), .PROP1(prop[0]), .PROP2(prop[1]), .PROP3(prop[2]), .PROP4(prop[3]), .G1(g[1]), .G2(g[2]), .G3(g[3]), .G4(g[4]));
-	ocd_modl4_1 u_carry_1 (.CLK(dclk), .CI(g[4]), .GEN1(gen[4]), .GEN2(gen[5]), .GEN3(gen[6]), .GEN4(gen[7]), .PROP1(prop[4]), .PROP2(prop[5]), .PROP3(prop[6]), .PROP4(prop[7]), .G1(g[5]), .G2(g[6]), .G3(g[7]), .G4(g[8]));
+	ocd_modl4_1 u_carry_0 (.CLK(dclk), .CI(cin), .GEN1(gen[0]), .GEN2(gen[1]), .GEN3(gen[2]), .GEN4(gen[3]), .PROP1(prop[0]), .PROP2(prop[1]), .PROP3(prop[2]), .PROP4(prop[3]), .G1(g_dom[1]), .G2(g_dom[2]), .G3(g_dom[3]), .G4(g_dom[4]));
+	ocd_modl4_1 u_carry_1 (.CLK(dclk), .CI(g_dom[4]), .GEN1(gen[4]), .GEN2(gen[5]), .GEN3(gen[6]), .GEN4(gen[7]), .PROP1(prop[4]), .PROP2(prop[5]), .PROP3(prop[6]), .PROP4(prop[7]), .G1(g_dom[5]), .G2(g_dom[6]), .G3(g_dom[7]), .G4(g_dom[8]));
 
 	// zero detect of {A, B}: four OR4 and their join (stand-ins for two ocd_dor8_1 and ocd_dor4_2)
 	ocd_dor4_1 u_zero_0 (.CLK(dclk), .A(a_q[0]), .B(a_q[1]), .C(a_q[2]), .D(a_q[3]), .Z(nz_part[0]));
@@ -78,14 +78,14 @@ module ocdom_block (CLK, RST_N, A, B, CI, CS, CF, G, ZERO);
 	ocd_dor4_1 u_zero_join (.CLK(dclk), .A(nz_part[0]), .B(nz_part[1]), .C(nz_part[2]), .D(nz_part[3]), .Z(nz));
 
 	// result registers, the zero flag from Q_N
-	sg13g2_dfrbp_1 u_g_reg_1 (.CLK(clk_n), .D(g[1]), .RESET_B(RST_N), .Q(G[1]), .Q_N());
-	sg13g2_dfrbp_1 u_g_reg_2 (.CLK(clk_n), .D(g[2]), .RESET_B(RST_N), .Q(G[2]), .Q_N());
-	sg13g2_dfrbp_1 u_g_reg_3 (.CLK(clk_n), .D(g[3]), .RESET_B(RST_N), .Q(G[3]), .Q_N());
-	sg13g2_dfrbp_1 u_g_reg_4 (.CLK(clk_n), .D(g[4]), .RESET_B(RST_N), .Q(G[4]), .Q_N());
-	sg13g2_dfrbp_1 u_g_reg_5 (.CLK(clk_n), .D(g[5]), .RESET_B(RST_N), .Q(G[5]), .Q_N());
-	sg13g2_dfrbp_1 u_g_reg_6 (.CLK(clk_n), .D(g[6]), .RESET_B(RST_N), .Q(G[6]), .Q_N());
-	sg13g2_dfrbp_1 u_g_reg_7 (.CLK(clk_n), .D(g[7]), .RESET_B(RST_N), .Q(G[7]), .Q_N());
-	sg13g2_dfrbp_1 u_g_reg_8 (.CLK(clk_n), .D(g[8]), .RESET_B(RST_N), .Q(G[8]), .Q_N());
+	sg13g2_dfrbp_1 u_g_reg_1 (.CLK(clk_n), .D(g_dom[1]), .RESET_B(RST_N), .Q(G[1]), .Q_N());
+	sg13g2_dfrbp_1 u_g_reg_2 (.CLK(clk_n), .D(g_dom[2]), .RESET_B(RST_N), .Q(G[2]), .Q_N());
+	sg13g2_dfrbp_1 u_g_reg_3 (.CLK(clk_n), .D(g_dom[3]), .RESET_B(RST_N), .Q(G[3]), .Q_N());
+	sg13g2_dfrbp_1 u_g_reg_4 (.CLK(clk_n), .D(g_dom[4]), .RESET_B(RST_N), .Q(G[4]), .Q_N());
+	sg13g2_dfrbp_1 u_g_reg_5 (.CLK(clk_n), .D(g_dom[5]), .RESET_B(RST_N), .Q(G[5]), .Q_N());
+	sg13g2_dfrbp_1 u_g_reg_6 (.CLK(clk_n), .D(g_dom[6]), .RESET_B(RST_N), .Q(G[6]), .Q_N());
+	sg13g2_dfrbp_1 u_g_reg_7 (.CLK(clk_n), .D(g_dom[7]), .RESET_B(RST_N), .Q(G[7]), .Q_N());
+	sg13g2_dfrbp_1 u_g_reg_8 (.CLK(clk_n), .D(g_dom[8]), .RESET_B(RST_N), .Q(G[8]), .Q_N());
 	sg13g2_dfrbp_1 u_zero_reg (.CLK(clk_n), .D(nz), .RESET_B(RST_N), .Q(), .Q_N(ZERO));
 
 endmodule

@@ -329,3 +329,67 @@ whose rows come with the routed block.
      - The share benches drive ocd_dbuf_1 A (``benches/receiver.toml``).
      - ``studies/receiver_sensitivity`` (run of 2026-12-21), and the receiver figures of
        every share row in ``doc/charge_and_hold.md``.
+
+The review of the release 2 plan found R20 to R23, and the routed block brought R29 to R31.
+R21 belongs to ocd_dxor2_1 and comes with that cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R20
+     - The resizer's pin swap moved CLK of ocd_dand2_1 onto the net of A, since the Liberty
+       function makes CLK symmetric with the data pins, and the routed LVS passes it because
+       it compares the layout with the netlist of the same database.
+     - serious
+     - The block sets ``SKIP_PIN_SWAP = 1``. ``python3 -m ocdom.connections`` compares every
+       pin of every ocd_ instance of the routed netlist with the structural one, and the
+       routed netlist is simulated against the reference model as the structural one is.
+     - ``tests/test_connections.py`` (a swapped CLK and A fail, the routed block matches
+       with 17 instances and 99 pins) and ``tests/test_block.py`` (the routed netlist gives
+       328 matching cycles, a copy with CLK and A swapped fails), in ``.ci/run``.
+   * - R22
+     - Clock-tree synthesis takes every domino CLK pin as a sink and builds a tree behind
+       the driver, balanced on the rising edge while the capture race is on the falling
+       edge, and the plan's fallback would have taken an inverted clock.
+     - serious
+     - The race is timed on the falling edge with propagated clocks after routing, at tt and
+       ss. CTS built one buffer and four leaves behind u_dclk, and the domino and register
+       clocks reach the race's ends within 12 ps, so the plain tap stays. A tap from the
+       register tree, where needed, goes through an inverter.
+     - ``make timing`` in ``.ci/run`` (result registers' hold slack 0.249 ns at tt and
+       0.409 ns at ss), and ``doc/block.md``. The driver's sizing comes with ocd_clkpre_4.
+   * - R23
+     - The budget named a 120-minute limit for the two-core run where the specification
+       allows 60.
+     - minor
+     - 60 minutes on two cores throughout, and an allowance in core-minutes for each release
+       2 part (the block 10).
+     - ``doc/block.md``: ``make block`` and the routed check take 3.4 core-minutes, and
+       the whole ``.ci/run`` pinned to two cores is timed in ``doc/characterisation.md``.
+   * - R29
+     - signoff folds net names to lower case in the routed schematic, so the internal nets
+       g[1] to g[8] joined the ports G[1] to G[8] and the routed LVS failed.
+     - minor
+     - The carry outputs are named g_dom[8:1] in the netlist.
+     - The routed check of ``signoff/block.toml`` (LVS with 2200 devices matched).
+   * - R30
+     - The floorplan made the ocdom_dh rows alternate in orientation and let a supply via
+       stack stand on their middle rail within Metal2 spacing of ocd_modl4_1's straps (M2.b,
+       and X shorted to VDD, in a first run).
+     - serious
+     - ``block/dh_rows.tcl`` cuts each ocdom_dh row around every via stack on its middle
+       rail and remakes the pieces unflipped.
+     - The routed check (DRC clean, LVS matched) and both ocd_modl4_1 unflipped in
+       6_final.def.
+   * - R31
+     - The resizer removes the domino CLK driver, a buffer, while a dont-touch on it stops
+       CTS (ODB-0370), and global_connect leaves a dont-touch instance's supplies open.
+     - minor
+     - A hook joins u_dclk's supplies and sets dont-touch, lifted for CTS only.
+     - u_dclk is in 6_final.v, and the routed LVS matches its supply pins.

@@ -24,8 +24,8 @@ NETLISTS = {"structural": (ROOT / "block" / f"{BLOCK}.v", None),
 RESULT_PINS = "u_g_reg_*/D u_zero_reg/D"
 
 # ports against the falling edge, ns
-INPUT_DELAY = 0.1
-OUTPUT_DELAY = 0.1
+INPUT_DELAY = 0.2
+OUTPUT_DELAY = 0.2
 IDEAL_TRANSITION = 0.05
 
 # phase searches: a fixed number of halvings between the bounds, ns

@@ -11,7 +11,7 @@ with Magic.
 On a machine with the tools below, two commands do everything from a fresh clone:
 
     make          # venv, layouts, LEF, extraction, Liberty (ngspice) and Verilog views in build/
-    make test     # the project's own tests (pytest and Icarus Verilog)
+    make test     # routes the block if needed, then the project's own tests (pytest and Icarus Verilog)
 
 The sign-off is `signoff run signoff/ocdom.toml` (also `make signoff`). Only its last line
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is still on the list
@@ -28,6 +28,8 @@ of open items in `signoff/pending`, which is not a sign-off.
 | Yosys | a read test of the Verilog models |
 | ngspice 45 | the characteriser (`make lib`), the second simulations in the tests, and `signoff` |
 | Magic, Netgen | extraction and LVS inside `signoff` (`make extract` runs `signoff extract`) |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (OpenROAD, Yosys, KLayout) | placing and routing the block (`make block`) |
+| OpenSTA (`sta`) | timing the block with the kit's Liberty and ours (`make timing`) |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | device models, DRC and LVS decks, the kit's cells |
 
 The Makefile and every script set `PDK=ihp-sg13g2` themselves, because the machines here
@@ -88,16 +90,26 @@ A domino cell precharges its dynamic node X while CLK is low and evaluates while
 high. Z is the function ANDed with CLK. Once Z has risen it stays high until CLK falls, so an
 input must never fall while CLK is high.
 
+## Block
+
+The cells are placed and routed in a block that uses them as a datapath does, an 8-bit carry and
+a 16-input zero detect between the kit's registers, with kit cells and central cells standing in
+for the release 2 cells (`doc/block.md`). `make block` routes it with OpenROAD-flow-scripts
+into `build/block/`, `make timing` checks it at tt and ss at the clock plan of
+`block/constraint.sdc` (2.0 ns with CLK high for 1.67 ns), and `signoff run signoff/block.toml
+--only routed` runs the kit's DRC and LVS on its GDS. `.ci/run` runs all three.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `tech/template.toml` | the template numbers |
 | `cells/<cell>/` | `layout.py`, the hand-written schematic `<cell>.cdl`, and `cell.toml` |
-| `ocdom/` | the ground floor that every tool imports (the cell reader `cell.py`, the netlist reader `netlist.py`, the Liberty reader and writer `liberty.py`, and the ngspice runner `spice.py`), and on it the drawing helpers, LEF and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), the share, hold, leak and speed benches that signoff runs (`python3 -m ocdom.bench`, `python3 -m ocdom.speed bench`), and the datasheet writer (`python3 -m ocdom.datasheet`) |
+| `ocdom/` | the ground floor that every tool imports (the cell reader `cell.py`, the netlist reader `netlist.py`, the Liberty reader and writer `liberty.py`, and the ngspice runner `spice.py`), and on it the drawing helpers, LEF and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), the share, hold, leak and speed benches that signoff runs (`python3 -m ocdom.bench`, `python3 -m ocdom.speed bench`), the datasheet writer (`python3 -m ocdom.datasheet`), the block's timing (`python3 -m ocdom.timing`) and its connection check (`python3 -m ocdom.connections`) |
 | `benches/` | the receiver that the charge-sharing benches drive |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by signoff (`make views` copies them from build/) |
-| `signoff/` | `ocdom.toml`, the locked `ocdom.limits.toml`, and `pending` |
+| `block/` | the block's structural netlist, reference model, flow configuration and clock constraints |
+| `signoff/` | `ocdom.toml`, the locked `ocdom.limits.toml`, `pending`, and `block.toml` for the routed block |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere |
 | `studies/` | studies and their reports |
 | `doc/` | design notes, the design review table, and the datasheets in `doc/datasheets/` |
