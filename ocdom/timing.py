@@ -5,7 +5,8 @@ A run writes one Tcl script for one netlist, corner and clock (period and high p
 hold slack of the result registers (the capture race on the falling edge), the critical
 path and the pulse-width violators. The structural netlist is timed with ideal clocks, the
 routed one with propagated clocks and the parasitics that OpenROAD extracted. The shortest
-period comes from two searches of a fixed step count, one on each phase of the clock.
+period comes from two searches of a fixed step count, one on each phase of the clock. A path
+report times the slowest rising path through given pins, with the slew at each point.
 """
 
 import argparse
@@ -35,7 +36,9 @@ SEARCH_STEPS = 10
 SLACK_LINE = re.compile(r"worst slack (max|min) (\S+)")
 PATH_SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 PATH_POINT = re.compile(r"^\s*(\S+)\s+(\S+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$")
+SLEW_POINT = re.compile(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$")
 SECTIONS = ("setup", "hold", "race", "critical", "pulse", "end")
+THROUGH_SECTIONS = ("path", "end")
 
 
 class TimingError(Exception):
@@ -48,8 +51,8 @@ def libraries(corner):
     return [KIT_LIB / KIT_CORNERS[corner], ROOT / "lib" / f"ocdom_{corner}.lib"]
 
 
-def script(netlist, corner, period, high):
-    """The Tcl of one run; the clock rises at 0 and falls after the high phase."""
+def setup(netlist, corner, period, high):
+    """The Tcl that reads and constrains the block; the clock rises at 0 and falls after the high phase."""
     if not 0 < high < period:
         raise TimingError(f"a high phase of {high:g} ns does not fit a period of {period:g} ns")
     verilog, spef = NETLISTS[netlist]
@@ -63,6 +66,11 @@ def script(netlist, corner, period, high):
         lines.append(f"set_clock_transition {IDEAL_TRANSITION} [all_clocks]")
     else:
         lines += [f"read_spef {spef}", "set_propagated_clock [all_clocks]"]
+    return lines
+
+
+def script(netlist, corner, period, high):
+    lines = setup(netlist, corner, period, high)
     lines += ['puts "## setup"', "report_worst_slack -max -digits 4",
               'puts "## hold"', "report_worst_slack -min -digits 4",
               'puts "## race"', f"report_checks -path_delay min -to [get_pins {{{RESULT_PINS}}}] -digits 4",
@@ -73,9 +81,21 @@ def script(netlist, corner, period, high):
     return "\n".join(lines) + "\n"
 
 
+def through_script(netlist, corner, period, high, pins):
+    """The Tcl of the slowest rising path from the first pin through the others to the last, with slews."""
+    if len(pins) < 2:
+        raise TimingError("a path needs a first and a last pin")
+    lines = setup(netlist, corner, period, high)
+    report = [f"report_checks -path_delay max -from [get_pins {pins[0]}]"]
+    report += [f"-rise_through [get_pins {pin}]" for pin in pins[1:-1]]
+    report += [f"-rise_to [get_pins {pins[-1]}] -fields slew -digits 4"]
+    lines += ['puts "## path"', " ".join(report), 'puts "## end"', "exit"]
+    return "\n".join(lines) + "\n"
+
+
 # reading the report
 
-def sections(text):
+def sections(text, expected=SECTIONS):
     """The report's parts between the markers that the script prints, each of which must come once and in order."""
     found, name = {}, None
     for line in text.splitlines():
@@ -86,8 +106,8 @@ def sections(text):
             found[name] = []
         elif name is not None:
             found[name].append(line)
-    if list(found) != list(SECTIONS):
-        missing = [name for name in SECTIONS if name not in found]
+    if list(found) != list(expected):
+        missing = [name for name in expected if name not in found]
         raise TimingError(f"the report lacks section {', '.join(missing)}" if missing
                           else f"the report's sections are out of order: {', '.join(found)}")
     return found
@@ -107,8 +127,11 @@ def worst_slack(lines, kind):
     return number(values[0].group(2), f"worst slack {kind}")
 
 
-def path(lines, where):
-    """Start, end, slack and the data path's points (pin, cell, edge, time) of a one-path report."""
+def path(lines, where, slews=False):
+    """Start, end, slack and the data path's points (pin, cell, edge, time) of a one-path report.
+
+    A report with the slew field also gives each point's slew, by pin.
+    """
     start = [line.split(":", 1)[1].strip() for line in lines if line.startswith("Startpoint:")]
     end = [line.split(":", 1)[1].strip() for line in lines if line.startswith("Endpoint:")]
     slacks = [PATH_SLACK.match(line) for line in lines if PATH_SLACK.match(line)]
@@ -117,17 +140,22 @@ def path(lines, where):
     slack = number(slacks[0].group(1), f"{where} slack")
     if (slack < 0) != (slacks[0].group(2) == "VIOLATED"):
         raise TimingError(f"{where}: slack {slack} is marked {slacks[0].group(2)}")
-    points = []
+    points, pin_slews = [], {}
     for line in lines:
         if "data arrival time" in line:
             break
-        match = PATH_POINT.match(line)
+        match = (SLEW_POINT if slews else PATH_POINT).match(line)
         if match:
-            points.append((match.group(4), match.group(5), "rise" if match.group(3) == "^" else "fall",
-                           number(match.group(2), f"{where} time")))
+            *_, time, edge, pin, cell = match.groups()
+            points.append((pin, cell, "rise" if edge == "^" else "fall", number(time, f"{where} time")))
+            if slews:
+                pin_slews[pin] = number(match.group(1), f"{where} slew")
     if not points:
         raise TimingError(f"{where}: the path has no points")
-    return {"start": start[0].split()[0], "end": end[0].split()[0], "slack": slack, "points": points}
+    found = {"start": start[0].split()[0], "end": end[0].split()[0], "slack": slack, "points": points}
+    if slews:
+        found["slews"] = pin_slews
+    return found
 
 
 def violators(lines):
@@ -160,7 +188,8 @@ def failures(figures):
 
 # running
 
-def run(netlist, corner, period, high, folder):
+def run_sta(netlist, folder, text):
+    """Runs one script in its own folder and gives back what sta printed."""
     if netlist not in NETLISTS:
         raise TimingError(f"no netlist {netlist!r}")
     for path_name in NETLISTS[netlist]:
@@ -170,7 +199,7 @@ def run(netlist, corner, period, high, folder):
         raise TimingError("sta (OpenSTA) is not on PATH")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "timing.tcl").write_text(script(netlist, corner, period, high))
+    (folder / "timing.tcl").write_text(text)
     result = subprocess.run(["sta", "-no_init", "-exit", "timing.tcl"], cwd=folder, capture_output=True, text=True)
     (folder / "sta.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -178,7 +207,17 @@ def run(netlist, corner, period, high, folder):
     errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
     if errors:
         raise TimingError(f"{folder}: sta says: {errors[0]}")
-    return read_report(result.stdout)
+    return result.stdout
+
+
+def run(netlist, corner, period, high, folder):
+    return read_report(run_sta(netlist, folder, script(netlist, corner, period, high)))
+
+
+def through(netlist, corner, period, high, pins, folder):
+    """The slowest rising path through the given pins, with the slew at each point."""
+    text = run_sta(netlist, folder, through_script(netlist, corner, period, high, pins))
+    return path(sections(text, THROUGH_SECTIONS)["path"], "path through " + " ".join(pins), slews=True)
 
 
 def meets(figures):

@@ -58,6 +58,50 @@ def test_missing_or_garbled_report_fails(change, message):
         timing.read_report(change(report("met.txt")))
 
 
+# a path through given pins
+
+CARRY_PATH = ["u_ci_buf/CLK", "u_ci_sel/Z", "u_carry_0/G4", "u_carry_1/G4", "u_g_reg_8/D"]
+
+
+def through_lines(text):
+    return timing.sections(text, timing.THROUGH_SECTIONS)["path"]
+
+
+def test_through_report_is_read_with_slews():
+    found = timing.path(through_lines(report("through.txt")), "through", slews=True)
+    assert [pin for pin, _, _, _ in found["points"]] == ["u_ci_buf/CLK", "u_ci_buf/Z"] + CARRY_PATH[1:]
+    assert all(edge == "rise" for _, _, edge, _ in found["points"])
+    assert found["points"][-2] == ("u_carry_1/G4", "ocd_modl4_1", "rise", pytest.approx(0.7121))
+    assert found["slews"]["u_ci_buf/CLK"] == pytest.approx(0.05)
+    assert found["slews"]["u_carry_0/G4"] == pytest.approx(0.0565)
+    assert found["slack"] == pytest.approx(0.8419)
+
+
+def test_through_report_read_without_slews_has_no_points():
+    with pytest.raises(timing.TimingError, match="no points"):
+        timing.path(through_lines(report("through.txt")), "through")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("0.0565    0.2919", "abc    0.2919"), "not a number"),
+    (lambda text: text[:text.index("Startpoint")] + "No paths found.\n\n## end\n", "expected one path"),
+], ids=["garbled slew", "no path"])
+def test_garbled_through_report_fails(change, message):
+    with pytest.raises(timing.TimingError, match=message):
+        timing.path(through_lines(change(report("through.txt"))), "through", slews=True)
+
+
+def test_through_script_takes_the_pins_in_order():
+    text = timing.through_script("structural", "tt", 2.0, 1.67, CARRY_PATH)
+    report_line = [line for line in text.splitlines() if line.startswith("report_checks")]
+    assert report_line == ["report_checks -path_delay max -from [get_pins u_ci_buf/CLK] "
+                           "-rise_through [get_pins u_ci_sel/Z] -rise_through [get_pins u_carry_0/G4] "
+                           "-rise_through [get_pins u_carry_1/G4] -rise_to [get_pins u_g_reg_8/D] "
+                           "-fields slew -digits 4"]
+    with pytest.raises(timing.TimingError, match="first and a last pin"):
+        timing.through_script("structural", "tt", 2.0, 1.67, CARRY_PATH[:1])
+
+
 # search and script
 
 def test_shortest_finds_the_boundary_from_either_side():
@@ -90,3 +134,10 @@ def test_structural_block_meets_a_loose_clock_and_fails_a_tight_one(tmp_path):
     assert timing.failures(timing.run("structural", "tt", 2.0, 1.0, tmp_path / "loose")) == []
     tight = timing.run("structural", "tt", 1.0, 0.5, tmp_path / "tight")
     assert tight["setup"] < 0 and tight["critical"]["end"] == "u_g_reg_8"
+
+
+def test_structural_carry_path_is_found_through_its_pins(tmp_path):
+    found = timing.through("structural", "tt", 2.0, 1.67, CARRY_PATH, tmp_path / "through")
+    assert found["start"] == "u_ci_buf" and found["end"] == "u_g_reg_8"
+    assert [pin for pin, _, _, _ in found["points"]][-4:] == CARRY_PATH[1:]
+    assert found["slews"]["u_ci_buf/CLK"] == pytest.approx(timing.IDEAL_TRANSITION)

@@ -133,6 +133,13 @@ ocd_modl4_1 to the register of G8. At ss with the plan's clock it reads, from th
 | u_carry_1/G4 (ocd_modl4_1) | 1.939 |
 | u_g_reg_8/D | 1.939 |
 
+`tests/test_block_path.py` compares this path at tt, from u_ci_buf/CLK to u_carry_1/G4, with
+an ngspice run of the four extracted cells in series, each net loaded with its routed
+capacitance from 6_final.spef and the Liberty capacitance of the registers on it. OpenSTA
+gave 772.1 ps and ngspice 794.5 ps (2.9 % slower) in the run of 2026-12-21, and the test
+allows 8 %, which a deck with every load doubled (13.5 % slower) exceeds. Wire resistance
+and the skew between the four CLK pins are left out.
+
 At tt the same path has 0.69 ns of slack, and the worst setup path is the precharge of
 u_carry_0's G4 into CI of u_carry_1, which must fall before the next evaluation. In the
 structural netlist the one inverter drives all 28 register clocks, and its slow edge makes
