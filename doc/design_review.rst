@@ -370,8 +370,9 @@ R21 belongs to ocd_dxor2_1 and comes with that cell.
      - minor
      - 60 minutes on two cores throughout, and an allowance in core-minutes for each release
        2 part (the block 10).
-     - ``doc/block.md``: ``make block`` and the routed check take 3.4 core-minutes, and
-       the whole ``.ci/run`` pinned to two cores is timed in ``doc/characterisation.md``.
+     - ``doc/block.md``: ``make block`` and the routed check take 3.4 core-minutes. The
+       whole ``.ci/run`` pinned to two cores took 61 min 56 s, past the 60 minutes
+       (``doc/characterisation.md``, ``tests/misses.md``).
    * - R29
      - signoff folds net names to lower case in the routed schematic, so the internal nets
        g[1] to g[8] joined the ports G[1] to G[8] and the routed LVS failed.

@@ -119,6 +119,16 @@ to 60 core-minutes of the plan, because a run takes 2 to 5.5 core-seconds here i
 clone with an empty HOME, pinned to two cores with `taskset -c 0,1`) took 29 min 8 s on
 2026-12-20, against 665 s for the four single-height cells before.
 
+With the routed block, its tests, its routed check and its timing, `.ci/run` of commit
+866b2c5 on a clean clone with an empty HOME took 61 min 56 s pinned to two cores (117
+core-minutes of user and system time) and 26 min 9 s pinned to six (122 core-minutes), both
+on 2026-12-21, the two runs side by side for their last 25 minutes. That is past the 60
+minutes that the specification allows on two cores. The block adds about 5 core-minutes
+(`doc/block.md`), and most of the rest is in the characteriser's runs: `make` of commit
+d688868 took 91 core-minutes on that day (user and system time, beside other jobs) for the
+same 984 runs that took 49 on 2026-12-20. The cut in the characteriser's cost that the
+budget asks for before the tenth cell is therefore due now (`tests/misses.md`).
+
 ## Own checks of what signoff does not simulate
 
 signoff does not simulate the setup and hold of these precharge cells (its note: no

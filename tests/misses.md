@@ -15,3 +15,4 @@ fail CI.
 | share_error_ocd_modl4_1 (stretch) | signoff spec | Not measured. Every node of the chain has its own precharge, so no legal evaluation joins a low node to X1..X4 and the worst event is the skew event, where the calculator has no precharge term and reports no error. |
 | Metal2 under the wide front | lef/ocd_dbuf_1.lef, lef/ocd_dand2_1.lef, lef/ocd_dao22_1.lef | The keeper gate of the three cells reaches Z over a Metal2 jumper, 1.68 by 0.20 um near the top of the cell, given in each LEF as an obstruction. A vertical Metal2 route cannot cross these cells there. The routed block, with eight ocd_dand2_1, one ocd_dbuf_1 and one ocd_dao22_1 at 43 % utilisation, routed with no violation (`doc/block.md`), so what the obstruction costs in a denser block is still not measured. On Metal1 the VDD strap between the inverter and the precharge leaves no path that keeps off the output PMOS (`doc/design_review.rst`, R17). |
 | keeper_too_strong (`tests/faults/keeper_too_strong.patch`) | signoff, every gate | The keeper of ocd_dand2_1 at L = 0.13 um instead of 0.24 um, in the schematic and cell.toml alike, so LVS matches. The release 1 review planted it with the views rebuilt, and no gate caught it. The speed bench on a patched extraction gave 92.6 % of sg13g2_and2_1 at tt and 93.6 % at ss, under the 100 % bound, against 85.3 and 86.1 %. The hold bench's keeper ratio on the same extraction is 40.3 % at tt and 41.4 % at ss, against 23.8 and 25.1 % for the real cell and at most 27.5 % for every drawn cell, but no bound is set on it yet (`doc/charge_and_hold.md`). |
+| Two-core CI time | `.ci/run` | `.ci/run` of commit 866b2c5 pinned to two cores took 61 min 56 s on 2026-12-21, past the 60 minutes of the specification (117 core-minutes; 26 min 9 s on six cores). The same 984 characterisation runs took 91 core-minutes in `make` on 2026-12-21 against 49 on 2026-12-20, and the routed block added about 5 core-minutes (`doc/characterisation.md`). |
