@@ -213,8 +213,8 @@ def static_side(context, library):
 
 # domino side
 
-def clock_points():
-    ramp = ramp_time(ROW_SLEW)
+def clock_points(slew=ROW_SLEW):
+    ramp = ramp_time(slew)
     first, second = CLOCK_RISES
     return [(0.0, 0), (first, 0), (first + ramp, 1), (CLOCK_FALL, 1), (CLOCK_FALL + ramp, 0),
             (second, 0), (second + ramp, 1)]

@@ -6,7 +6,7 @@ import pytest
 from ocdom import liberty, speed, timing
 from ocdom import netlist as nl
 from ocdom.cell import CARRY_STATE
-from ocdom.spice import default_header, pwl, ramp_time, read_corner, run_ngspice
+from ocdom.spice import default_header, pwl, read_corner, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SPEF = ROOT / "build" / "block" / "6_final.spef"
@@ -99,10 +99,7 @@ def path_circuit(nets, libraries):
 
 def path_deck(corner, slew, nets, libraries, load_scale=1.0):
     vdd = corner["vdd"]
-    ramp = ramp_time(slew)
-    first, second = speed.CLOCK_RISES
-    clock = [(0.0, 0), (first, 0), (first + ramp, 1), (speed.CLOCK_FALL, 1), (speed.CLOCK_FALL + ramp, 0),
-             (second, 0), (second + ramp, 1)]
+    clock = speed.clock_points(slew)
     instances, loads = path_circuit(nets, libraries)
     lines = ["* u_ci_buf, u_ci_sel, u_carry_0 and u_carry_1 of the routed block with their routed loads",
              default_header(corner).rstrip()]
