@@ -1,9 +1,10 @@
 """Characteriser: Liberty for the OCDOM domino cells from our own ngspice runs.
 
 Every run is one ngspice deck on the netlist that `signoff extract` writes, with several
-copies of the cell (one per load of a table row, or one per state or offset), in its own
-folder and on one thread. A pool of workers runs the decks. Waveforms come back
-through wrdata and are measured here, so every figure has one definition in this file.
+copies of the cell (one per load of a table row's light or heavy loads, or one per state or
+offset), in its own folder and on one thread. A pool of workers runs the decks and logs what
+each cost. Waveforms come back through wrdata and are measured here, so every figure has one
+definition in this file.
 """
 
 import argparse
@@ -12,13 +13,14 @@ import math
 import os
 import pathlib
 import re
+import resource
 import sys
 import tomllib
 
 from ocdom import liberty
 from ocdom.cell import LIMITS, CellError, evaluate, legal_rule, legal_states, pins_of, read_cell, states_of
 from ocdom.liberty import KIT_LIBERTY
-from ocdom.spice import SLEW_LEVELS, SpiceError, crossing, integral, mean, pwl, ramp, ramp_time, run_ngspice
+from ocdom.spice import SLEW_LEVELS, SpiceError, crossing, integral, mean, pwl, ramp, ramp_time, run_ngspice, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -26,18 +28,44 @@ STEP = 10e-12
 DELAY_LEVEL = 0.5
 LOW_OK = 0.1
 HIGH_OK = 0.9
-SEARCH_OFFSETS = 7
+SEARCH_OFFSETS = 5
 SEARCH_ROUNDS = 4
 SETUP_RANGE = (-0.5e-9, 0.5e-9)
 HOLD_RANGE = (-0.3e-9, 0.7e-9)
 PULSE_RANGE = (0.0, 1.0e-9)
 SPAN_MOVES = 2
-STATE_TAIL = 4e-9
 STATE_COPIES = 20
+
+# Settling windows after the end of the ramp before each. The four lightest loads settle
+# within them, and the three heaviest run in a deck of their own with 8 ns windows.
+WINDOWS = {
+    "clock": 3.25e-9,
+    "clock_tail": 3e-9,
+    "input": 3.25e-9,
+    "early": 4e-9,
+    "constraint": 1.5e-9,
+    "pulse_first": 4e-9,
+    "pulse_high_tail": 1e-9,
+}
+LONG_WINDOW = 8e-9
+LONG = ("clock", "clock_tail", "input", "early")
+LOAD_GROUPS = ((0, 1, 2, 3), (4, 5, 6))
 
 
 class CharacterisationError(Exception):
     pass
+
+
+def window(job, name):
+    if name in job.get("windows", {}):
+        return job["windows"][name]
+    # A false evaluation after a short precharge is judged at the end of the run, and a
+    # 300 fF output takes about 8 ns at ss to fall below 10 % of VDD.
+    if name == "pulse_low_tail":
+        return 8e-9 + 3 * job["slew"]
+    if name in LONG and job.get("long"):
+        return LONG_WINDOW
+    return WINDOWS[name]
 
 
 # corners and table indices
@@ -239,31 +267,36 @@ def clock_stimulus(cell, state, slew, high_time):
     return pins, start, fall_start, fall[-1][0]
 
 
-def edge_measure(times, stimulus, output, rising, vdd, after):
+def edge_measure(times, stimulus, output, rising, vdd, after, label="the output"):
+    edge = "rising" if rising else "falling"
     t_in = crossing(times, stimulus, DELAY_LEVEL * vdd, rising, after)
-    t_out = crossing(times, output, DELAY_LEVEL * vdd, rising, after)
-    low = crossing(times, output, SLEW_LEVELS[0 if rising else 1] * vdd, rising, after)
-    high = crossing(times, output, SLEW_LEVELS[1 if rising else 0] * vdd, rising, after)
-    if None in (t_in, t_out, low, high):
-        raise CharacterisationError("an edge did not cross its threshold")
+    if t_in is None:
+        raise CharacterisationError(f"the {edge} input edge did not cross 50 % of VDD after {after * 1e9:.3f} ns")
+    levels = (DELAY_LEVEL, SLEW_LEVELS[0 if rising else 1], SLEW_LEVELS[1 if rising else 0])
+    t_out, low, high = (crossing(times, output, level * vdd, rising, after) for level in levels)
+    for time, level in zip((t_out, low, high), levels):
+        if time is None:
+            raise CharacterisationError(f"{label} did not cross {level * 100:g} % of VDD {edge} "
+                                        f"after {after * 1e9:.3f} ns")
     return t_out - t_in, high - low
 
 
-def event_energy(energy, count, load, vdd):
-    """Internal energy of an event in which count outputs switch, less the C VDD² of each rising load.
+def rise_energy(times, current, outputs, load, vdd, start, stop, tail=0.5e-9):
+    """Internal energy of a rising event: the supply energy less what went into the loads and less leakage.
 
-    Every switching output carries the whole event's energy under the `when` of its state,
-    which is what signoff's supplies show for that pin in that state.
+    The loads are charged to the voltage that the outputs reach at the window's end, and the
+    leakage is the supply current over the window's last tail less the current still charging
+    the loads, so an output that has not yet reached VDD biases neither. ngspice gives the
+    current into the source's plus node, so a supply shows it negative.
     """
-    if count < 1:
-        raise CharacterisationError("no output switches to take the energy")
-    return energy - count * load * vdd ** 2
+    charged = sum(value_at(times, z, stop) - value_at(times, z, start) for z in outputs)
+    charging = sum(value_at(times, z, stop) - value_at(times, z, stop - tail) for z in outputs) / tail
+    leak = -mean(times, current, stop - tail, stop) - load * charging
+    return vdd * (-integral(times, current, start, stop) - leak * (stop - start) - load * charged)
 
 
-def supply_energy(times, current, vdd, start, stop, baseline):
-    # ngspice gives the current into the source's plus node, so a supply shows it negative
-    charge = -integral(times, current, start, stop)
-    return vdd * (charge - baseline * (stop - start))
+def fall_energy(times, current, vdd, start, stop, leak):
+    return vdd * (-integral(times, current, start, stop) - leak * (stop - start))
 
 
 def output_columns(outputs, count):
@@ -274,37 +307,40 @@ def job_clock(job):
     """Every output that is true in the state, one copy per load.
 
     Energy is the whole event's for every output that switches, under the `when` of the
-    state, as event_energy explains.
+    state, which is what signoff's supplies show for that pin in that state.
     """
     cell, corner, slew = job["cell"], job["corner"], job["slew"]
     vdd = corner["vdd"]
-    settle = 8e-9 + 3 * slew
     copies, timing = [], None
     for load in job["loads"]:
-        pins, start, fall_start, fall_end = clock_stimulus(cell, job["state"], slew, settle)
+        pins, start, fall_start, fall_end = clock_stimulus(cell, job["state"], slew, window(job, "clock"))
         copies.append((pins, load))
         timing = (start, fall_start, fall_end)
     start, fall_start, fall_end = timing
-    tstop = fall_end + settle
+    tstop = fall_end + window(job, "clock_tail")
     outputs = true_outputs(cell, job["state"])
-    columns = ["v(clk0)"] + output_columns(outputs, len(copies)) + [f"i(vdd{k})" for k in range(len(copies))]
+    columns = ["v(clk0)"] + output_columns(cell["outputs"], len(copies)) + \
+              [f"i(vdd{k})" for k in range(len(copies))]
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} CLK arcs", cell, corner,
                                                    job["netlist"], copies, tstop, columns))
     times, clock = waves["time"], waves["v(clk0)"]
     rows = {output: [] for output in outputs}
-    count = len(outputs)
     for k, load in enumerate(job["loads"]):
         current = waves[f"i(vdd{k})"]
-        high_leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
-        low_leak = -mean(times, current, tstop - 0.5e-9, tstop)
-        rise_energy = event_energy(supply_energy(times, current, vdd, start, fall_start, high_leak), count, load, vdd)
-        fall_energy = event_energy(supply_energy(times, current, vdd, fall_start, tstop, low_leak), count, 0.0, vdd)
+        levels = [waves[f"v({output.lower()}{k})"] for output in cell["outputs"]]
+
+        # The precharge ends in the state that the deck starts from, the DC operating point
+        # with CLK low, so its leakage is taken before the CLK edge.
+        low_leak = -mean(times, current, 0.1e-9, start)
+        energy = {"rise_energy": rise_energy(times, current, levels, load, vdd, start, fall_start),
+                  "fall_energy": fall_energy(times, current, vdd, fall_start, tstop, low_leak)}
         for output in outputs:
             z = waves[f"v({output.lower()}{k})"]
-            rise_delay, rise_slew = edge_measure(times, clock, z, True, vdd, 0)
-            fall_delay, fall_slew = edge_measure(times, clock, z, False, vdd, fall_start - 1e-12)
+            label = f"{output} at {load * 1e15:g} fF"
+            rise_delay, rise_slew = edge_measure(times, clock, z, True, vdd, 0, label)
+            fall_delay, fall_slew = edge_measure(times, clock, z, False, vdd, fall_start - 1e-12, label)
             rows[output].append({"rise_delay": rise_delay, "rise_slew": rise_slew, "fall_delay": fall_delay,
-                                 "fall_slew": fall_slew, "rise_energy": rise_energy, "fall_energy": fall_energy})
+                                 "fall_slew": fall_slew, **energy})
     return rows
 
 
@@ -312,15 +348,14 @@ def job_input(job):
     """Every output that the pin switches in the state, one copy per load, energy shared as for CLK."""
     cell, corner, slew, pin = job["cell"], job["corner"], job["slew"], job["pin"]
     vdd = corner["vdd"]
-    settle = 8e-9 + 3 * slew
     clock_rise = ramp(0, 1, 0.5e-9, job["clock_slew"])
 
     # Outputs that the state already makes true at the CLK edge must settle before the pin
     # rises, because their keepers still feed the chain while they rise.
     early = true_outputs(cell, {**job["state"], pin: 0})
-    start = clock_rise[-1][0] + (settle if early else 0.5e-9)
+    start = clock_rise[-1][0] + (window(job, "early") if early else 0.5e-9)
     data_rise = ramp(0, 1, start, slew)
-    fall_start = data_rise[-1][0] + settle
+    fall_start = data_rise[-1][0] + window(job, "input")
     clock_fall = ramp(1, 0, fall_start, job["clock_slew"])
     data_fall_start = clock_fall[-1][0] + 0.5e-9
 
@@ -335,19 +370,18 @@ def job_input(job):
         pins[pin] = [(0, 0)] + data_rise + ramp(1, 0, data_fall_start, slew)
         copies.append((pins, load))
     outputs = switched_outputs(cell, pin, job["state"])
-    columns = [f"v({pin.lower()}0)"] + output_columns(outputs, len(copies)) + \
+    columns = [f"v({pin.lower()}0)"] + output_columns(cell["outputs"], len(copies)) + \
               [f"i(vdd{k})" for k in range(len(copies))]
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {pin} arc", cell, corner,
                                                    job["netlist"], copies, tstop, columns))
     times, data = waves["time"], waves[f"v({pin.lower()}0)"]
     rows = {output: [] for output in outputs}
-    count = len(outputs)
     for k, load in enumerate(job["loads"]):
-        current = waves[f"i(vdd{k})"]
-        leak = -mean(times, current, fall_start - 0.5e-9, fall_start)
-        energy = event_energy(supply_energy(times, current, vdd, start, fall_start, leak), count, load, vdd)
+        levels = [waves[f"v({output.lower()}{k})"] for output in cell["outputs"]]
+        energy = rise_energy(times, waves[f"i(vdd{k})"], levels, load, vdd, start, fall_start)
         for output in outputs:
-            delay, transition = edge_measure(times, data, waves[f"v({output.lower()}{k})"], True, vdd, 0)
+            delay, transition = edge_measure(times, data, waves[f"v({output.lower()}{k})"], True, vdd, 0,
+                                             f"{output} at {load * 1e15:g} fF")
             rows[output].append({"rise_delay": delay, "rise_slew": transition, "rise_energy": energy})
     return rows
 
@@ -363,7 +397,7 @@ def job_states(job):
     copies, timing = [], None
     for state in job["states"]:
         if job["pin"] is None:
-            pins, start, fall_start, _ = clock_stimulus(cell, state, job["slew"], 6e-9)
+            pins, start, fall_start, last_edge = clock_stimulus(cell, state, job["slew"], window(job, "clock"))
         else:
             pins = {"CLK": [(0, 0)] + ramp(0, 1, 0.5e-9, job["slew"])}
             start = pins["CLK"][-1][0] + 0.5e-9
@@ -371,12 +405,13 @@ def job_states(job):
                 pins[name] = [(0, state.get(name, 0))]
             pins[job["pin"]] = [(0, 0)] + ramp(0, 1, start, job["slew"])
             fall_start = None
+            last_edge = pins[job["pin"]][-1][0]
         copies.append((pins, job["load"]))
-        timing = (start, fall_start)
-    # The run ends STATE_TAIL after the last edge that it measures, which leaves the delays
+        timing = (start, fall_start, last_edge)
+    # The run ends a tail after the last edge that it measures, which leaves the delays
     # exactly as in a longer run.
-    start, fall_start = timing
-    tstop = (fall_start or start) + STATE_TAIL
+    start, fall_start, last_edge = timing
+    tstop = last_edge + window(job, "clock_tail" if fall_start is not None else "input")
     trigger = "clk" if job["pin"] is None else job["pin"].lower()
     columns = [f"v({trigger}{k})" for k in range(len(copies))] + output_columns(cell["outputs"], len(copies))
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} side states", cell, corner,
@@ -392,9 +427,10 @@ def job_states(job):
         rise, fall = {}, {}
         for output in outputs:
             z = waves[f"v({output.lower()}{k})"]
-            rise[output], _ = edge_measure(times, stimulus, z, True, vdd, 0)
+            label = f"{output} in state {state_text(state)}"
+            rise[output], _ = edge_measure(times, stimulus, z, True, vdd, 0, label)
             if fall_start is not None:
-                fall[output], _ = edge_measure(times, stimulus, z, False, vdd, fall_start - 1e-12)
+                fall[output], _ = edge_measure(times, stimulus, z, False, vdd, fall_start - 1e-12, label)
         result.append((state, rise, fall))
     return result
 
@@ -418,7 +454,7 @@ def job_constraint(job):
     clock_start = 1.0e-9
     clock_rise = ramp(0, 1, clock_start, slew)
     clock_mid = clock_start + ramp_time(slew) * DELAY_LEVEL
-    clock_fall_start = clock_rise[-1][0] + 3e-9
+    clock_fall_start = clock_rise[-1][0] + window(job, "constraint")
     clock_fall = ramp(1, 0, clock_fall_start, slew)
 
     # judged up to the CLK fall, where the run stops
@@ -452,26 +488,28 @@ def job_pulse(job):
     cell, corner, kind = job["cell"], job["corner"], job["kind"]
     vdd, slew, load = corner["vdd"], job["slew"], job["load"]
     full = ramp_time(slew)
-    copies, judge_from = [], []
+    copies, judge_from, last_edges = [], [], []
     for width in job["offsets"]:
         pins = {}
         if kind == "pulse_low":
             first_rise = ramp(0, 1, 0.5e-9, slew)
-            fall_start = first_rise[-1][0] + 4e-9
+            fall_start = first_rise[-1][0] + window(job, "pulse_first")
             second_start = fall_start + width
             pins["CLK"] = [(0, 0)] + first_rise + ramp(1, 0, fall_start, slew) + ramp(0, 1, second_start, slew)
             for name in cell["data"]:
                 level = job["state"][name]
                 pins[name] = [(0, level)] + (ramp(1, 0, fall_start, slew) if level else [])
             judge_from.append(second_start + full)
+            last_edges.append(second_start + full)
         else:
             rise_start = 1.0e-9
             pins["CLK"] = [(0, 0)] + ramp(0, 1, rise_start, slew) + ramp(1, 0, rise_start + width, slew)
             for name in cell["data"]:
                 pins[name] = [(0, job["state"][name])]
             judge_from.append(rise_start)
+            last_edges.append(rise_start + width + full)
         copies.append((pins, load))
-    tstop = max(judge_from) + 8e-9 + 3 * slew
+    tstop = max(last_edges) + window(job, "pulse_low_tail" if kind == "pulse_low" else "pulse_high_tail")
     outputs = cell["outputs"] if kind == "pulse_low" else true_outputs(cell, job["state"])
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {kind}", cell, corner,
                                                    job["netlist"], copies, tstop,
@@ -604,8 +642,114 @@ JOBS = {"clock": job_clock, "input": job_input, "states": job_states,
         "capacitance": job_capacitance, "leakage": job_leakage}
 
 
+def state_text(state):
+    return " ".join(f"{pin}={level}" for pin, level in state.items()) or "(none)"
+
+
+def job_arc(job):
+    """What a job measures, in the words of the Liberty."""
+    kind, cell = job["kind"], job["cell"]
+    if kind == "clock":
+        return f"CLK to {', '.join(true_outputs(cell, job['state']))} at slew {job['slew'] * 1e12:.1f} ps"
+    if kind == "input":
+        outputs = switched_outputs(cell, job["pin"], job["state"])
+        return f"{job['pin']} to {', '.join(outputs)} at slew {job['slew'] * 1e12:.1f} ps"
+    if kind == "states":
+        return f"side states of {job['pin'] or 'CLK'}"
+    if kind in ("setup", "hold"):
+        return f"{kind} of {job['pin']}"
+    if kind in ("pulse_low", "pulse_high"):
+        return f"min_pulse_width_{kind.split('_')[1]} of CLK"
+    return {"capacitance": "pin capacitance", "leakage": "leakage"}[kind]
+
+
+def job_context(job):
+    return f"{job['cell']['name']} at {job['corner']['name']}, {job_arc(job)}, run folder {run_folder(job)}"
+
+
 def run_job(job):
-    return JOBS[job["kind"]](job)
+    """The job's answer and its cost: core-seconds of ngspice and of this worker, and the
+    simulated time of its deck."""
+    before = (resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF))
+    try:
+        answer = JOBS[job["kind"]](job)
+    except (CharacterisationError, SpiceError) as error:
+        raise CharacterisationError(f"{job_context(job)}: {error}") from None
+    except (KeyError, ValueError, IndexError, ZeroDivisionError) as error:
+        raise CharacterisationError(f"{job_context(job)}: {type(error).__name__} {error}") from None
+    after = (resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF))
+    spent = [finish.ru_utime + finish.ru_stime - begin.ru_utime - begin.ru_stime
+             for begin, finish in zip(before, after)]
+    return answer, {"spice": spent[0], "python": spent[1], "simulated": simulated_time(run_folder(job) / "deck.sp")}
+
+
+def simulated_time(deck):
+    match = re.search(r"^tran\s+\S+\s+(\S+)", pathlib.Path(deck).read_text(), re.M)
+    if not match:
+        raise CharacterisationError(f"{deck}: no tran line")
+    return float(match.group(1))
+
+
+COST_COLUMNS = ("cell", "corner", "kind", "run", "simulated_ns", "spice_s", "python_s")
+
+
+def cost_row(job, cost):
+    return {"cell": job["cell"]["name"], "corner": job["corner"]["name"], "kind": job["kind"],
+            "run": run_folder(job).name, "simulated_ns": cost["simulated"] * 1e9,
+            "spice_s": cost["spice"], "python_s": cost["python"]}
+
+
+def write_costs(path, rows):
+    lines = ["\t".join(COST_COLUMNS)]
+    for row in rows:
+        lines.append("\t".join(f"{row[key]:.3f}" if isinstance(row[key], float) else str(row[key])
+                               for key in COST_COLUMNS))
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_costs(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no run costs")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split("\t")) != COST_COLUMNS:
+        raise CharacterisationError(f"{path}: not a table of run costs")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split("\t")
+        if len(fields) != len(COST_COLUMNS):
+            raise CharacterisationError(f"{path}:{number}: {len(fields)} fields, expected {len(COST_COLUMNS)}")
+        row = dict(zip(COST_COLUMNS, fields))
+        try:
+            for key in ("simulated_ns", "spice_s", "python_s"):
+                row[key] = float(row[key])
+        except ValueError:
+            raise CharacterisationError(f"{path}:{number}: not a number in {line!r}") from None
+        rows.append(row)
+    if not rows:
+        raise CharacterisationError(f"{path}: no runs")
+    return rows
+
+
+def print_costs(rows):
+    print("cell\tcorner\tkind\truns\tcore_s\tmean_simulated_ns")
+    for cell, corner, kind, runs, seconds, simulated in cost_summary(rows):
+        print(f"{cell}\t{corner}\t{kind}\t{runs}\t{seconds:.1f}\t{simulated:.2f}")
+    total = sum(row["spice_s"] + row["python_s"] for row in rows)
+    print(f"total\t\t\t{len(rows)}\t{total:.1f}\t")
+
+
+def cost_summary(rows):
+    """Runs, core-seconds and mean simulated time for each cell, corner and kind of run."""
+    groups = {}
+    for row in rows:
+        entry = groups.setdefault((row["cell"], row["corner"], row["kind"]), [0, 0.0, 0.0])
+        entry[0] += 1
+        entry[1] += row["spice_s"] + row["python_s"]
+        entry[2] += row["simulated_ns"]
+    return [(cell, corner, kind, runs, seconds, simulated / runs)
+            for (cell, corner, kind), (runs, seconds, simulated) in groups.items()]
 
 
 class Progress:
@@ -635,19 +779,21 @@ def search_rounds(searches, run_all, progress):
         progress.planned += sum(search["round"] == 0 and search["moves"] > 0 for search in pending)
         for search, job, works in zip(pending, jobs, run_all(jobs)):
             search["runs"] += 1
-            if search["round"] == 0:
-                span = moved_span(job["offsets"], works, 0.0 if search["pin"] == "CLK" else None)
-                if span is not None:
-                    if search["moves"] == SPAN_MOVES:
-                        raise CharacterisationError(
-                            f"{search['cell']['name']}: no {search['kind']} of {search['pin']} between "
-                            f"{job['offsets'][0] * 1e12:.1f} and {job['offsets'][-1] * 1e12:.1f} ps "
-                            f"after {SPAN_MOVES} moves")
-                    search["bracket"], search["moves"] = span, search["moves"] + 1
-                    continue
-                search["bracket"] = first_bracket(job["offsets"], works)
-            else:
-                search["bracket"] = narrow(*search["bracket"], job["offsets"], works)
+            try:
+                if search["round"] == 0:
+                    span = moved_span(job["offsets"], works, 0.0 if search["pin"] == "CLK" else None)
+                    if span is not None:
+                        if search["moves"] == SPAN_MOVES:
+                            raise CharacterisationError(
+                                f"no boundary between {job['offsets'][0] * 1e12:.1f} and "
+                                f"{job['offsets'][-1] * 1e12:.1f} ps after {SPAN_MOVES} moves")
+                        search["bracket"], search["moves"] = span, search["moves"] + 1
+                        continue
+                    search["bracket"] = first_bracket(job["offsets"], works)
+                else:
+                    search["bracket"] = narrow(*search["bracket"], job["offsets"], works)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{job_context(job)}: {error}") from None
             search["round"] += 1
         pending = [search for search in pending if search["round"] < SEARCH_ROUNDS]
 
@@ -675,6 +821,17 @@ def choose_states(cell, clock_answer, input_answers):
         state = slowest(list(arcs.values()))
         choice["constraints"][pin] = (state, switched_outputs(cell, pin, state))
     return choice
+
+
+def joined_loads(parts):
+    """The answers of one table row's load groups, joined in load order."""
+    if sorted(parts) != list(range(len(LOAD_GROUPS))):
+        raise CharacterisationError(f"a table row has load groups {sorted(parts)}")
+    joined = {}
+    for part in range(len(LOAD_GROUPS)):
+        for output, rows in parts[part].items():
+            joined.setdefault(output, []).extend(rows)
+    return joined
 
 
 def table_groups(cell, choice):
@@ -741,17 +898,26 @@ def characterise(cell_names, corner_names, workers, extracted=None, work=None):
     for cell, _ in contexts:
         data = len(cell["data"])
         arcs = sum(len(reached(cell, pin)) for pin in cell["data"])
-        planned += 2 + len(slews) * (2 * len(cell["outputs"]) + arcs) + 2 * (data + 1) * SEARCH_ROUNDS
+        planned += 2 + len(slews) * len(LOAD_GROUPS) * (2 * len(cell["outputs"]) + arcs) + \
+            2 * (data + 1) * SEARCH_ROUNDS
     progress = Progress(planned)
     results = {(cell["name"], corner["name"]): {"cell": cell, "corner": corner}
                for cell, corner in contexts}
+    costs = []
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         def run_all(jobs):
             futures = [pool.submit(run_job, job) for job in jobs]
             answers = []
-            for future in futures:
-                answers.append(future.result())
+            for job, future in zip(jobs, futures):
+                try:
+                    answer, cost = future.result()
+                except Exception:
+                    for other in futures:
+                        other.cancel()
+                    raise
+                answers.append(answer)
+                costs.append(cost_row(job, cost))
                 progress.step()
             return answers
 
@@ -762,10 +928,15 @@ def characterise(cell_names, corner_names, workers, extracted=None, work=None):
             answers.setdefault(key, {}).setdefault(job["pin"], []).extend(answer)
         for key, entry in results.items():
             clock_answer = answers[key].pop(None)
-            entry["choice"] = choose_states(entry["cell"], clock_answer, answers[key])
+            try:
+                entry["choice"] = choose_states(entry["cell"], clock_answer, answers[key])
+            except CharacterisationError as error:
+                folders = work / f"{key[1]}_{key[0]}_states_*"
+                raise CharacterisationError(f"{key[0]} at {key[1]}, choosing the side states, run folders "
+                                            f"{folders}: {error}") from None
             entry["groups"] = table_groups(entry["cell"], entry["choice"])
         progress.planned = progress.done + sum(
-            2 + len(slews) * len(entry["groups"]) + 2 * len(entry["cell"]["inputs"]) * SEARCH_ROUNDS
+            2 + len(slews) * len(LOAD_GROUPS) * len(entry["groups"]) + 2 * len(entry["cell"]["inputs"]) * SEARCH_ROUNDS
             for entry in results.values())
 
         # tables, pin capacitance and leakage
@@ -777,22 +948,24 @@ def characterise(cell_names, corner_names, workers, extracted=None, work=None):
             jobs.append({**base, "kind": "leakage", "states": leakage_states(cell)})
         for cell, corner in contexts:
             entry = results[(cell["name"], corner["name"])]
-            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "work": work,
-                    "loads": loads}
+            base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "work": work}
             for number, (trigger, state) in enumerate(entry["groups"]):
                 for index, slew in enumerate(slews):
-                    if trigger == "CLK":
-                        jobs.append({**base, "kind": "clock", "slew": slew, "state": state, "group": number,
-                                     "tag": (number, index)})
-                    else:
-                        jobs.append({**base, "kind": "input", "slew": slew, "pin": trigger, "clock_slew": slews[0],
-                                     "state": state, "group": number, "tag": (trigger, number, index)})
+                    for part, members in enumerate(LOAD_GROUPS):
+                        table = {**base, "slew": slew, "state": state, "group": number, "part": part,
+                                 "loads": [loads[member] for member in members], "long": part > 0}
+                        if trigger == "CLK":
+                            jobs.append({**table, "kind": "clock", "tag": (number, index, part)})
+                        else:
+                            jobs.append({**table, "kind": "input", "pin": trigger, "clock_slew": slews[0],
+                                         "tag": (trigger, number, index, part)})
         for job, answer in zip(jobs, run_all(jobs)):
             entry = results[(job["cell"]["name"], job["corner"]["name"])]
             if job["kind"] in ("capacitance", "leakage"):
                 entry[job["kind"]] = answer
             else:
-                entry.setdefault("tables", {}).setdefault(job["group"], {})[slews.index(job["slew"])] = answer
+                parts = entry.setdefault("tables", {}).setdefault(job["group"], {})
+                parts.setdefault(slews.index(job["slew"]), {})[job["part"]] = answer
 
         # constraints, searched in rounds
         searches = []
@@ -819,7 +992,10 @@ def characterise(cell_names, corner_names, workers, extracted=None, work=None):
                 entry.setdefault("constraints", {}).setdefault(search["pin"], {})[search["kind"]] = \
                     search["bracket"][1]
 
+    write_costs(work / "runs.tsv", costs)
     for entry in results.values():
+        entry["tables"] = {group: {index: joined_loads(parts) for index, parts in by_slew.items()}
+                           for group, by_slew in entry["tables"].items()}
         entry["outputs"] = output_tables(entry["cell"], entry["choice"], entry["groups"], entry.pop("tables"),
                                          slews, loads)
     return results, slews, loads
@@ -827,14 +1003,20 @@ def characterise(cell_names, corner_names, workers, extracted=None, work=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ocdom.characterise")
-    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--cells", nargs="+")
+    parser.add_argument("--costs", help="print the summary of a runs.tsv and stop")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--extracted", help="folder of the netlists (default build/extracted)")
     parser.add_argument("--work", help="folder of the runs (default build/char)")
     args = parser.parse_args(argv)
+    if not args.costs and not args.cells:
+        parser.error("--cells is required")
     try:
+        if args.costs:
+            print_costs(read_costs(args.costs))
+            return 0
         results, slews, loads = characterise(args.cells, args.corners, args.workers, args.extracted, args.work)
         for corner in args.corners:
             entries = [results[(name, corner)] for name in args.cells]

@@ -87,6 +87,23 @@ def crossing(times, values, level, rising, after=0.0):
     return None
 
 
+def value_at(times, values, time):
+    """The waveform's value at a time inside the run, interpolated between points.
+
+    ngspice may end a run a rounding error short of its stop time, so the ends take 1 fs of slack.
+    """
+    if not times or time < times[0] - 1e-15 or time > times[-1] + 1e-15:
+        raise SpiceError(f"{time:.4e} s is outside the run")
+    time = min(max(time, times[0]), times[-1])
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            span = times[index] - times[index - 1]
+            if span == 0:
+                return values[index]
+            return values[index - 1] + (values[index] - values[index - 1]) * (time - times[index - 1]) / span
+    return values[0]
+
+
 def integral(times, values, start, stop):
     total = 0.0
     for index in range(1, len(times)):

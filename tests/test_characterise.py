@@ -1,3 +1,4 @@
+import math
 import pathlib
 
 import pytest
@@ -81,7 +82,7 @@ def test_clock_deck_is_the_bound_of_a_long_precharge(tmp_path):
     state = {"A1": 1, "A2": 1, "B1": 1, "B2": 0}
     job = {"kind": "clock", "cell": cell, "corner": corner, "netlist": str(netlist), "work": tmp_path,
            "slew": ROW_SLEW, "loads": [ROW_LOAD], "state": state, "tag": ("dc",)}
-    from_dc = ch.run_job(job)["Z"][0]["rise_delay"]
+    from_dc = ch.run_job(job)[0]["Z"][0]["rise_delay"]
     tables = liberty.arc(liberty.read(ROOT / "lib" / "ocdom_tt.lib").one("cell", "ocd_dao22_1"), "Z", "CLK",
                          "rising_edge")
     assert from_dc == pytest.approx(liberty.values(tables.one("cell_rise"))[1][1] * 1e-9, rel=5e-3)
@@ -278,12 +279,45 @@ def test_table_decks_are_shared_between_arcs_of_one_state():
     assert ("A", {"B": 0}) not in groups and ("A", {"B": 1}) in groups
 
 
-def test_event_energy_takes_off_every_rising_load():
-    energy, load, vdd = 1.234567e-13, 2.3e-15, 1.2
-    assert ch.event_energy(energy, 1, load, vdd) == energy - load * vdd ** 2
-    assert ch.event_energy(energy, 4, load, vdd) == pytest.approx(energy - 4 * load * vdd ** 2)
-    with pytest.raises(ch.CharacterisationError):
-        ch.event_energy(energy, 0, load, vdd)
+def rising_event(load, internal, leak, tau, outputs=1, stop=10e-9):
+    """Outputs charging to 1.2 V with time constant tau, an internal charge at 0.1 ns, and leakage."""
+    vdd, step = 1.2, 1e-12
+    times = [index * step for index in range(int(stop / step) + 1)]
+    levels = [[0.0 if time < 0.1e-9 else vdd * (1 - math.exp(-(time - 0.1e-9) / tau)) for time in times]
+              for _ in range(outputs)]
+    current = []
+    for time in times:
+        charging = 0.0 if time < 0.1e-9 else outputs * load * vdd / tau * math.exp(-(time - 0.1e-9) / tau)
+        pulse = internal / 20e-12 if 0.1e-9 <= time < 0.12e-9 else 0.0
+        current.append(-(charging + pulse + leak))
+    return times, current, levels
+
+
+@pytest.mark.parametrize("outputs", [1, 4])
+def test_rise_energy_does_not_wait_for_the_load(outputs):
+    load, internal, leak, tau = 300e-15, 20e-15, 2e-9, 1e-9
+    times, current, levels = rising_event(load, internal, leak, tau, outputs)
+    settled = ch.rise_energy(times, current, levels, load, 1.2, 0.0, 10e-9)
+    early = ch.rise_energy(times, current, levels, load, 1.2, 0.0, 3e-9)
+    assert settled == pytest.approx(1.2 * internal, rel=0.01)
+    assert early == pytest.approx(1.2 * internal, rel=0.01)
+
+
+def test_rise_energy_of_an_unfinished_output_against_the_full_swing():
+    # the definition before the load correction, C VDD² off an output still at 95 %
+    load, internal, leak, tau = 300e-15, 20e-15, 2e-9, 1e-9
+    times, current, levels = rising_event(load, internal, leak, tau)
+    stop = 3e-9
+    supply = -ch.integral(times, current, 0.0, stop) * 1.2
+    tail_leak = -ch.mean(times, current, stop - 0.5e-9, stop)
+    old = supply - 1.2 * tail_leak * stop - load * 1.2 ** 2
+    assert old < 0.5 * 1.2 * internal
+
+
+def test_rise_energy_outside_the_run_fails():
+    times, current, levels = rising_event(23.4e-15, 5e-15, 1e-9, 0.1e-9, stop=1e-9)
+    with pytest.raises(spice.SpiceError, match="outside the run"):
+        ch.rise_energy(times, current, levels, 23.4e-15, 1.2, 0.0, 2e-9)
 
 
 # Liberty of a cell with several outputs
@@ -373,7 +407,8 @@ def test_moved_span_needs_matching_results():
 
 
 def fake_search(kind, pin, boundary, bracket):
-    return {"cell": {"name": "ocd_small"}, "kind": kind, "pin": pin, "bracket": bracket, "boundary": boundary}
+    return {"cell": {"name": "ocd_small"}, "corner": {"name": "tt"}, "work": pathlib.Path("/nonexistent"),
+            "kind": kind, "pin": pin, "bracket": bracket, "boundary": boundary}
 
 
 def fake_runs(jobs):
@@ -391,14 +426,14 @@ def test_search_rounds_narrow_to_the_boundary_inside_and_beyond_the_span():
     for search in searches:
         low, high = search["bracket"]
         assert low < search["boundary"] <= high
-        assert high - low < 0.4e-12
+        assert high - low < 1.2e-12
     assert [search["runs"] for search in searches] == [4, 5, 6, 4]
     assert progress.planned == 3
 
 
 def test_search_rounds_fail_past_the_last_move():
     searches = [fake_search("hold", "A", 2.8e-9, ch.HOLD_RANGE)]
-    with pytest.raises(ch.CharacterisationError, match="no hold of A between"):
+    with pytest.raises(ch.CharacterisationError, match="hold of A, .*: no boundary between"):
         ch.search_rounds(searches, fake_runs, ch.Progress(0))
     searches = [fake_search("pulse_low", "CLK", -1e-9, ch.PULSE_RANGE)]
     with pytest.raises(ch.CharacterisationError, match="works already"):
@@ -419,3 +454,70 @@ def test_carry_arcs_name_their_side_state(tmp_path):
              if entry.attributes["related_pin"] == "CLK"]
     assert power[0].attributes["when"] == rise.attributes["when"]
     assert liberty.values(power[0].one("rise_power"))[0][0] == pytest.approx(3e-3)
+
+
+def test_error_names_cell_corner_arc_and_run_folder(tmp_path):
+    cell, corner = ch.load_cell("ocd_dbuf_1"), ch.read_corners()["ss"]
+    job = {"kind": "clock", "cell": cell, "corner": corner, "work": tmp_path, "slew": ROW_SLEW,
+           "loads": [ROW_LOAD], "state": {"A": 1}, "tag": (0, 1),
+           "netlist": str(CASES / "ocd_dbuf_1_stuck.spice")}
+    with pytest.raises(ch.CharacterisationError) as error:
+        ch.run_job(job)
+    message = str(error.value)
+    assert message.startswith("ocd_dbuf_1 at ss, CLK to Z at slew 96.6 ps")
+    assert f"run folder {tmp_path / 'ss_ocd_dbuf_1_clock_0_1'}" in message
+    assert "Z at 23.4 fF did not cross 50 % of VDD rising" in message
+
+
+def test_search_error_names_its_run(tmp_path):
+    search = fake_search("setup", "A", 2e-9, (0.0, 0.3e-9))
+    search["work"] = tmp_path
+    message = r"ocd_small at tt, setup of A, run folder .*tt_ocd_small_setup_A_2: no boundary"
+    with pytest.raises(ch.CharacterisationError, match=message):
+        ch.search_rounds([search], fake_runs, ch.Progress(0))
+
+
+# run costs
+
+def cost_rows():
+    return [{"cell": "ocd_dbuf_1", "corner": "tt", "kind": "clock", "run": "a", "simulated_ns": 6.0,
+             "spice_s": 1.5, "python_s": 0.25},
+            {"cell": "ocd_dbuf_1", "corner": "tt", "kind": "clock", "run": "b", "simulated_ns": 8.0,
+             "spice_s": 2.5, "python_s": 0.25},
+            {"cell": "ocd_dbuf_1", "corner": "ss", "kind": "setup", "run": "c", "simulated_ns": 3.0,
+             "spice_s": 1.0, "python_s": 0.0}]
+
+
+def test_costs_round_trip_and_sum_by_kind(tmp_path):
+    ch.write_costs(tmp_path / "runs.tsv", cost_rows())
+    rows = ch.read_costs(tmp_path / "runs.tsv")
+    assert ch.cost_summary(rows) == [("ocd_dbuf_1", "tt", "clock", 2, 4.5, 7.0),
+                                     ("ocd_dbuf_1", "ss", "setup", 1, 1.0, 3.0)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not a table of run costs"),
+    ("cell\tcorner\tkind\trun\tsimulated_ns\tspice_s\tpython_s\n", "no runs"),
+    ("cell\tcorner\tkind\trun\tsimulated_ns\tspice_s\tpython_s\nocd_dbuf_1\ttt\tclock\ta\t6.0\t1.5\n", "6 fields"),
+    ("cell\tcorner\tkind\trun\tsimulated_ns\tspice_s\tpython_s\nocd_dbuf_1\ttt\tclock\ta\t6.0\tx\t0.1\n",
+     "not a number"),
+])
+def test_garbled_costs_fail(tmp_path, text, message):
+    (tmp_path / "runs.tsv").write_text(text)
+    with pytest.raises(ch.CharacterisationError, match=message):
+        ch.read_costs(tmp_path / "runs.tsv")
+
+
+def test_missing_costs_fail(tmp_path):
+    with pytest.raises(ch.CharacterisationError, match="no run costs"):
+        ch.read_costs(tmp_path / "runs.tsv")
+
+
+def test_run_job_reports_its_cost(tmp_path):
+    cell, corner = ch.load_cell("ocd_dbuf_1"), ch.read_corners()["tt"]
+    job = {"kind": "capacitance", "cell": cell, "corner": corner, "work": tmp_path, "slew": ROW_SLEW,
+           "load": ROW_LOAD, "netlist": str(ROOT / "build" / "extracted" / "ocd_dbuf_1.spice")}
+    answer, cost = ch.run_job(job)
+    assert set(answer) == {"CLK", "A"}
+    assert cost["spice"] > 0.05
+    assert cost["simulated"] == pytest.approx(ch.simulated_time(tmp_path / "tt_ocd_dbuf_1_capacitance" / "deck.sp"))

@@ -66,6 +66,16 @@ def test_hold_matches_liberty():
         f"hold: liberty {liberty} ns, simulated {simulated['hold']:.5f} ns"
 
 
+def test_heavy_energy_matches_liberty():
+    # The Liberty of commit fb29d08 held 0.0160539 pJ here, taken 8 ns after the edge while
+    # Z was still charging the load, and this test fails on it.
+    simulated = second_simulation.heavy_rise_energy()
+    liberty = second_liberty.energy(REPO / "lib" / "ocdom_ss.lib", "ocd_dor4_1", "Z", "CLK", SLEW, 0.3)
+    assert abs(liberty - simulated) <= 0.05 * simulated, \
+        f"rise energy at 300 fF: liberty {liberty} pJ, simulated {simulated:.6f} pJ"
+    assert abs(0.0160539 - simulated) > 0.05 * simulated
+
+
 def test_energy_matches_liberty():
     simulated = simulation()
     liberty = liberty_energy(LIBERTY)

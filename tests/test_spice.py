@@ -79,3 +79,13 @@ def test_printed_value_twice_fails_and_meas_lines_are_passed_over():
     assert spice.printed(meas + "delay_ci_g1 = 2.184e-10\n", ["delay_ci_g1"]) == {"delay_ci_g1": 2.184e-10}
     with pytest.raises(spice.SpiceError, match="twice"):
         spice.printed("vm = 0.64\nvm = 0.65\n", ["vm"])
+
+
+def test_value_at_interpolates_and_fails_outside_the_run():
+    times, values = [0.0, 1e-9, 2e-9], [0.0, 1.0, 1.0]
+    assert spice.value_at(times, values, 0.25e-9) == pytest.approx(0.25)
+    assert spice.value_at(times, values, 2e-9) == 1.0
+    with pytest.raises(spice.SpiceError, match="outside the run"):
+        spice.value_at(times, values, 2.1e-9)
+    with pytest.raises(spice.SpiceError, match="outside the run"):
+        spice.value_at(times, values, -1e-12)

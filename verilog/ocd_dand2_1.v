@@ -22,10 +22,10 @@ module ocd_dand2_1 (Z, CLK, A, B);
 		(CLK => Z) = (0.149, 0.331);
 		(A => Z) = (0.141, 0.141);
 		(B => Z) = (0.146, 0.146);
-		$setuphold(posedge CLK, negedge A, -0.0520833, 0.0613281);
-		$setuphold(posedge CLK, negedge B, -0.046875, 0.0551432);
-		$width(posedge CLK, 0.0628255);
-		$width(negedge CLK, 0.0996094);
+		$setuphold(posedge CLK, negedge A, -0.0509259, 0.0622685);
+		$setuphold(posedge CLK, negedge B, -0.0462963, 0.0553241);
+		$width(posedge CLK, 0.0636574);
+		$width(negedge CLK, 0.099537);
 	endspecify
 
 endmodule

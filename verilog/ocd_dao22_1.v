@@ -26,12 +26,12 @@ module ocd_dao22_1 (Z, CLK, A1, A2, B1, B2);
 		(A2 => Z) = (0.162, 0.162);
 		(B1 => Z) = (0.158, 0.158);
 		(B2 => Z) = (0.162, 0.162);
-		$setuphold(posedge CLK, negedge A1, -0.0585937, 0.0727214);
-		$setuphold(posedge CLK, negedge A2, -0.0530599, 0.0658854);
-		$setuphold(posedge CLK, negedge B1, -0.0585937, 0.0727214);
-		$setuphold(posedge CLK, negedge B2, -0.0530599, 0.0658854);
-		$width(posedge CLK, 0.0742188);
-		$width(negedge CLK, 0.11849);
+		$setuphold(posedge CLK, negedge A1, -0.0578704, 0.0726852);
+		$setuphold(posedge CLK, negedge A2, -0.0520833, 0.0668981);
+		$setuphold(posedge CLK, negedge B1, -0.0578704, 0.0726852);
+		$setuphold(posedge CLK, negedge B2, -0.0532407, 0.0668981);
+		$width(posedge CLK, 0.0752315);
+		$width(negedge CLK, 0.119213);
 	endspecify
 
 endmodule

@@ -20,9 +20,9 @@ module ocd_dbuf_1 (Z, CLK, A);
 	specify
 		(CLK => Z) = (0.125, 0.311);
 		(A => Z) = (0.123, 0.123);
-		$setuphold(posedge CLK, negedge A, -0.0367839, 0.043099);
-		$width(posedge CLK, 0.0452474);
-		$width(negedge CLK, 0.0888672);
+		$setuphold(posedge CLK, negedge A, -0.037037, 0.04375);
+		$width(posedge CLK, 0.0451389);
+		$width(negedge CLK, 0.0891204);
 	endspecify
 
 endmodule

@@ -26,12 +26,12 @@ module ocd_dor4_1 (Z, CLK, A, B, C, D);
 		(B => Z) = (0.196, 0.196);
 		(C => Z) = (0.196, 0.196);
 		(D => Z) = (0.196, 0.196);
-		$setuphold(posedge CLK, negedge A, -0.0589193, 0.0684896);
-		$setuphold(posedge CLK, negedge B, -0.0589193, 0.0684896);
-		$setuphold(posedge CLK, negedge C, -0.0585937, 0.0684896);
-		$setuphold(posedge CLK, negedge D, -0.0592448, 0.0688151);
-		$width(posedge CLK, 0.0758464);
-		$width(negedge CLK, 0.0843099);
+		$setuphold(posedge CLK, negedge A, -0.0578704, 0.069213);
+		$setuphold(posedge CLK, negedge B, -0.0590278, 0.069213);
+		$setuphold(posedge CLK, negedge C, -0.0578704, 0.069213);
+		$setuphold(posedge CLK, negedge D, -0.0590278, 0.069213);
+		$width(posedge CLK, 0.0763889);
+		$width(negedge CLK, 0.0844907);
 	endspecify
 
 endmodule

@@ -70,17 +70,17 @@ module ocd_modl4_1 (G1, G2, G3, G4, CLK, CI, GEN1, GEN2, GEN3, GEN4, PROP1, PROP
 		(PROP2 => G4) = (0.393, 0.393);
 		(PROP3 => G4) = (0.314, 0.314);
 		(PROP4 => G4) = (0.215, 0.215);
-		$setuphold(posedge CLK, negedge CI, -0.0364583, 0.177865);
-		$setuphold(posedge CLK, negedge GEN1, -0.0442708, 0.174284);
-		$setuphold(posedge CLK, negedge GEN2, -0.0445964, 0.113086);
-		$setuphold(posedge CLK, negedge GEN3, -0.0403646, 0.067513);
-		$setuphold(posedge CLK, negedge GEN4, -0.0371094, 0.0414714);
-		$setuphold(posedge CLK, negedge PROP1, -0.0514323, 0.201302);
-		$setuphold(posedge CLK, negedge PROP2, -0.093099, 0.218555);
-		$setuphold(posedge CLK, negedge PROP3, -0.158854, 0.237435);
-		$setuphold(posedge CLK, negedge PROP4, -0.233398, 0.253385);
-		$width(posedge CLK, 0.27181);
-		$width(negedge CLK, 0.109701);
+		$setuphold(posedge CLK, negedge CI, -0.0358796, 0.179167);
+		$setuphold(posedge CLK, negedge GEN1, -0.0439815, 0.174537);
+		$setuphold(posedge CLK, negedge GEN2, -0.0439815, 0.113194);
+		$setuphold(posedge CLK, negedge GEN3, -0.0393519, 0.0680556);
+		$setuphold(posedge CLK, negedge GEN4, -0.037037, 0.0414352);
+		$setuphold(posedge CLK, negedge PROP1, -0.0509259, 0.202315);
+		$setuphold(posedge CLK, negedge PROP2, -0.0925926, 0.218519);
+		$setuphold(posedge CLK, negedge PROP3, -0.158565, 0.238194);
+		$setuphold(posedge CLK, negedge PROP4, -0.232639, 0.254398);
+		$width(posedge CLK, 0.271991);
+		$width(negedge CLK, 0.109954);
 	endspecify
 
 endmodule

@@ -160,6 +160,15 @@ def rise_energy(netlist=NETLIST):
     return figure(figures, "rise_energy", deck) * 1e12
 
 
+def heavy_rise_energy(netlist=REPO / "build" / "extracted" / "ocd_dor4_1.spice"):
+    """Internal energy of ocd_dor4_1's CLK rise into 300 fF at ss after 29 ns, in pJ."""
+    deck = SECOND / "energy_heavy.sp"
+    figures = run_deck(deck, netlist)
+    if not hold_works(figure(figures, "z_end", deck)):
+        raise SimulationError(f"Z did not rise in {deck}")
+    return figure(figures, "rise_energy", deck) * 1e12
+
+
 def simulate(netlist=NETLIST):
     """Setup and hold in ns and rise energy in pJ, the three run side by side."""
     with ThreadPoolExecutor(max_workers=3) as pool:

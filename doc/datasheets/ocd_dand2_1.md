@@ -28,15 +28,15 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 63 ps (tt) and 98 ps (ss), minimum CLK low 100 ps (tt) and 184 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 64 ps (tt) and 98 ps (ss), minimum CLK low 100 ps (tt) and 184 ps (ss).
 
 ## Pins
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | CLK | input | 1.91 | 1.83 |  |  |  |  | 7.87 | 6.25 |
-| A | input | 1.08 | 1.08 | -52 | -77 | 61 | 93 | 8.59 | 6.63 |
-| B | input | 1.06 | 1.04 | -47 | -69 | 55 | 83 | 8.45 | 6.63 |
+| A | input | 1.08 | 1.08 | -51 | -76 | 62 | 94 | 8.59 | 6.63 |
+| B | input | 1.06 | 1.04 | -46 | -69 | 55 | 83 | 8.45 | 6.63 |
 | Z | output |  |  |  |  |  |  |  |  |
 
 Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 11.33 fJ at tt and 9.11 fJ at ss. The leakage, the mean over states, is 0.134 nW at tt and 0.690 nW at ss.

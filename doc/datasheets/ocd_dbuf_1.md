@@ -28,14 +28,14 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 45 ps (tt) and 67 ps (ss), minimum CLK low 89 ps (tt) and 165 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 45 ps (tt) and 68 ps (ss), minimum CLK low 89 ps (tt) and 166 ps (ss).
 
 ## Pins
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | CLK | input | 1.92 | 1.84 |  |  |  |  | 7.51 | 5.84 |
-| A | input | 1.04 | 1.03 | -37 | -52 | 43 | 62 | 8.15 | 6.23 |
+| A | input | 1.04 | 1.03 | -37 | -52 | 44 | 62 | 8.15 | 6.23 |
 | Z | output |  |  |  |  |  |  |  |  |
 
 Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 9.72 fJ at tt and 7.85 fJ at ss. The leakage, the mean over states, is 0.132 nW at tt and 0.731 nW at ss.

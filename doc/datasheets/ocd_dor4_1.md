@@ -28,17 +28,17 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 76 ps (tt) and 122 ps (ss), minimum CLK low 84 ps (tt) and 149 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 76 ps (tt) and 123 ps (ss), minimum CLK low 84 ps (tt) and 149 ps (ss).
 
 ## Pins
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | CLK | input | 1.48 | 1.42 |  |  |  |  | 7.52 | 6.03 |
-| A | input | 0.87 | 0.87 | -59 | -90 | 68 | 107 | 8.17 | 6.37 |
-| B | input | 0.91 | 0.91 | -59 | -91 | 68 | 107 | 8.12 | 6.34 |
-| C | input | 0.86 | 0.86 | -59 | -90 | 68 | 107 | 8.19 | 6.40 |
-| D | input | 0.87 | 0.87 | -59 | -91 | 69 | 107 | 8.14 | 6.35 |
+| A | input | 0.87 | 0.87 | -58 | -90 | 69 | 107 | 8.16 | 6.37 |
+| B | input | 0.91 | 0.91 | -59 | -90 | 69 | 107 | 8.12 | 6.33 |
+| C | input | 0.86 | 0.86 | -58 | -90 | 69 | 107 | 8.19 | 6.40 |
+| D | input | 0.87 | 0.87 | -59 | -90 | 69 | 107 | 8.14 | 6.35 |
 | Z | output |  |  |  |  |  |  |  |  |
 
 Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 12.26 fJ at tt and 9.87 fJ at ss. The leakage, the mean over states, is 0.107 nW at tt and 0.490 nW at ss.

@@ -29,28 +29,28 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Legal inputs: `!(GEN1 & PROP1) & !(GEN2 & PROP2) & !(GEN3 & PROP3) & !(GEN4 & PROP4)`. PROPk must be Ak xor Bk, never Ak or Bk, so that GENk and PROPk are never high together. Minimum CLK high 272 ps (tt) and 453 ps (ss), minimum CLK low 110 ps (tt) and 194 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Legal inputs: `!(GEN1 & PROP1) & !(GEN2 & PROP2) & !(GEN3 & PROP3) & !(GEN4 & PROP4)`. PROPk must be Ak xor Bk, never Ak or Bk, so that GENk and PROPk are never high together. Minimum CLK high 272 ps (tt) and 454 ps (ss), minimum CLK low 110 ps (tt) and 194 ps (ss).
 
 ## Pins
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | CLK | input | 6.12 | 5.86 |  |  |  |  | 32.66 | 26.51 |
-| CI | input | 2.66 | 2.64 | -36 | -55 | 178 | 295 | 35.15 | 28.40 |
-| GEN1 | input | 1.10 | 1.09 | -44 | -64 | 174 | 286 | 33.82 | 27.12 |
-| GEN2 | input | 1.10 | 1.09 | -45 | -70 | 113 | 193 | 23.54 | 18.61 |
-| GEN3 | input | 1.10 | 1.09 | -40 | -68 | 68 | 120 | 14.64 | 11.37 |
-| GEN4 | input | 0.99 | 0.99 | -37 | -61 | 41 | 68 | 7.01 | 5.30 |
-| PROP1 | input | 1.15 | 1.14 | -51 | -76 | 201 | 332 | 35.09 | 28.22 |
-| PROP2 | input | 1.15 | 1.13 | -93 | -146 | 219 | 358 | 26.80 | 21.61 |
-| PROP3 | input | 1.15 | 1.13 | -159 | -255 | 237 | 387 | 17.38 | 14.01 |
-| PROP4 | input | 1.15 | 1.14 | -233 | -380 | 253 | 412 | 7.70 | 6.05 |
+| CI | input | 2.66 | 2.64 | -36 | -53 | 179 | 296 | 35.15 | 28.39 |
+| GEN1 | input | 1.10 | 1.09 | -44 | -64 | 175 | 287 | 33.82 | 27.12 |
+| GEN2 | input | 1.10 | 1.09 | -44 | -69 | 113 | 193 | 23.54 | 18.61 |
+| GEN3 | input | 1.10 | 1.09 | -39 | -67 | 68 | 120 | 14.64 | 11.37 |
+| GEN4 | input | 0.99 | 0.99 | -37 | -60 | 41 | 69 | 7.01 | 5.30 |
+| PROP1 | input | 1.15 | 1.14 | -51 | -75 | 202 | 333 | 35.10 | 28.22 |
+| PROP2 | input | 1.15 | 1.13 | -93 | -146 | 219 | 359 | 26.80 | 21.61 |
+| PROP3 | input | 1.15 | 1.13 | -159 | -255 | 238 | 388 | 17.38 | 14.01 |
+| PROP4 | input | 1.15 | 1.14 | -233 | -380 | 254 | 412 | 7.70 | 6.05 |
 | G1 | output |  |  |  |  |  |  |  |  |
 | G2 | output |  |  |  |  |  |  |  |  |
 | G3 | output |  |  |  |  |  |  |  |  |
 | G4 | output |  |  |  |  |  |  |  |  |
 
-Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and G4 rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, G4 falls) takes 51.50 fJ at tt and 41.55 fJ at ss. The leakage, the mean over states, is 0.390 nW at tt and 1.743 nW at ss.
+Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and G4 rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, G4 falls) takes 51.51 fJ at tt and 41.55 fJ at ss. The leakage, the mean over states, is 0.390 nW at tt and 1.743 nW at ss.
 
 ## Delays to G4 (ps)
 
