@@ -394,3 +394,55 @@ R21 belongs to ocd_dxor2_1 and comes with that cell.
      - minor
      - A hook joins u_dclk's supplies and sets dont-touch, lifted for CTS only.
      - u_dclk is in 6_final.v, and the routed LVS matches its supply pins.
+
+The review of the block against its static twin found R32 to R38. R33 and R37 belong to the
+characteriser's cost and come with it, and the cut brought R39 and R40. The others come with
+the carry cell's redraw, the static twin and the parallel carry halves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R33
+     - Halving the characteriser still left the ten-cell two-core CI at 61 to 68 minutes on
+       the noisy day of 2026-12-21.
+     - serious
+     - The light and heavy loads of each table row run in decks of their own, and only the
+       light decks' windows are cut. The searches take five offsets a round. The cut
+       reaches about 0.6 of the cost, not the 0.4 asked for, because the heavy decks keep
+       8 ns windows for their energies, and this is written down as a miss.
+     - ``doc/characterisation.md`` (the breakdown by kind, the side-by-side runs pinned to
+       two cores and the projection), and ``tests/misses.md``.
+   * - R37
+     - A settling window cut to 1 ns moved a carry arc by 11 %.
+     - minor
+     - Each window is cut only as far as the settling study holds every delay, slew, side
+       state, setup and hold within 1 % of a 32 ns reference, and the heavy decks keep 8 ns.
+     - ``studies/settling_floor`` (a run on each side of every window), and the rebuilt
+       Liberty against the committed one with ``python3 -m ocdom.liberty_compare``: every
+       delay and transition within 0.07 %.
+   * - R39
+     - The energies at 108 to 300 fF were taken while the output was still charging its load,
+       and the current there was taken off the whole window as leakage: CLK to G1 of
+       ocd_modl4_1 at 300 fF and ss read 36.3 fJ against 85.6 fJ settled.
+     - serious
+     - A rising event's loads are counted at the voltage the outputs have reached, and its
+       leakage is the supply current less the current still charging them. A precharge's
+       leakage is taken from the deck's DC start.
+     - ``tests/test_second_simulation.py`` (ocd_dor4_1 at 300 fF and ss against a settled
+       deck of its own within 5 %, failing the old 16.05 fJ), and the synthetic tests of
+       ``rise_energy`` in ``tests/test_characterise.py``.
+   * - R40
+     - The low pulse width at 300 fF depends on how long its false evaluation is watched
+       (214 ps after 8 ns, 152 ps after 32 ns for ocd_modl4_1 at ss), and the true
+       evaluation before it is 4.6 % short of settled.
+     - minor
+     - None yet. The criterion, an output that ends below 10 % of VDD, counts the slow
+       decay of G1 to G3 after a short precharge, so the fix is a new criterion rather than a
+       window. Both windows are kept as they were.
+     - ``studies/settling_floor``, and ``tests/misses.md``.

@@ -37,18 +37,18 @@ SPAN_MOVES = 2
 STATE_COPIES = 20
 
 # Settling windows after the end of the ramp before each. The four lightest loads settle
-# within them, and the three heaviest run in a deck of their own with 8 ns windows.
+# within them, and the three heaviest run in a deck of their own with the long windows.
 WINDOWS = {
     "clock": 3.25e-9,
     "clock_tail": 3e-9,
     "input": 3.25e-9,
-    "early": 4e-9,
+    "early": 2e-9,
+    "state": 1.5e-9,
     "constraint": 1.5e-9,
     "pulse_first": 4e-9,
     "pulse_high_tail": 1e-9,
 }
-LONG_WINDOW = 8e-9
-LONG = ("clock", "clock_tail", "input", "early")
+LONG_WINDOWS = {"clock": 8e-9, "clock_tail": 8e-9, "input": 8e-9, "early": 6e-9}
 LOAD_GROUPS = ((0, 1, 2, 3), (4, 5, 6))
 
 
@@ -63,8 +63,8 @@ def window(job, name):
     # 300 fF output takes about 8 ns at ss to fall below 10 % of VDD.
     if name == "pulse_low_tail":
         return 8e-9 + 3 * job["slew"]
-    if name in LONG and job.get("long"):
-        return LONG_WINDOW
+    if name in LONG_WINDOWS and job.get("long"):
+        return LONG_WINDOWS[name]
     return WINDOWS[name]
 
 
@@ -397,7 +397,7 @@ def job_states(job):
     copies, timing = [], None
     for state in job["states"]:
         if job["pin"] is None:
-            pins, start, fall_start, last_edge = clock_stimulus(cell, state, job["slew"], window(job, "clock"))
+            pins, start, fall_start, last_edge = clock_stimulus(cell, state, job["slew"], window(job, "state"))
         else:
             pins = {"CLK": [(0, 0)] + ramp(0, 1, 0.5e-9, job["slew"])}
             start = pins["CLK"][-1][0] + 0.5e-9
@@ -411,7 +411,7 @@ def job_states(job):
     # The run ends a tail after the last edge that it measures, which leaves the delays
     # exactly as in a longer run.
     start, fall_start, last_edge = timing
-    tstop = last_edge + window(job, "clock_tail" if fall_start is not None else "input")
+    tstop = last_edge + window(job, "state")
     trigger = "clk" if job["pin"] is None else job["pin"].lower()
     columns = [f"v({trigger}{k})" for k in range(len(copies))] + output_columns(cell["outputs"], len(copies))
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} side states", cell, corner,

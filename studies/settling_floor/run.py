@@ -34,7 +34,7 @@ LIMIT = 1.0
 
 # The characteriser's windows when the study was written. An override of a name that it no
 # longer reads would be dropped without a word, so any other set stops the run.
-EXPECTED = ("clock", "clock_tail", "input", "early", "constraint", "pulse_first", "pulse_high_tail")
+EXPECTED = ("clock", "clock_tail", "input", "early", "state", "constraint", "pulse_first", "pulse_high_tail")
 NAMES = EXPECTED + ("pulse_low_tail",)
 REFERENCE = {name: 32e-9 for name in NAMES}
 REFERENCE["constraint"] = 16e-9
@@ -50,11 +50,9 @@ LADDERS = (
     ("clock_tail", "heavy", (16, CHOSEN, 6)),
     ("input", "light", (8, CHOSEN, 2.5, 2, 1.5)),
     ("input", "heavy", (16, CHOSEN, 6)),
-    ("early", "light", (8, CHOSEN, 3, 2, 1)),
-    ("early", "heavy", (16, CHOSEN, 6, 4, 3)),
-    ("clock", "states", (CHOSEN, 1.5, 1)),
-    ("clock_tail", "states", (CHOSEN, 1.5, 1)),
-    ("input", "states", (CHOSEN, 1.5, 1, 0.5)),
+    ("early", "light", (8, 4, CHOSEN, 1)),
+    ("early", "heavy", (16, 8, CHOSEN, 4, 3)),
+    ("state", "states", (3, CHOSEN, 1, 0.5)),
     ("constraint", "searches", (3, CHOSEN, 1, 0.5)),
     ("pulse_first", "searches", (8, 6, CHOSEN, 3)),
     ("pulse_high_tail", "searches", (CHOSEN, 0.5, 0.25)),
@@ -119,9 +117,8 @@ def cases():
     prop_states = [state(carry, chain, "PROP4"), state(carry, ("GEN1", "PROP2", "PROP3"), "PROP4"),
                    state(carry, ("GEN2", "PROP3"), "PROP4"), state(carry, ("GEN3",), "PROP4")]
     side = {**base(carry), "kind": "states", "slew": slews[3], "load": loads[3]}
-    result.append(({**side, "pin": None, "states": clock_states, "tag": ("clock",)}, "states",
-                   {"clock", "clock_tail"}))
-    result.append(({**side, "pin": "PROP4", "states": prop_states, "tag": ("PROP4",)}, "states", {"input"}))
+    result.append(({**side, "pin": None, "states": clock_states, "tag": ("clock",)}, "states", {"state"}))
+    result.append(({**side, "pin": "PROP4", "states": prop_states, "tag": ("PROP4",)}, "states", {"state"}))
 
     # setup and hold on the outputs the characteriser judges, and the two CLK pulse widths
     for pin in ("PROP4", "CI"):

@@ -105,7 +105,7 @@ into `build/block/`, `make timing` checks it at tt and ss at the clock plan of
 |---|---|
 | `tech/template.toml` | the template numbers |
 | `cells/<cell>/` | `layout.py`, the hand-written schematic `<cell>.cdl`, and `cell.toml` |
-| `ocdom/` | the ground floor that every tool imports (the cell reader `cell.py`, the netlist reader `netlist.py`, the Liberty reader and writer `liberty.py`, and the ngspice runner `spice.py`), and on it the drawing helpers, LEF and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), the share, hold, leak and speed benches that signoff runs (`python3 -m ocdom.bench`, `python3 -m ocdom.speed bench`), the datasheet writer (`python3 -m ocdom.datasheet`), the block's timing (`python3 -m ocdom.timing`) and its connection check (`python3 -m ocdom.connections`) |
+| `ocdom/` | the ground floor that every tool imports (the cell reader `cell.py`, the netlist reader `netlist.py`, the Liberty reader and writer `liberty.py`, and the ngspice runner `spice.py`), and on it the drawing helpers, LEF and Verilog writers, characteriser, template check, charge calculator (`python3 -m ocdom.charge`), the share, hold, leak and speed benches that signoff runs (`python3 -m ocdom.bench`, `python3 -m ocdom.speed bench`), the datasheet writer (`python3 -m ocdom.datasheet`), the Liberty comparison of a rebuilt view against the committed one (`python3 -m ocdom.liberty_compare`), the block's timing (`python3 -m ocdom.timing`) and its connection check (`python3 -m ocdom.connections`) |
 | `benches/` | the receiver that the charge-sharing benches drive |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by signoff (`make views` copies them from build/) |
 | `block/` | the block's structural netlist, reference model, flow configuration and clock constraints |

@@ -52,28 +52,151 @@ would only repeat the CLK to Z delay, which timing analysis already holds agains
 capturing register. The low pulse is what a false evaluation after a true one needs, and
 no timing check covers it otherwise (review case C2 in `doc/design_review.rst`).
 
-Each setup, hold or pulse width is searched with seven offsets side by side in one deck,
+Each setup, hold or pulse width is searched with five offsets side by side in one deck,
 for four rounds. The first round spans -0.5 to 0.5 ns (setup), -0.3 to 0.7 ns (hold) or
 0 to 1 ns (pulse widths), and moves one span over, at most twice, when it misses the
 boundary (the setup of PROP4 in the carry chain lies near -0.45 ns at ss). Each later
-round places seven offsets inside the bracket that the last one found. The value written is the working end of the final bracket,
-about 0.3 ps from the boundary. Setup and hold are taken at the smallest index slew
-(18.6 ps) on CLK and data and the smallest load (1 fF).
+round places five offsets inside the bracket that the last one found, so the last step is
+1.16 ps, and the value written is the working end of the final bracket. Setup and hold are
+taken at the smallest index slew (18.6 ps) on CLK and data and the smallest load (1 fF).
 
 Pin capacitance is charge over swing from the pin's own source (CLK low for data pins).
 Leakage is the mean power of all sources, supply and inputs, over the last 5 ns of a
 20 ns run that reaches each state by a transient. These runs use Gear integration,
 because the trapezoidal rule rings by about 0.4 uA from step to step in the evaluated
-state. Internal energy is the supply energy of each event less leakage over the window
-and, on a rising Z, less the load's C VDD².
+state.
+
+## Decks and settling windows
+
+Each table row (one trigger, side state and input slew) runs in two decks, a light deck
+with the four loads up to 64.8 fF and a heavy deck with 108, 180 and 300 fF. Every event
+in a deck is followed by a settling window, counted from the end of the ramp that starts
+it, and the simulated time of a deck is mostly these windows. The light loads settle in a
+few nanoseconds. A 300 fF output at ss is still rising 4 ns after the CLK edge (G4 of
+ocd_modl4_1) and still falling 5 ns after the precharge starts, and its internal energy is
+a remainder of a few per cent of the load's C VDD², so the heavy deck keeps windows of 8 ns.
+
+| Window | Decks | Light (ns) | Heavy (ns) | Before (ns) |
+|---|---|---|---|---|
+| CLK high, after the rising ramp | CLK tables | 3.25 | 8 | 8 plus three slews |
+| after the falling CLK ramp | CLK tables | 3 | 8 | 8 plus three slews |
+| after the data ramp | input tables | 3.25 | 8 | 8 plus three slews |
+| before the data ramp, where earlier outputs are still rising | input tables | 2 | 6 | 8 plus three slews |
+| CLK high, and after the last edge | side states (64.8 fF) | 1.5 and 1.5 | | 6 and 4 |
+| CLK high | setup and hold | 1.5 | | 3 |
+| the true evaluation before a low pulse | low pulse width | 4 | | 4 |
+| after the judged evaluation | low pulse width | 8 plus three slews | | the same |
+| after the falling CLK ramp | high pulse width | 1 | | 8 plus three slews after the rise |
+
+`studies/settling_floor` shows the floor of each window, with ocd_modl4_1 and ocd_dao22_1
+at ss against references of 32 ns (run of 09:00 UTC on 2026-12-21). At the windows above the
+delays, slews, side states, setup and hold and the input energies stay within 1 % of the
+reference, and the next shorter rung moves a value by 1 % or more: the CI energy at 64.8 fF by
+3.0 % (input, 2 ns), the CI energy at 300 fF by 1.4 % (input, 6 ns), the PROP4 energy by 10.5
+and 3.0 % (early, 1 and 4 ns), and at a 1 ns side-state window G1 has not yet fallen to 20 %
+of VDD. Only the setup and hold window has room left (1 ns moves the hold of CI by 0.8 %).
+
+Two kinds of value never settle to 1 % of a 32 ns reference, whatever the window. The
+precharge energy grows by about 1 % each time the tail doubles (ocd_dao22_1 at 1 fF: 10.36,
+10.43, 10.60 and 10.81 fJ after 2, 3, 8 and 32 ns), because the tree nodes creep up in weak
+inversion for microseconds. The light decks' 3 ns tail reads it 3.5 % below the 32 ns
+reference and within 0.3 % of the committed value, which was taken after 8 ns. The low pulse
+width at 300 fF depends on how long its false evaluation is watched (214 ps after 8 ns, 152 ps
+after 32 ns, ocd_modl4_1 at ss), and its first evaluation of 4 ns is 4.6 % short of settled,
+so neither of its windows was cut. Both are listed in `tests/misses.md`.
+
+Against the committed Liberty every delay and transition of the rebuilt one moved by at most
+0.07 %, the light decks' energies by at most 0.62 %, setup and hold by at most 1.45 ps and the
+pulse widths by at most 1.0 ps (`python3 -m ocdom.liberty_compare` with `--relative 0.01
+--floor-ps 0`, on the Liberty of `make` at 08:52 UTC on 2026-12-21). Pin capacitance and
+leakage did not move. The heavy decks' energies moved because their definition changed, as
+below.
+
+## Energy
+
+Internal energy is the supply energy of an event less leakage and less what the loads took.
+For a rising event the loads are counted at the voltage that the outputs have reached at the
+window's end (C times that voltage times VDD, not C VDD²), and the leakage is the supply
+current over the window's last 0.5 ns less the current still charging the loads. A load that
+has not quite reached VDD then biases neither term. The precharge ends in the state that the
+CLK deck starts from, the DC operating point with CLK low, so its leakage is taken from the
+deck's own first 0.4 ns. Every output that switches in an event carries the whole event's
+energy under the `when` of its state.
+
+The definition before subtracted the full C VDD² and took the leakage from the window's last
+0.5 ns, while a 300 fF output was still charging there. That current, taken as leakage over
+the whole window, made the heavy energies at ss far too low: CLK to Z of ocd_dor4_1 at
+18.6 ps and 300 fF was 16.05 fJ, and CLK to G1 of ocd_modl4_1 36.3 fJ, where a settled
+second simulation (`tests/second/energy_heavy.sp`, 29 ns after the edge) gives 21.97 fJ and
+the settling study's 32 ns reference 85.6 fJ. The rebuilt Liberty has 21.93 and 85.1 fJ.
+At tt the heavy energies moved by at most 1.39 %, and at ss the 300 fF precharge energies
+rose by up to 7.6 %, because the leakage taken before the edge leaves in the output PMOS's
+current while a 300 fF output falls slowly through the small output NMOS. No energy of the
+light decks moved by more than 0.62 %. `tests/test_second_simulation.py` holds the rebuilt
+Liberty to the second simulation within 5 % and fails the old figure.
 
 ## Run budget
 
-Each run is one deck with seven copies of the cell, one per load of a table row, or one
-per side state or offset. A run has its own folder under `build/char/`, one ngspice
-thread, and a time step of 10 ps, which moved the CLK to Z delays of ocd_dbuf_1 by at most
-0.4 ps against a 5 ps step. A process pool with one worker for each CPU the process may use runs them, and
-`make lib` prints the runs done of the runs planned.
+Each run is one deck with several copies of the cell (the light or the heavy loads of a table
+row, or one copy per side state or offset), in its own folder under `build/char/`, on one
+ngspice thread and with a time step of 10 ps, which moved the CLK to Z delays of ocd_dbuf_1
+by at most 0.4 ps against a 5 ps step. A process pool with one worker for each CPU the
+process may use runs them. `make lib` prints the runs done of the runs planned and writes
+`build/char/runs.tsv` with the core-seconds (ngspice and the worker) and the simulated time
+of every run, and `python3 -m ocdom.characterise --costs build/char/runs.tsv` sums it by
+cell, corner and kind. A run costs about 0.23 core-seconds to start ngspice with the kit's
+models, and then about 0.02 to 0.03 core-seconds per copy and simulated nanosecond for the
+single-output cells and 0.12 for ocd_modl4_1.
+
+### Where the time goes
+
+The table sums both corners of the five built cells. Before is the characteriser of commit
+fb29d08 with only the cost log added (its Liberty is byte-identical to the committed one),
+run at 07:30 UTC on 2026-12-21 on eight workers. Now is the characteriser of commit aa3cadb,
+run at 08:34 UTC on the same day on four workers beside a study on the other four. Both were
+timed from `runs.tsv`, and the two runs loaded the machine alike.
+
+| Kind of run | Runs before | Core-minutes before | Mean simulated time before (ns) | Runs now | Core-minutes now | Mean simulated time now (ns) |
+|---|---|---|---|---|---|---|
+| side states | 88 | 16.4 | 6.9 | 88 | 15.0 | 6.0 |
+| CLK tables | 154 | 29.1 | 23.2 | 308 | 16.7 | 14.0 |
+| input tables | 322 | 45.4 | 14.5 | 644 | 25.9 | 9.1 |
+| setup | 160 | 6.9 | 4.0 | 160 | 3.5 | 2.5 |
+| hold | 160 | 7.2 | 4.0 | 160 | 3.5 | 2.5 |
+| pulse widths | 80 | 5.2 | 11.0 | 80 | 2.6 | 7.7 |
+| capacitance and leakage | 20 | 0.9 | 12.5 | 20 | 0.9 | 12.5 |
+| all | 984 | 111.0 | | 1460 | 68.0 | |
+
+| Cell | Core-minutes before | Core-minutes now | Ratio |
+|---|---|---|---|
+| ocd_dbuf_1 | 2.2 | 1.6 | 0.72 |
+| ocd_dand2_1 | 3.4 | 2.4 | 0.70 |
+| ocd_dao22_1 | 8.0 | 5.4 | 0.67 |
+| ocd_dor4_1 | 7.2 | 5.0 | 0.69 |
+| ocd_modl4_1 | 90.3 | 53.8 | 0.60 |
+
+ocd_modl4_1 is four fifths of the cost, and its input tables alone a third, because each deck
+holds four loaded outputs and many of its input arcs wait for earlier outputs to settle
+before the pin rises. Now the heavy table decks
+take 35 % of the runs' core-seconds, the light ones 27 %, the side states 22 %, setup and
+hold 10 % and the pulse widths 4 %. Most of a deck's simulated time is settling, not the
+edges that the measures read, as these typical decks of the run before show (tt, input
+slew 96.6 ps).
+
+| Deck | Simulated time (ns) | Delays and slews read | Energy read |
+|---|---|---|---|
+| CLK table, ocd_dao22_1 | 17.4 | up to 1.0 ns after each CLK edge at 1 fF, up to 3.2 ns at 300 fF | the whole run |
+| input table, ocd_dao22_1 | 9.5 | up to 0.03 ns after the data ramp at 1 fF, 1.0 ns at 300 fF | from the data ramp to the end |
+| input table with earlier outputs, ocd_modl4_1 PROP4 | 17.3 | the data ramp starts at 8.8 ns, then up to 2.0 ns at 300 fF | from the data ramp to the end |
+| side states, ocd_modl4_1 | 11.0 (CLK) and 5.5 (pins) | up to 1.2 ns after each edge at 64.8 fF | none |
+| setup and hold | 4.0 | the peak or the end of the CLK high time | none |
+| low and high pulse width | 13.0 and 9.1 | the end of the run, and the peak after the CLK fall | none |
+
+### Before and after, side by side
+
+SIDE_BY_SIDE
+
+### Earlier runs
 
 | Cells | Corners | Runs | Wall time on 8 cores | Core-minutes |
 |---|---|---|---|---|
@@ -86,9 +209,7 @@ The first two rows are from `make && make views` (the first also ran `make test`
 third from `make lib verilog` and the last from
 `python3 -m ocdom.characterise --cells ocd_modl4_1 --corners tt`, all on 2026-12-20 and
 timed whole with `time` (user plus system time). The last two ran pinned to six cores
-(`taskset -c 2-7`) beside a two-core CI run. A run of one seven-copy deck took 2 to 2.5
-core-seconds on average for the single-output cells and about 5.5 for the carry chain,
-whose decks hold four loaded outputs and wait for earlier outputs to settle.
+(`taskset -c 2-7`) beside a two-core CI run.
 
 The charge-sharing, hold and leakage benches (`doc/charge_and_hold.md`) run inside
 `signoff run`, not in `make`. Each cell and corner takes 12 ngspice decks (4 for share,

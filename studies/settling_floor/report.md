@@ -45,12 +45,12 @@ not cut.
 
 ## Results
 
-The study was run on Mon Dec 21 08:44:29 UTC 2026 with
-`make run WORK=/work/runs/floor2/second PYTHON=/work/main/.venv/bin/python` in
-`studies/settling_floor`, on `build/extracted` of commit fb29d08 and on the working copies of
-`ocdom/characterise.py` (sha256 4de5891834b6038b6b4a9f194240e00263b62ba475d0f1a917e47102699b45ae)
-and `ocdom/spice.py` (sha256 cc93e6bf3eaa4471299057745a5e7b1f9aa97962e3c20fc30e035951f075bd9b).
-It took 8.7 min on four workers, 266 ngspice runs and 33.8 core-minutes. Every value is in
+The study was run on Mon Dec 21 09:00:18 UTC 2026 with
+`make run WORK=/work/runs/floor3 PYTHON=/work/main/.venv/bin/python` in
+`studies/settling_floor`, on `build/extracted` of commit fb29d08 and on the characteriser of
+commit aa3cadb with the side-state window `state` of 1.5 ns and the early windows of 2 ns
+(light) and 6 ns (heavy), as committed after it. It took 13.2 min on four workers beside a
+characterisation on eight, 261 ngspice runs and 35.2 core-minutes. Every value is in
 `results.csv`, and `python3 run.py --tables` prints the table below and the full ladder of
 every window from it.
 
@@ -62,23 +62,27 @@ every window from it.
 | `clock_tail` | heavy | 32 | 8 | -2.54 % (-0.29 fJ), ocd_dao22_1 CLK to Z fall_energy at 300 fF, 18.6 ps (does not hold) | 6 | -5.27 % (-0.60 fJ), ocd_dao22_1 CLK to Z fall_energy at 300 fF, 18.6 ps | 6 |
 | `input` | light | 32 | 3.25 | -0.26 % (-0.01 fJ), ocd_dao22_1 A1 to Z rise_energy at 1 fF, 18.6 ps | 2.5 | -0.41 % (-0.16 fJ), ocd_modl4_1 CI to G1 rise_energy at 64.8 fF, 18.6 ps | 2 |
 | `input` | heavy | 32 | 8 | -0.24 % (-0.21 fJ), ocd_modl4_1 CI to G1 rise_energy at 300 fF, 18.6 ps | 6 | -1.40 % (-1.22 fJ), ocd_modl4_1 CI to G1 rise_energy at 300 fF, 18.6 ps | 6 |
-| `early` | light | 32 | 4 | +0.01 % (+0.00 fJ), ocd_modl4_1 PROP4 to G4 rise_energy at 1 fF, 18.6 ps | 3 | +0.01 % (+0.00 fJ), ocd_modl4_1 PROP4 to G4 rise_energy at 1 fF, 18.6 ps | 1 |
-| `early` | heavy | 32 | 8 | +0.05 % (+0.01 fJ), ocd_modl4_1 PROP4 to G4 rise_energy at 300 fF, 18.6 ps | 6 | +0.40 % (+0.07 fJ), ocd_modl4_1 PROP4 to G4 rise_energy at 300 fF, 18.6 ps | 4 |
-| `clock` | states | 32 | 3.25 | +0.00 % (+0.01 ps), ocd_modl4_1 CLK to G1 fall_delay in GEN1+PROP2+PROP3+PROP4 | 1.5 | -0.69 % (-6.58 ps), ocd_modl4_1 CLK to G4 fall_delay in CI+PROP1+PROP2+PROP3+PROP4 | 1 |
-| `clock_tail` | states | 32 | 3 | +0.00 % (+0.00 ps), ocd_modl4_1 CLK to G1 rise_delay in CI+PROP1+PROP2+PROP3+PROP4 | 1.5 | +0.00 % (+0.00 ps), ocd_modl4_1 CLK to G1 rise_delay in CI+PROP1+PROP2+PROP3+PROP4 | 1 |
-| `input` | states | 32 | 3.25 | +0.00 % (+0.00 ps), ocd_modl4_1 PROP4 to G4 rise_delay in CI+PROP1+PROP2+PROP3 | 1.5 | +0.00 % (+0.00 ps), ocd_modl4_1 PROP4 to G4 rise_delay in CI+PROP1+PROP2+PROP3 | 0.5 |
+| `early` | light | 32 | 2 | +0.12 % (+0.01 fJ), ocd_modl4_1 PROP4 to G4 rise_energy at 64.8 fF, 18.6 ps | 1 | +10.46 % (+0.81 fJ), ocd_modl4_1 PROP4 to G4 rise_energy at 64.8 fF, 18.6 ps | 1 |
+| `early` | heavy | 32 | 6 | +0.40 % (+0.07 fJ), ocd_modl4_1 PROP4 to G4 rise_energy at 300 fF, 18.6 ps | 4 | +3.02 % (+0.51 fJ), ocd_modl4_1 PROP4 to G4 rise_energy at 300 fF, 18.6 ps | 4 |
+| `state` | states | 32 | 1.5 | -0.69 % (-6.58 ps), ocd_modl4_1 CLK to G4 fall_delay in CI+PROP1+PROP2+PROP3+PROP4 | 1 | fails (ocd_modl4_1: G1 in state CI=1 GEN1=0 GEN2=0 GEN3=0 GEN4=0 PROP1=1 PROP2=1 PROP3=1 PROP4=1 did not cross 20 % of VDD falling after 2.048 ns) | 1 |
 | `constraint` | searches | 16 | 1.5 | +0.00 % (+0.00 ps), ocd_modl4_1 setup of PROP4 | 1 | +0.78 % (+2.31 ps), ocd_modl4_1 hold of CI | 0.5 |
 | `pulse_first` | searches | 16 | 4 | -4.58 % (-6.94 ps), ocd_modl4_1 pulse_low of CLK (does not hold) | 3 | -12.98 % (-19.68 ps), ocd_modl4_1 pulse_low of CLK | 3 |
 | `pulse_high_tail` | searches | 32 | 1 | +0.00 % (+0.00 ps), ocd_modl4_1 pulse_high of CLK | 0.5 | +0.00 % (+0.00 ps), ocd_modl4_1 pulse_high of CLK | none run |
 | `pulse_low_tail` | searches | 32 | 8.0558 | +41.22 % (+62.50 ps), ocd_modl4_1 pulse_low of CLK (does not hold) | not run | | |
 
+
 The delays, slews, side states and constraints hold at the chosen windows, and so do the input
 and early energies. The `input` windows are at their floors, light (2 ns moves the CI energy at
-64.8 fF by 3.0 %) and heavy. The `early` window would still hold at 2 ns light and 6 ns heavy,
-the side-state windows at 1.5 ns, `constraint` at 1 ns (where the hold of CI moves by two
-search steps) and `pulse_high_tail` at 0.25 ns, where it still does not move. An
-earlier run of this study against the old energy definition found the 300 fF energies 61 % low
-at 8 ns, and with the present definition the heavy input energy is 0.24 % off at 8 ns.
+64.8 fF by 3.0 %) and heavy, and so are `early` (1 ns light and 4 ns heavy move the PROP4
+energy by 10.5 and 3.0 %) and `state` (at 1 ns G1 has not fallen to 20 % of VDD before the run
+ends). `constraint` would still hold at 1 ns, where the hold of CI moves by two search steps,
+and `pulse_high_tail` at 0.5 ns. An earlier run of this study against the old energy
+definition found the 300 fF energies 61 % low at 8 ns, and with the present definition the
+heavy input energy is 0.24 % off at 8 ns.
+
+Against the committed Liberty, rather than a 32 ns reference, the light decks' energies moved
+by at most 0.62 % (`doc/characterisation.md`), so most of what the table shows for the CLK
+energies below is the reference's own drift.
 
 ### What does not hold
 
