@@ -414,8 +414,8 @@ the carry cell's redraw, the static twin and the parallel carry halves.
      - serious
      - The light and heavy loads of each table row run in decks of their own, and only the
        light decks' windows are cut. The searches take five offsets a round. The cut
-       reaches about 0.6 of the cost, not the 0.4 asked for, because the heavy decks keep
-       8 ns windows for their energies, and this is written down as a miss.
+       reaches 0.64 of the cost, not the 0.4 asked for, because the heavy decks keep 8 ns
+       windows for their energies, and this is written down as a miss.
      - ``doc/characterisation.md`` (the breakdown by kind, the side-by-side runs pinned to
        two cores and the projection), and ``tests/misses.md``.
    * - R37

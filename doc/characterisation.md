@@ -152,34 +152,34 @@ single-output cells and 0.12 for ocd_modl4_1.
 
 The table sums both corners of the five built cells. Before is the characteriser of commit
 fb29d08 with only the cost log added (its Liberty is byte-identical to the committed one),
-run at 07:30 UTC on 2026-12-21 on eight workers. Now is the characteriser of commit aa3cadb,
-run at 08:34 UTC on the same day on four workers beside a study on the other four. Both were
-timed from `runs.tsv`, and the two runs loaded the machine alike.
+run at 07:30 UTC on 2026-12-21 on eight workers. Now is the characteriser of commit 71702d4,
+run at 09:00 UTC on the same day on eight workers beside a study on four more. Both were
+summed from `runs.tsv`. The second run shared the machine more, so its core-seconds are if
+anything high, and the side-by-side runs below give the ratio that counts.
 
 | Kind of run | Runs before | Core-minutes before | Mean simulated time before (ns) | Runs now | Core-minutes now | Mean simulated time now (ns) |
 |---|---|---|---|---|---|---|
-| side states | 88 | 16.4 | 6.9 | 88 | 15.0 | 6.0 |
-| CLK tables | 154 | 29.1 | 23.2 | 308 | 16.7 | 14.0 |
-| input tables | 322 | 45.4 | 14.5 | 644 | 25.9 | 9.1 |
-| setup | 160 | 6.9 | 4.0 | 160 | 3.5 | 2.5 |
+| side states | 88 | 16.4 | 6.9 | 88 | 11.4 | 3.8 |
+| CLK tables | 154 | 29.1 | 23.2 | 308 | 17.4 | 14.0 |
+| input tables | 322 | 45.4 | 14.5 | 644 | 26.7 | 8.6 |
+| setup | 160 | 6.9 | 4.0 | 160 | 3.4 | 2.5 |
 | hold | 160 | 7.2 | 4.0 | 160 | 3.5 | 2.5 |
-| pulse widths | 80 | 5.2 | 11.0 | 80 | 2.6 | 7.7 |
+| pulse widths | 80 | 5.2 | 11.0 | 80 | 2.7 | 7.7 |
 | capacitance and leakage | 20 | 0.9 | 12.5 | 20 | 0.9 | 12.5 |
-| all | 984 | 111.0 | | 1460 | 68.0 | |
+| all | 984 | 111.0 | | 1460 | 66.0 | |
 
 | Cell | Core-minutes before | Core-minutes now | Ratio |
 |---|---|---|---|
 | ocd_dbuf_1 | 2.2 | 1.6 | 0.72 |
-| ocd_dand2_1 | 3.4 | 2.4 | 0.70 |
-| ocd_dao22_1 | 8.0 | 5.4 | 0.67 |
-| ocd_dor4_1 | 7.2 | 5.0 | 0.69 |
-| ocd_modl4_1 | 90.3 | 53.8 | 0.60 |
+| ocd_dand2_1 | 3.4 | 2.5 | 0.72 |
+| ocd_dao22_1 | 8.0 | 5.4 | 0.68 |
+| ocd_dor4_1 | 7.2 | 5.0 | 0.70 |
+| ocd_modl4_1 | 90.3 | 51.5 | 0.57 |
 
 ocd_modl4_1 is four fifths of the cost, and its input tables alone a third, because each deck
 holds four loaded outputs and many of its input arcs wait for earlier outputs to settle
-before the pin rises. Now the heavy table decks
-take 35 % of the runs' core-seconds, the light ones 27 %, the side states 22 %, setup and
-hold 10 % and the pulse widths 4 %. Most of a deck's simulated time is settling, not the
+before the pin rises. Now the heavy table decks take 38 % of the runs' core-seconds, the light ones 28 %, the side states 17 %, setup and
+hold 11 % and the pulse widths 4 %. Most of a deck's simulated time is settling, not the
 edges that the measures read, as these typical decks of the run before show (tt, input
 slew 96.6 ps).
 
@@ -194,7 +194,39 @@ slew 96.6 ps).
 
 ### Before and after, side by side
 
-SIDE_BY_SIDE
+The old characteriser (commit fb29d08) and the new one (commit 71702d4) were run one after
+the other on the five built cells at tt and ss, each pinned to the same two cores with
+`taskset -c 0,1` and nothing else running on the machine, on the extracted netlists of one
+`make extract` (`python3 -m ocdom.characterise --cells ... --extracted build/extracted`,
+timed whole with bash's `time`). Both Liberty files came out identical to the ones each
+commit holds.
+
+| Run | Started (UTC, 2026-12-21) | Wall time | User plus system (core-minutes) |
+|---|---|---|---|
+| old | 09:16 | 52 min 49 s | 104.7 |
+| new | 10:08 | 34 min 1 s | 67.2 |
+
+The ratio is 0.64. The plan asked for two runs of each, and the second pair was not run,
+because at 53 minutes for the old run it did not fit in the session beside the CI runs. The
+same two characterisers on eight workers, summed from `runs.tsv` as in the first table, gave
+111.0 and 66.0 core-minutes (0.59), the new one beside a study on four more workers.
+
+The cut is therefore about 0.64 of the cost and not the 0.4 that the budget asks for. What is
+left is mostly the heavy table decks (38 % of the new runs' core-seconds), whose 8 ns windows
+the 300 fF energies need (R39), the carry cell's side-state decks (17 %), and the light decks
+(28 %), which are already at their floors.
+
+### Projection of the ten-cell CI
+
+On the noisy day (2026-12-21) the two-core CI of commit 866b2c5 spent 117 core-minutes, 91
+of them characterising the five built cells. At a ratio r the ten-cell CI comes to
+
+    26 (the rest of today's CI) + 91 r (the five built cells) + 59.4 r (the five release 2
+    cells, 32 x 91 / 49 core-minutes before the cut) + 15 to 27 (their sign-off)
+
+which is 41 to 53 plus 150.4 r core-minutes. At r = 0.64 that is 138 to 150 core-minutes,
+past the 110 that the budget allows, and 110 needs r of at most 0.38 to 0.46. The two-core
+CI timed under load is in `tests/misses.md`.
 
 ### Earlier runs
 
