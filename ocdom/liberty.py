@@ -3,6 +3,7 @@ thresholds, and the reader of ours and the kit's, with table lookup and the stat
 the speed rows and the datasheets set beside our cells.
 """
 
+import math
 import pathlib
 import re
 import tomllib
@@ -251,12 +252,20 @@ class LibertyError(Exception):
 TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
 
 
-def tokens(text):
+def tokens(text, where="liberty"):
+    end = 0
     for match in TOKEN.finditer(text):
+        if match.start() != end:
+            line = text.count("\n", 0, end) + 1
+            raise LibertyError(f"{where}:{line}: unreadable text {text[end:match.start()][:20]!r}")
+        end = match.end()
         token = match.group(0)
         if token.isspace() or token.startswith("/*") or token.startswith("//") or token == "\\\n":
             continue
         yield token
+    if end != len(text):
+        line = text.count("\n", 0, end) + 1
+        raise LibertyError(f"{where}:{line}: unreadable text {text[end:][:20]!r}")
     yield None
 
 
@@ -280,7 +289,7 @@ class Group:
 
 
 def parse(text, where="liberty"):
-    stream = tokens(text)
+    stream = tokens(text, where)
     current = [next(stream)]
 
     def take():
@@ -346,17 +355,26 @@ def read(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no such Liberty file")
-    return parse(path.read_text(), str(path))
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: {error}") from None
+    return parse(text, str(path))
 
 
 def values(table):
     rows = table.attributes.get("values")
-    if not rows:
+    if not rows or not isinstance(rows, list):
         raise LibertyError(f"{table.kind}: no values")
     try:
-        return [[float(value) for value in row.split(",")] for row in rows]
+        numbers = [[float(value) for value in row.split(",")] for row in rows]
     except ValueError:
         raise LibertyError(f"{table.kind}: values are not numbers") from None
+    if any(not math.isfinite(value) for row in numbers for value in row):
+        raise LibertyError(f"{table.kind}: values are not finite")
+    if len({len(row) for row in numbers}) != 1:
+        raise LibertyError(f"{table.kind}: rows of unequal length")
+    return numbers
 
 
 def arc(cell, output, related, timing_type):

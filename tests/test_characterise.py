@@ -119,6 +119,27 @@ def test_liberty_reader_fails_on_garbled_text():
         liberty.parse((CASES / "garbled.lib").read_text())
 
 
+@pytest.mark.parametrize("text, message", [
+    ('library (x) { area : "10 ; }\n', "unreadable text"),
+    ("library (x) { cell (a) { t () { values (\"1, 2\", \"3\"); } } }\n", "unequal length"),
+    ("library (x) { cell (a) { t () { values (\"1, nan\"); } } }\n", "not finite"),
+    ("library (x) { cell (a) { t () { values : 12; } } }\n", "no values"),
+])
+def test_liberty_reader_fails_on_a_stray_quote_and_bad_tables(tmp_path, text, message):
+    path = tmp_path / "bad.lib"
+    path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match=message):
+        library = liberty.read(path)
+        liberty.values(library.one("cell", "a").one("t"))
+
+
+def test_liberty_reader_fails_on_a_binary_file(tmp_path):
+    path = tmp_path / "binary.lib"
+    path.write_bytes(b"library (x) { \xff\xfe }")
+    with pytest.raises(liberty.LibertyError):
+        liberty.read(path)
+
+
 def test_liberty_reader_fails_on_missing_file(tmp_path):
     with pytest.raises(liberty.LibertyError):
         liberty.read(tmp_path / "none.lib")

@@ -20,4 +20,4 @@ fail CI.
 | Ten-cell CI within 110 core-minutes at the noisy day's rates | `doc/characterisation.md` | At the ratio of 0.64 the ten-cell two-core CI projects to 138 to 150 core-minutes at the noisy day's rates, past the 110 allowed. 110 needs a ratio of at most 0.38 to 0.46 (`doc/characterisation.md`). |
 | Precharge energy to 1 % | `studies/settling_floor` | The precharge energy grows by about 1 % each time the window doubles (ocd_dao22_1 at 1 fF and ss: 10.36, 10.43, 10.60 and 10.81 fJ after 2, 3, 8 and 32 ns), because the tree nodes creep up in weak inversion for microseconds. No window settles it to 1 % of a 32 ns reference, and the light decks' 3 ns tail reads 3.5 % below that reference. |
 | min_pulse_width_low at 300 fF (R40) | `lib/`, `studies/settling_floor` | The low pulse width of ocd_modl4_1 at ss reads 214 ps when its false evaluation is watched for 8 ns and 152 ps after 32 ns, because G1 to G3 decay slowly after a short precharge and the criterion (every output ends below 10 % of VDD) counts that. The true evaluation before it (4 ns) is 4.6 % short of settled. The windows were kept, and the criterion needs a change. |
-| Liberty reader leniency | `ocdom/liberty.py` | Found while the comparison tool was written, not fixed: an unmatched quote or a missing semicolon is read without a word, a repeated attribute keeps the last simple or the first complex value, a scalar `values : 12;` is read character by character, `nan` and `inf` pass as numbers, rows of unequal length pass, and a binary or unreadable file raises Python's own error rather than `LibertyError`. `ocdom/liberty_compare.py` guards against these for itself. |
+| Liberty reader leniency | `ocdom/liberty.py` | Found while the comparison tool was written. A stray quote or other unreadable text, a binary file, a scalar `values : 12;`, non-finite numbers and rows of unequal length now fail (`tests/test_characterise.py`). Not fixed: a missing semicolon after a simple attribute is read without a word, a repeated attribute keeps the last simple or the first complex value, and a template with missing or non-numeric indices raises Python's own error in `index_values`, because the kit's Liberty has not been checked against a stricter reader. |
