@@ -198,8 +198,8 @@ The old characteriser (commit fb29d08) and the new one (commit 71702d4) were run
 the other on the five built cells at tt and ss, each pinned to the same two cores with
 `taskset -c 0,1` and nothing else running on the machine, on the extracted netlists of one
 `make extract` (`python3 -m ocdom.characterise --cells ... --extracted build/extracted`,
-timed whole with bash's `time`). Both Liberty files came out identical to the ones each
-commit holds.
+timed whole with bash's `time`). Each Liberty held exactly the values of the one its commit
+holds, in the cell order of the command line.
 
 | Run | Started (UTC, 2026-12-21) | Wall time | User plus system (core-minutes) |
 |---|---|---|---|
@@ -225,8 +225,10 @@ of them characterising the five built cells. At a ratio r the ten-cell CI comes 
     cells, 32 x 91 / 49 core-minutes before the cut) + 15 to 27 (their sign-off)
 
 which is 41 to 53 plus 150.4 r core-minutes. At r = 0.64 that is 138 to 150 core-minutes,
-past the 110 that the budget allows, and 110 needs r of at most 0.38 to 0.46. The two-core
-CI timed under load is in `tests/misses.md`.
+past the 110 that the budget allows, and 110 needs r of at most 0.38 to 0.46. A clean
+clone's `.ci/run` of commit 1961271 pinned to two cores, while other runs loaded the other
+six, took 43 min 25 s and 81.2 core-minutes, 61.3 of them characterising (2026-12-21, failed
+at its end on the views' cell order, `tests/misses.md`).
 
 ### Earlier runs
 
