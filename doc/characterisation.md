@@ -105,10 +105,11 @@ width at 300 fF depends on how long its false evaluation is watched (214 ps afte
 after 32 ns, ocd_modl4_1 at ss), and its first evaluation of 4 ns is 4.6 % short of settled,
 so neither of its windows was cut. Both are listed in `tests/misses.md`.
 
-Against the committed Liberty every delay and transition of the rebuilt one moved by at most
-0.07 %, the light decks' energies by at most 0.62 %, setup and hold by at most 1.45 ps and the
-pulse widths by at most 1.0 ps (`python3 -m ocdom.liberty_compare` with `--relative 0.01
---floor-ps 0`, on the Liberty of `make` at 08:52 UTC on 2026-12-21). Pin capacitance and
+Against the Liberty of commit fb29d08 every delay and transition of the rebuilt one moved by
+at most 0.07 %, the light decks' energies by at most 0.62 %, setup and hold by at most 1.45 ps
+and the pulse widths by at most 1.01 ps (`python3 -m ocdom.liberty_compare` with
+`--relative 0.01 --floor-ps 0`, on the Liberty of the characterisation that ended at 09:13 UTC
+on 2026-12-21, which commit c56ce7f holds). Pin capacitance and
 leakage did not move. The heavy decks' energies moved because their definition changed, as
 below.
 
