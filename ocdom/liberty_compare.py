@@ -186,14 +186,10 @@ class Library:
         key = (cell, path, table.kind, ())
         if not self.enter((cell, path + (table.kind,))):
             return
-        if not isinstance(table.attributes.get("values"), list):
-            raise Unreadable(f"{self.path}: {describe(key)} has no values list")
         try:
             rows = values(table)
         except LibertyError as error:
             raise Unreadable(f"{self.path}: {describe(key)}: {error}") from None
-        if not all(math.isfinite(item) for row in rows for item in row):
-            raise Unreadable(f"{self.path}: {describe(key)}: a value is not a finite number")
         variables, indices = self.grid(table, key)
         self.put((cell, path, table.kind, ("grid",)), ("grid", variables, indices))
         sizes = [len(index) for index in indices]

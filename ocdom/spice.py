@@ -95,13 +95,13 @@ def value_at(times, values, time):
     if not times or time < times[0] - 1e-15 or time > times[-1] + 1e-15:
         raise SpiceError(f"{time:.4e} s is outside the run")
     time = min(max(time, times[0]), times[-1])
-    for index in range(1, len(times)):
-        if times[index] >= time:
-            span = times[index] - times[index - 1]
-            if span == 0:
-                return values[index]
-            return values[index - 1] + (values[index] - values[index - 1]) * (time - times[index - 1]) / span
-    return values[0]
+    index = next((index for index in range(1, len(times)) if times[index] >= time), None)
+    if index is None:
+        return values[0]
+    span = times[index] - times[index - 1]
+    if span == 0:
+        return values[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (time - times[index - 1]) / span
 
 
 def integral(times, values, start, stop):
