@@ -43,6 +43,14 @@ def low_works(figures, width, deck="pulse_low.sp"):
     return figure(figures, "z_end", deck) < LOW_Z_LIMIT
 
 
+def sequence_works(figures, width, deck="pulse_sequence.sp"):
+    """Both loads of ocd_dor4_1 must end the false evaluation low after a true one with every input high."""
+    drawn_width(figures, "clk_low", width, deck)
+    if figure(figures, "z_true", deck) <= TRUE_Z_LIMIT:
+        raise SimulationError(f"Z did not rise in the true evaluation of {deck}")
+    return all(figure(figures, name, deck) < LOW_Z_LIMIT for name in ("z_light", "z_heavy"))
+
+
 def high_works(figures, width, deck="pulse_high.sp"):
     drawn_width(figures, "clk_high", width, deck)
     return figure(figures, "z_peak", deck) > HIGH_Z_LIMIT

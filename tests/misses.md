@@ -21,3 +21,4 @@ fail CI.
 | Precharge energy to 1 % | `studies/settling_floor` | The precharge energy grows by about 1 % each time the window doubles (ocd_dao22_1 at 1 fF and ss: 10.36, 10.43, 10.60 and 10.81 fJ after 2, 3, 8 and 32 ns), because the tree nodes creep up in weak inversion for microseconds. No window settles it to 1 % of a 32 ns reference, and the light decks' 3 ns tail reads 3.5 % below that reference. |
 | min_pulse_width_low at 300 fF (R40) | `lib/`, `studies/settling_floor` | The low pulse width of ocd_modl4_1 at ss reads 214 ps when its false evaluation is watched for 8 ns and 152 ps after 32 ns, because G1 to G3 decay slowly after a short precharge and the criterion (every output ends below 10 % of VDD) counts that. The true evaluation before it (4 ns) is 4.6 % short of settled. The windows were kept, and the criterion needs a change. |
 | Liberty reader leniency | `ocdom/liberty.py` | Found while the comparison tool was written. A stray quote or other unreadable text, a binary file, a scalar `values : 12;`, non-finite numbers and rows of unequal length now fail (`tests/test_characterise.py`). Not fixed: a missing semicolon after a simple attribute is read without a word, a repeated attribute keeps the last simple or the first complex value, and a template with missing or non-numeric indices raises Python's own error in `index_values`, because the kit's Liberty has not been checked against a stricter reader. |
+| min_pulse_width_low of ocd_dor4_1 after every input high | `tests/test_pulse_sequence.py` (xfail) | At tt the Liberty allows a CLK low phase of 84.5 ps, and after a true evaluation with A to D high, falling with CLK, X has not recovered: Z ends the next false evaluation at 0.99 of VDD at 1 fF and at 0.3 pF. The characteriser searches the low pulse in one true state only (one input high) with a 10 ps maximum step. |
