@@ -446,3 +446,8 @@ the carry cell's redraw, the static twin and the parallel carry halves.
        decay of G1 to G3 after a short precharge, so the fix is a new criterion rather than a
        window. Both windows are kept as they were.
      - ``studies/settling_floor``, and ``tests/misses.md``.
+   * - R41
+     - After A to D high, ocd_dor4_1's 84.5 ps Liberty low phase left Z at 0.99 VDD (tt).
+     - serious
+     - Searched after every maximal legal true state and worst false evaluation, 2 ps step.
+     - ``tests/test_pulse_sequence.py``

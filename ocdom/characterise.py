@@ -35,6 +35,19 @@ HOLD_RANGE = (-0.3e-9, 0.7e-9)
 PULSE_RANGE = (0.0, 1.0e-9)
 SPAN_MOVES = 2
 STATE_COPIES = 20
+SEQUENCE_ROUNDS = 4
+SEQUENCE_ADDED = 2
+SEQUENCE_SPAN = 0.12e-9
+SEQUENCE_SEARCH_ROUNDS = 3
+
+# Around the short precharge of the low pulse and its next CLK edge every run takes a time
+# point at least this often once the bracket is narrower than FINE_BELOW, because a 10 ps
+# step moved the width by 2 ps and halving 2 ps moved it by none (ocd_dor4_1 at tt and
+# 0.3 pF). The bracket of the coarse rounds is widened by FINE_MARGIN on both sides first.
+FINE_STEP = 2e-12
+FINE_TAIL = 0.6e-9
+FINE_BELOW = 60e-12
+FINE_MARGIN = 5e-12
 
 # Settling windows after the end of the ramp before each. The four lightest loads settle
 # within them, and the three heaviest run in a deck of their own with the long windows.
@@ -49,6 +62,10 @@ WINDOWS = {
     "pulse_high_tail": 1e-9,
 }
 LONG_WINDOWS = {"clock": 8e-9, "clock_tail": 8e-9, "input": 8e-9, "early": 6e-9}
+
+# A 1 fF output follows X within a few hundred picoseconds, so the low pulse's light runs
+# need neither the long true evaluation nor the long watch of the 0.3 pF runs.
+LIGHT_PULSE_WINDOWS = {"pulse_first": 1.5e-9, "pulse_low_tail": 3e-9}
 LOAD_GROUPS = ((0, 1, 2, 3), (4, 5, 6))
 
 
@@ -203,6 +220,43 @@ def slowest(candidates):
     return slowest_entry(candidates)[0]
 
 
+def maximal_states(states, cell):
+    """The states of the list in which no low input can be raised to reach another state of it."""
+    keys = {tuple(sorted(state.items())) for state in states}
+    return [state for state in states
+            if not any(tuple(sorted({**state, pin: 1}.items())) in keys for pin in cell["data"] if not state[pin])]
+
+
+def low_pulse_sequences(cell, slowest):
+    """(true state before, false state after) pairs of the low-pulse runs, on the heavy and
+    on the light load.
+
+    Before: each legal true state with every input high that the legal rule allows, and the
+    given slowest states. A true evaluation with more inputs high leaves more of the tree
+    discharged and more falling gates against the precharge. After, on the heavy load: every
+    input low. After, on the light load: each legal state with no output true and as many
+    inputs high as allows, whose inputs rise with CLK and join the nodes that the evaluation
+    before discharged to X. On the heavy load the output is still high when such an event
+    comes, so the keeper is off and X can stay near VM for longer than the run watches it,
+    whatever the width (ocd_dao22_1 at ss).
+    """
+    legal = legal_states(cell["data"], cell.get("legal"))
+    true = [state for state in legal if true_outputs(cell, state)]
+    false = [state for state in legal if not true_outputs(cell, state)]
+    low = {name: 0 for name in cell["data"]}
+    if not true or low not in false:
+        raise CharacterisationError(f"{cell['name']}: a low pulse needs a legal true state and every input low")
+    before = maximal_states(true, cell)
+    for state in slowest:
+        if state not in true:
+            raise CharacterisationError(f"{cell['name']}: {state_text(state)} is not a legal true state")
+        if state not in before:
+            before.append(state)
+    sharing = [state for state in maximal_states(false, cell) if state != low]
+    return ([(first, low) for first in before],
+            [(first, second) for first in before for second in sharing])
+
+
 def extreme_states(cell):
     """The legal states with the fewest and with the most inputs high, the first and the last in input order."""
     legal = legal_states(cell["data"], cell.get("legal"))
@@ -217,8 +271,12 @@ def extreme_states(cell):
 
 # ngspice
 
-def deck_text(title, cell, corner, netlist, copies, tstop, columns, options=""):
-    """copies: list of (pins, load) where pins maps each input to a list of (time, level)."""
+def deck_text(title, cell, corner, netlist, copies, tstop, columns, options="", fine=()):
+    """copies: list of (pins, load) where pins maps each input to a list of (time, level).
+
+    fine: (start, stop) windows in which the run takes a time point every FINE_STEP, forced by
+    the corners of a source that drives nothing but its own resistor.
+    """
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell["name"])
     lines = [f"* {title}",
@@ -237,6 +295,14 @@ def deck_text(title, cell, corner, netlist, copies, tstop, columns, options=""):
             nets[output] = f"{output.lower()}{index}"
             lines.append(f"C{output.lower()}{index} {nets[output]} 0 {load:.6e}")
         lines.append(f"X{index} {' '.join(nets[port] for port in ports)} {cell['name']}")
+    if fine:
+        corners = [(0, 0)]
+        for start, stop in fine:
+            count = math.ceil((stop - start) / FINE_STEP)
+            corners += [(start + (stop - start) * k / count, 0) for k in range(count + 1)]
+        text = pwl(corners, 1)[4:-1].split(" ")
+        pairs = [" ".join(text[k:k + 16]) for k in range(0, len(text), 16)]
+        lines += ["Vfine fine 0 PWL(" + "\n+ ".join(pairs) + ")", "Rfine fine 0 1k"]
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -477,53 +543,76 @@ def job_constraint(job):
             for k in range(len(copies))]
 
 
-def job_pulse(job):
+def pulse_runs(job):
     """CLK pulse widths side by side, 50 % to 50 %, each judged by the evaluation after it.
 
-    Low: a true evaluation, then a precharge of the given width during which the data
-    fall, then a false evaluation, in which every output must end below 10 % of VDD.
-    High: a true evaluation of the given width, in which every output that the state
-    makes true must pass 90 % of VDD.
+    Low: for every sequence, a true evaluation, then a precharge of the given width during
+    which the inputs fall, then a false evaluation whose inputs rise with CLK, in which
+    every output must end below 10 % of VDD. Inputs that rise with CLK leave X lower than
+    inputs that rise 20 to 80 ps later (2 ps of width in ocd_dao22_1 at tt). High: a true
+    evaluation of the given width, in which every output that the state makes true must
+    pass 90 % of VDD. Gives (width, sequence number, works, highest output level at the
+    end) for every copy.
     """
     cell, corner, kind = job["cell"], job["corner"], job["kind"]
-    vdd, slew, load = corner["vdd"], job["slew"], job["load"]
+    vdd, slew = corner["vdd"], job["slew"]
     full = ramp_time(slew)
-    copies, judge_from, last_edges = [], [], []
+    copies, labels, judge_from, last_edges, fine = [], [], [], [], []
     for width in job["offsets"]:
-        pins = {}
-        if kind == "pulse_low":
+        if kind == "pulse_high":
+            rise_start = 1.0e-9
+            pins = {"CLK": [(0, 0)] + ramp(0, 1, rise_start, slew) + ramp(1, 0, rise_start + width, slew)}
+            for name in cell["data"]:
+                pins[name] = [(0, job["state"][name])]
+            copies.append((pins, job["load"]))
+            labels.append((width, 0))
+            judge_from.append(rise_start)
+            last_edges.append(rise_start + width + full)
+            continue
+        for number, (before, after) in enumerate(job["sequences"]):
             first_rise = ramp(0, 1, 0.5e-9, slew)
             fall_start = first_rise[-1][0] + window(job, "pulse_first")
             second_start = fall_start + width
-            pins["CLK"] = [(0, 0)] + first_rise + ramp(1, 0, fall_start, slew) + ramp(0, 1, second_start, slew)
+            pins = {"CLK": [(0, 0)] + first_rise + ramp(1, 0, fall_start, slew) + ramp(0, 1, second_start, slew)}
             for name in cell["data"]:
-                level = job["state"][name]
-                pins[name] = [(0, level)] + (ramp(1, 0, fall_start, slew) if level else [])
+                pins[name] = [(0, before[name])] + (ramp(1, 0, fall_start, slew) if before[name] else []) + \
+                             (ramp(0, 1, second_start, slew) if after[name] else [])
+            copies.append((pins, job["load"]))
+            labels.append((width, number))
             judge_from.append(second_start + full)
             last_edges.append(second_start + full)
-        else:
-            rise_start = 1.0e-9
-            pins["CLK"] = [(0, 0)] + ramp(0, 1, rise_start, slew) + ramp(1, 0, rise_start + width, slew)
-            for name in cell["data"]:
-                pins[name] = [(0, job["state"][name])]
-            judge_from.append(rise_start)
-            last_edges.append(rise_start + width + full)
-        copies.append((pins, load))
-    tstop = max(last_edges) + window(job, "pulse_low_tail" if kind == "pulse_low" else "pulse_high_tail")
-    outputs = cell["outputs"] if kind == "pulse_low" else true_outputs(cell, job["state"])
+            fine.append((fall_start, second_start + full + FINE_TAIL))
+    low = kind != "pulse_high"
+    tstop = max(last_edges) + window(job, "pulse_low_tail" if low else "pulse_high_tail")
+    outputs = cell["outputs"] if low else true_outputs(cell, job["state"])
+    windows = [(min(start for start, _ in fine), max(stop for _, stop in fine))] if fine and job.get("fine") else []
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {kind}", cell, corner,
                                                    job["netlist"], copies, tstop,
-                                                   output_columns(outputs, len(copies))))
+                                                   output_columns(outputs, len(copies)), fine=windows))
     times = waves["time"]
-    works = []
-    for k, start in enumerate(judge_from):
+    result = []
+    for k, ((width, number), start) in enumerate(zip(labels, judge_from)):
         tails = [[value for time, value in zip(times, waves[f"v({output.lower()}{k})"]) if time >= start]
                  for output in outputs]
-        if kind == "pulse_low":
-            works.append(all(z[-1] < LOW_OK * vdd for z in tails))
+        level = max(z[-1] for z in tails) / vdd
+        if low:
+            result.append((width, number, level < LOW_OK, level))
         else:
-            works.append(all(max(z) > HIGH_OK * vdd for z in tails))
-    return works
+            result.append((width, number, all(max(z) > HIGH_OK * vdd for z in tails), level))
+    return result
+
+
+def job_pulse(job):
+    """Whether the cell works at each width, in every copy at that width."""
+    runs = pulse_runs(job)
+    return [all(good for width, _, good, _ in runs if width == offset) for offset in job["offsets"]]
+
+
+def job_pulse_check(job):
+    """Whether each sequence works at the one width of the job, and its outputs' highest end level."""
+    if len(job["offsets"]) != 1:
+        raise CharacterisationError("a sequence check runs one width")
+    return [(good, level) for _, _, good, level in pulse_runs(job)]
 
 
 def first_bracket(offsets, works):
@@ -638,7 +727,7 @@ def job_leakage(job):
 
 JOBS = {"clock": job_clock, "input": job_input, "states": job_states,
         "setup": job_constraint, "hold": job_constraint,
-        "pulse_low": job_pulse, "pulse_high": job_pulse,
+        "pulse_low": job_pulse, "pulse_high": job_pulse, "pulse_check": job_pulse_check,
         "capacitance": job_capacitance, "leakage": job_leakage}
 
 
@@ -658,8 +747,13 @@ def job_arc(job):
         return f"side states of {job['pin'] or 'CLK'}"
     if kind in ("setup", "hold"):
         return f"{kind} of {job['pin']}"
-    if kind in ("pulse_low", "pulse_high"):
-        return f"min_pulse_width_{kind.split('_')[1]} of CLK"
+    if kind == "pulse_high":
+        return "min_pulse_width_high of CLK"
+    if kind == "pulse_low":
+        return f"min_pulse_width_low of CLK at {job['load'] * 1e15:g} fF"
+    if kind == "pulse_check":
+        return (f"min_pulse_width_low of CLK at {job['load'] * 1e15:g} fF, every sequence at "
+                f"{job['offsets'][0] * 1e12:.1f} ps")
     return {"capacitance": "pin capacitance", "leakage": "leakage"}[kind]
 
 
@@ -766,16 +860,23 @@ def search_rounds(searches, run_all, progress):
     """Narrows the bracket of every search in SEARCH_ROUNDS rounds, all searches side by side.
 
     A first round that misses the boundary is run again one span further on, at most
-    SPAN_MOVES times, because a long carry chain can set up or hold beyond the span.
+    SPAN_MOVES times, because a long carry chain can set up or hold beyond the span. A
+    search that carries a "fine" flag takes the fine step from the first later round whose
+    bracket is narrower than FINE_BELOW.
     """
     for search in searches:
-        search.update(round=0, runs=0, moves=0)
+        search.update(round=0, moves=0)
+        search.setdefault("runs", 0)
     pending = list(searches)
     while pending:
         jobs = []
         for search in pending:
+            low, high = search["bracket"]
+            if search["round"] > 0 and "fine" in search and not search["fine"] and high - low < FINE_BELOW:
+                search["fine"] = True
+                search["bracket"] = (max(low - FINE_MARGIN, 0.0), high + FINE_MARGIN)
             offsets = spread(*search["bracket"]) if search["round"] == 0 else inner(*search["bracket"])
-            jobs.append({**search, "offsets": offsets, "tag": (search["pin"], search["runs"])})
+            jobs.append({**search, "offsets": offsets, "tag": (search.get("name", search["pin"]), search["runs"])})
         progress.planned += sum(search["round"] == 0 and search["moves"] > 0 for search in pending)
         for search, job, works in zip(pending, jobs, run_all(jobs)):
             search["runs"] += 1
@@ -795,7 +896,55 @@ def search_rounds(searches, run_all, progress):
             except CharacterisationError as error:
                 raise CharacterisationError(f"{job_context(job)}: {error}") from None
             search["round"] += 1
-        pending = [search for search in pending if search["round"] < SEARCH_ROUNDS]
+        pending = [search for search in pending if search["round"] < search.get("rounds", SEARCH_ROUNDS)]
+
+
+def first_sequences(sequences, state):
+    """The sequences that a low-pulse search starts with, those after the given state."""
+    first = [sequence for sequence in sequences if sequence[0] == state]
+    if not first:
+        raise CharacterisationError(f"no low-pulse sequence starts from {state_text(state)}")
+    return first
+
+
+def widen_low_pulses(searches, run_all, progress):
+    """Checks every sequence at each low pulse width found, and searches again from there
+    with the failing sequences added, at most SEQUENCE_ROUNDS times.
+
+    The failing sequences whose outputs end highest go first, at most SEQUENCE_ADDED a
+    round, because a search's decks grow with the sequences it carries.
+    """
+    pending = [search for search in searches if search["kind"] == "pulse_low"]
+    for attempt in range(SEQUENCE_ROUNDS + 1):
+        checks = []
+        for search in pending:
+            for number, part in enumerate(in_decks(search["all_sequences"])):
+                checks.append((search, part, {**search, "kind": "pulse_check", "offsets": [search["bracket"][1]],
+                                              "sequences": part, "fine": True,
+                                              "tag": (search["name"], "check", search["runs"], number)}))
+        progress.planned += len(checks)
+        failing = {}
+        for (search, part, _), answer in zip(checks, run_all([job for _, _, job in checks])):
+            failing.setdefault(id(search), []).extend(
+                (level, sequence) for sequence, (good, level) in zip(part, answer) if not good)
+        again = []
+        for search in pending:
+            if not failing.get(id(search)):
+                continue
+            ranked = [sequence for _, sequence in sorted(failing[id(search)], key=lambda entry: -entry[0])]
+            added = [sequence for sequence in ranked if sequence not in search["sequences"]][:SEQUENCE_ADDED]
+            search["sequences"] = search["sequences"] + added
+            low = search["bracket"][0]
+            search.update(bracket=(low, low + SEQUENCE_SPAN), fine=False, rounds=SEQUENCE_SEARCH_ROUNDS)
+            again.append(search)
+        if not again:
+            return
+        if attempt == SEQUENCE_ROUNDS:
+            raise CharacterisationError(f"{job_context(again[0])}: sequences still fail after "
+                                        f"{SEQUENCE_ROUNDS} searches")
+        progress.planned += len(again) * SEQUENCE_SEARCH_ROUNDS
+        search_rounds(again, run_all, progress)
+        pending = again
 
 
 def choose_states(cell, clock_answer, input_answers):
@@ -805,13 +954,14 @@ def choose_states(cell, clock_answer, input_answers):
     pin's slowest arc and are judged on every output that the pin switches there, because
     the nearest output is the first to glitch when the pin falls late and the furthest is
     the last to finish when it falls early. The pulse widths take the state in which CLK
-    is slowest to any output.
+    is slowest to any output, and the low pulse also the state whose precharge is slowest.
     """
     choice = {"rise": {}, "fall": {}, "arcs": {}, "constraints": {}}
     for output in cell["outputs"]:
         choice["rise"][output] = slowest([(state, rise[output]) for state, rise, _ in clock_answer if output in rise])
         choice["fall"][output] = slowest([(state, fall[output]) for state, _, fall in clock_answer if output in fall])
     choice["pulse"] = slowest([(state, max(rise.values())) for state, rise, _ in clock_answer])
+    choice["precharge"] = slowest([(state, max(fall.values())) for state, _, fall in clock_answer])
     for pin in cell["data"]:
         arcs = {}
         for output in reached(cell, pin):
@@ -979,15 +1129,21 @@ def characterise(cell_names, corner_names, workers, extracted=None, work=None):
                     searches.append({**base, "kind": kind, "pin": pin, "load": loads[0], "state": state,
                                      "outputs": outputs, "bracket": span})
             require_legal(cell, entry["choice"]["pulse"], "the pulse-width state")
-            require_legal(cell, {name: 0 for name in cell["data"]}, "every input low after the low pulse")
-            for kind, load in (("pulse_low", loads[-1]), ("pulse_high", loads[0])):
-                searches.append({**base, "kind": kind, "pin": "CLK", "load": load, "state": entry["choice"]["pulse"],
-                                 "bracket": PULSE_RANGE})
+            searches.append({**base, "kind": "pulse_high", "pin": "CLK", "load": loads[0],
+                             "state": entry["choice"]["pulse"], "bracket": PULSE_RANGE})
+            slowest = [entry["choice"]["pulse"], entry["choice"]["precharge"]]
+            for sequences, name, load, windows in zip(low_pulse_sequences(cell, slowest), ("heavy", "light"),
+                                                      (loads[-1], loads[0]), ({}, LIGHT_PULSE_WINDOWS)):
+                if sequences:
+                    searches.append({**base, "kind": "pulse_low", "pin": "CLK", "name": name, "load": load,
+                                     "windows": windows, "bracket": PULSE_RANGE, "fine": False,
+                                     "all_sequences": sequences, "sequences": first_sequences(sequences, slowest[0])})
         search_rounds(searches, run_all, progress)
+        widen_low_pulses(searches, run_all, progress)
         for search in searches:
             entry = results[(search["cell"]["name"], search["corner"]["name"])]
             if search["pin"] == "CLK":
-                entry[search["kind"]] = search["bracket"][1]
+                entry[search["kind"]] = max(entry.get(search["kind"], 0.0), search["bracket"][1])
             else:
                 entry.setdefault("constraints", {}).setdefault(search["pin"], {})[search["kind"]] = \
                     search["bracket"][1]

@@ -429,7 +429,7 @@ def test_moved_span_needs_matching_results():
 
 def fake_search(kind, pin, boundary, bracket):
     return {"cell": {"name": "ocd_small"}, "corner": {"name": "tt"}, "work": pathlib.Path("/nonexistent"),
-            "kind": kind, "pin": pin, "bracket": bracket, "boundary": boundary}
+            "kind": kind, "pin": pin, "bracket": bracket, "boundary": boundary, "load": 0.3e-12}
 
 
 def fake_runs(jobs):
@@ -496,6 +496,176 @@ def test_search_error_names_its_run(tmp_path):
     message = r"ocd_small at tt, setup of A, run folder .*tt_ocd_small_setup_A_2: no boundary"
     with pytest.raises(ch.CharacterisationError, match=message):
         ch.search_rounds([search], fake_runs, ch.Progress(0))
+
+
+# low pulse sequences
+
+def state(text, pins):
+    return dict(zip(pins, (int(bit) for bit in text)))
+
+
+def test_low_pulse_sequences_of_an_or_start_with_every_input_high():
+    cell = ch.load_cell("ocd_dor4_1")
+    single = state("1000", cell["data"])
+    heavy, light = ch.low_pulse_sequences(cell, [single, single])
+    high, low = state("1111", cell["data"]), state("0000", cell["data"])
+    assert heavy == [(high, low), (single, low)] and light == []
+    assert ch.first_sequences(heavy, single) == [(single, low)]
+    with pytest.raises(ch.CharacterisationError, match="no low-pulse sequence starts"):
+        ch.first_sequences(heavy, state("0100", cell["data"]))
+
+
+def test_low_pulse_sequences_of_an_ao22_join_discharged_nodes_to_x_on_the_light_load():
+    cell = ch.load_cell("ocd_dao22_1")
+    high = state("1111", cell["data"])
+    heavy, light = ch.low_pulse_sequences(cell, [high])
+    assert heavy == [(high, state("0000", cell["data"]))]
+    assert light == [(high, state(text, cell["data"])) for text in ("0101", "0110", "1001", "1010")]
+
+
+def test_low_pulse_sequences_keep_the_carry_chain_legal():
+    cell = ch.load_cell("ocd_modl4_1")
+    precharge = {pin: int(pin in ("CI", "PROP1")) for pin in cell["data"]}
+    heavy, light = ch.low_pulse_sequences(cell, [precharge])
+    assert len(heavy) == 17 and len(light) == 34
+    assert {tuple(second.items()) for _, second in light} == \
+        {tuple(state(text, cell["data"]).items()) for text in ("000001111", "100000111")}
+    for first, second in heavy + light:
+        assert ch.is_legal(cell, first) and ch.true_outputs(cell, first)
+        assert ch.is_legal(cell, second) and not ch.true_outputs(cell, second)
+    assert len(ch.first_sequences(light, precharge)) == 2
+
+
+def test_maximal_states_keep_only_states_with_no_state_above():
+    cell = small_cell({"Z": "A & B"}, data=("A", "B"))
+    states = [state(text, ("A", "B")) for text in ("00", "01", "10")]
+    assert ch.maximal_states(states, cell) == [state("01", ("A", "B")), state("10", ("A", "B"))]
+
+
+def test_low_pulse_needs_a_true_state_and_every_input_low():
+    cell = small_cell({"Z": "A | !A"}, data=("A",))
+    with pytest.raises(ch.CharacterisationError, match="legal true state and every input low"):
+        ch.low_pulse_sequences(cell, [{"A": 1}])
+    cell = small_cell({"Z": "A"}, legal="A", data=("A",))
+    with pytest.raises(ch.CharacterisationError, match="legal true state and every input low"):
+        ch.low_pulse_sequences(cell, [{"A": 1}])
+    cell = small_cell({"Z": "A"}, data=("A",))
+    with pytest.raises(ch.CharacterisationError, match="not a legal true state"):
+        ch.low_pulse_sequences(cell, [{"A": 0}])
+
+
+def sequence_search(boundaries):
+    search = fake_search("pulse_low", "CLK", None, ch.PULSE_RANGE)
+    sequences = list(range(len(boundaries)))
+    search.update(all_sequences=sequences, sequences=[0], boundaries=boundaries, name="heavy", load=0.3e-12,
+                  fine=False)
+    return search
+
+
+def sequence_runs(jobs):
+    """Each sequence works from its own boundary up, and a check ranks a failing sequence by
+    how far its boundary lies above the width; a search works where all its sequences do."""
+    answers = []
+    for job in jobs:
+        if job["kind"] == "pulse_check":
+            width = job["offsets"][0]
+            answers.append([(width >= job["boundaries"][number], job["boundaries"][number] - width)
+                            for number in job["sequences"]])
+        else:
+            answers.append([all(offset >= job["boundaries"][number] for number in job["sequences"])
+                            for offset in job["offsets"]])
+    return answers
+
+
+@pytest.mark.parametrize("boundaries", [[90e-12, 140e-12, 120e-12], [140e-12, 90e-12, 120e-12],
+                                        [90e-12, 120e-12, 140e-12], [90e-12, 100e-12, 110e-12, 120e-12, 130e-12]])
+def test_low_pulse_takes_the_worst_sequence_in_any_order(boundaries):
+    search = sequence_search(boundaries)
+    progress = ch.Progress(0)
+    ch.search_rounds([search], sequence_runs, progress)
+    ch.widen_low_pulses([search], sequence_runs, progress)
+    low, high = search["bracket"]
+    assert low < max(boundaries) <= high and high - low < 1.5e-12
+
+
+@pytest.mark.parametrize("shift", [0.0, 4.9e-12, -4.9e-12])
+def test_fine_rounds_find_a_boundary_that_the_coarse_step_moved(shift):
+    # the coarse step puts the boundary at 120 ps, the fine step shift further on
+    search = fake_search("pulse_low", "CLK", None, ch.PULSE_RANGE)
+    search.update(fine=False, name="heavy")
+    seen = []
+
+    def runs(jobs):
+        seen.extend(job["fine"] for job in jobs)
+        return [[offset >= 120e-12 + (shift if job["fine"] else 0.0) for offset in job["offsets"]] for job in jobs]
+
+    ch.search_rounds([search], runs, ch.Progress(0))
+    low, high = search["bracket"]
+    assert low < 120e-12 + shift <= high and high - low < 1.5e-12
+    assert seen == [False, False, True, True]
+
+
+def test_low_pulse_adds_the_worst_failing_sequences_first():
+    search = sequence_search([90e-12, 100e-12, 130e-12, 110e-12])
+    ch.search_rounds([search], sequence_runs, ch.Progress(0))
+    ch.widen_low_pulses([search], sequence_runs, ch.Progress(0))
+    assert search["sequences"] == [0, 2, 3]
+
+
+def test_low_pulse_fails_when_sequences_keep_failing():
+    search = sequence_search([90e-12, 140e-12])
+
+    def flaky(jobs):
+        # the check never passes the second sequence, whatever the search found
+        answers = sequence_runs(jobs)
+        for job, answer in zip(jobs, answers):
+            if job["kind"] == "pulse_check":
+                answer[:] = [(good and number != 1, level) for number, (good, level) in zip(job["sequences"], answer)]
+        return answers
+
+    ch.search_rounds([search], flaky, ch.Progress(0))
+    with pytest.raises(ch.CharacterisationError, match="still fail after 4 searches"):
+        ch.widen_low_pulses([search], flaky, ch.Progress(0))
+
+
+def test_fine_window_places_a_corner_every_step():
+    cell, corner = ch.load_cell("ocd_dbuf_1"), ch.read_corners()["tt"]
+    netlist = ROOT / "build" / "extracted" / "ocd_dbuf_1.spice"
+    copies = [({"CLK": [(0, 0)], "A": [(0, 0)]}, 1e-15)]
+    plain = ch.deck_text("plain", cell, corner, netlist, copies, 1e-9, ["v(z0)"])
+    assert "Vfine" not in plain
+    text = ch.deck_text("fine", cell, corner, netlist, copies, 1e-9, ["v(z0)"], fine=[(0.2e-9, 0.3e-9)])
+    source = text[text.index("Vfine"):text.index("Rfine")].replace("\n+", " ")
+    numbers = [float(value) for value in source[source.index("PWL(") + 4:source.index(")")].split()]
+    times = numbers[0::2]
+    assert times[0] == 0 and times[1] == pytest.approx(0.2e-9) and times[-1] == pytest.approx(0.3e-9)
+    steps = [right - left for left, right in zip(times[1:], times[2:])]
+    assert max(steps) <= ch.FINE_STEP * (1 + 1e-6) and len(steps) == 50
+
+
+def low_pulse_width(fine_step, work, monkeypatch):
+    monkeypatch.setattr(ch, "FINE_STEP", fine_step)
+    cell, corner = ch.load_cell("ocd_dor4_1"), ch.read_corners()["tt"]
+    slews, loads = ch.read_kit_indices()
+    heavy, _ = ch.low_pulse_sequences(cell, [state("1000", cell["data"])])
+    search = {"cell": cell, "corner": corner, "netlist": str(ROOT / "build" / "extracted" / "ocd_dor4_1.spice"),
+              "work": work, "slew": slews[0], "kind": "pulse_low", "pin": "CLK", "name": "heavy",
+              "load": loads[-1], "bracket": ch.PULSE_RANGE, "fine": False, "all_sequences": heavy,
+              "sequences": ch.first_sequences(heavy, state("1111", cell["data"]))}
+
+    def run_all(jobs):
+        return [ch.run_job(job)[0] for job in jobs]
+
+    ch.search_rounds([search], run_all, ch.Progress(0))
+    ch.widen_low_pulses([search], run_all, ch.Progress(0))
+    return search["bracket"][1]
+
+
+def test_halving_the_fine_step_leaves_the_low_pulse(tmp_path, monkeypatch):
+    # ocd_dor4_1 at tt and 0.3 pF, every input high before the pulse
+    width = low_pulse_width(ch.FINE_STEP, tmp_path / "step", monkeypatch)
+    halved = low_pulse_width(ch.FINE_STEP / 2, tmp_path / "half", monkeypatch)
+    assert halved == width
 
 
 # run costs

@@ -24,7 +24,6 @@ def run(width, netlist=NETLIST):
 
 # A, B, C and D fall with CLK, so the precharge device lifts X against four falling gates,
 # and the false evaluation after it must still leave Z low at 1 fF and at 0.3 pF.
-@pytest.mark.xfail(strict=True, reason="tests/misses.md: min_pulse_width_low of ocd_dor4_1")
 def test_liberty_low_width_holds_after_every_input_high():
     width = second_liberty.min_pulse_width(LIBERTY, CELL, "CLK", "low")
     figures = run(width)

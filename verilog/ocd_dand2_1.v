@@ -25,7 +25,7 @@ module ocd_dand2_1 (Z, CLK, A, B);
 		$setuphold(posedge CLK, negedge A, -0.0509259, 0.0622685);
 		$setuphold(posedge CLK, negedge B, -0.0462963, 0.0553241);
 		$width(posedge CLK, 0.0636574);
-		$width(negedge CLK, 0.099537);
+		$width(negedge CLK, 0.101296);
 	endspecify
 
 endmodule

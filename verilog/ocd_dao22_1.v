@@ -31,7 +31,7 @@ module ocd_dao22_1 (Z, CLK, A1, A2, B1, B2);
 		$setuphold(posedge CLK, negedge B1, -0.0578704, 0.0726852);
 		$setuphold(posedge CLK, negedge B2, -0.0532407, 0.0668981);
 		$width(posedge CLK, 0.0752315);
-		$width(negedge CLK, 0.119213);
+		$width(negedge CLK, 0.127963);
 	endspecify
 
 endmodule

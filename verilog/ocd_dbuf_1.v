@@ -22,7 +22,7 @@ module ocd_dbuf_1 (Z, CLK, A);
 		(A => Z) = (0.123, 0.123);
 		$setuphold(posedge CLK, negedge A, -0.037037, 0.04375);
 		$width(posedge CLK, 0.0451389);
-		$width(negedge CLK, 0.0891204);
+		$width(negedge CLK, 0.0898148);
 	endspecify
 
 endmodule

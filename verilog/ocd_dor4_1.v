@@ -31,7 +31,7 @@ module ocd_dor4_1 (Z, CLK, A, B, C, D);
 		$setuphold(posedge CLK, negedge C, -0.0578704, 0.069213);
 		$setuphold(posedge CLK, negedge D, -0.0590278, 0.069213);
 		$width(posedge CLK, 0.0763889);
-		$width(negedge CLK, 0.0844907);
+		$width(negedge CLK, 0.111296);
 	endspecify
 
 endmodule

@@ -80,7 +80,7 @@ module ocd_modl4_1 (G1, G2, G3, G4, CLK, CI, GEN1, GEN2, GEN3, GEN4, PROP1, PROP
 		$setuphold(posedge CLK, negedge PROP3, -0.158565, 0.238194);
 		$setuphold(posedge CLK, negedge PROP4, -0.232639, 0.254398);
 		$width(posedge CLK, 0.271991);
-		$width(negedge CLK, 0.109954);
+		$width(negedge CLK, 0.111343);
 	endspecify
 
 endmodule

@@ -127,10 +127,12 @@ def cases():
             result.append(({**base(carry), "kind": kind, "pin": pin, "slew": slews[0], "load": loads[0],
                             "state": others, "outputs": ch.switched_outputs(carry, pin, others),
                             "bracket": span}, "searches", {"constraint"}))
-    for kind, load, reads in (("pulse_low", loads[-1], {"pulse_first", "pulse_low_tail"}),
-                              ("pulse_high", loads[0], {"pulse_high_tail"})):
-        result.append(({**base(carry), "kind": kind, "pin": "CLK", "slew": slews[0], "load": load,
-                        "state": state(carry, chain), "bracket": ch.PULSE_RANGE}, "searches", reads))
+    low = state(carry, ())
+    result.append(({**base(carry), "kind": "pulse_low", "pin": "CLK", "slew": slews[0], "load": loads[-1],
+                    "sequences": [(state(carry, chain), low)], "bracket": ch.PULSE_RANGE},
+                   "searches", {"pulse_first", "pulse_low_tail"}))
+    result.append(({**base(carry), "kind": "pulse_high", "pin": "CLK", "slew": slews[0], "load": loads[0],
+                    "state": state(carry, chain), "bracket": ch.PULSE_RANGE}, "searches", {"pulse_high_tail"}))
     return result
 
 

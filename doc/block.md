@@ -102,12 +102,12 @@ edge.
 OpenSTA reads the kit's Liberty and ours together at each corner (`ocdom/timing.py`). The
 routed block is timed with propagated clocks and the parasitics that OpenROAD's extraction
 wrote (6_final.spef, one RC corner at both process corners), the structural netlist with
-ideal clocks. Every figure below is from `make block` at 02:58 UTC and `python3 -m
-ocdom.timing` at 03:00 UTC on 2026-12-21, on the sources of the commit that added this page.
+ideal clocks. Every figure below is from `make block` and `python3 -m ocdom.timing` at
+20:37 UTC on 2026-12-21.
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Result registers' hold slack (ns) | Pulse-width violations |
 |---|---|---|---|---|
-| tt, 2.0 ns with 1.67 ns high | 0.146 | 0.093 | 0.249 (u_zero_reg) | 0 |
+| tt, 2.0 ns with 1.67 ns high | 0.145 | 0.093 | 0.249 (u_zero_reg) | 0 |
 | ss, 2.0 ns with 1.67 ns high | 0.028 | 0.051 | 0.409 (u_zero_reg) | 0 |
 
 The shortest period comes from two searches of ten halvings each between 0 and 4 ns (3.9 ps
@@ -117,7 +117,7 @@ that high phase. A period at a 50 % duty cycle is searched the same way.
 | Netlist | Corner | Shortest high (ns) | Shortest low (ns) | Shortest period (ns) | Duty | Shortest period at 50 % (ns) |
 |---|---|---|---|---|---|---|
 | routed | tt | 0.984 | 0.188 | 1.172 | 84.0 % | 1.969 |
-| routed | ss | 1.645 | 0.297 | 1.941 | 84.7 % | 3.289 |
+| routed | ss | 1.645 | 0.301 | 1.945 | 84.5 % | 3.289 |
 | structural, ideal clocks | tt | 0.828 | 0.566 | 1.395 | 59.4 % | 1.656 |
 | structural, ideal clocks | ss | 1.379 | 0.816 | 2.195 | 62.8 % | 2.758 |
 

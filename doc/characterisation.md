@@ -18,7 +18,7 @@ OpenSTA session. Input edges are straight ramps.
 | input to Z rising | `combinational`, positive unate, rise tables only | CLK high, the slowest sensitising state of the other inputs |
 | input to CLK | `setup_rising`, fall constraint, scalar | the input falls before CLK rises, and Z must stay below 10 % of VDD through the evaluate phase |
 | input to CLK | `hold_rising`, fall constraint, scalar | the input is high when CLK rises, and Z must end the evaluate phase above 90 % of VDD |
-| CLK low | `min_pulse_width_low` | a true evaluation, a precharge of that width during which the data fall, then a false evaluation whose Z must end below 10 % of VDD, on the largest load (0.3 pF) |
+| CLK low | `min_pulse_width_low` | a true evaluation, a precharge of that width during which the data fall, then a false evaluation whose outputs must all end below 10 % of VDD, on 0.3 pF and on 1 fF (below) |
 | CLK high | `min_pulse_width_high` | a true evaluation of that width whose Z must pass 90 % of VDD, on the smallest load (1 fF) |
 
 A cell with several outputs (ocd_modl4_1) gets these arcs for every output, and an input
@@ -52,6 +52,23 @@ would only repeat the CLK to Z delay, which timing analysis already holds agains
 capturing register. The low pulse is what a false evaluation after a true one needs, and
 no timing check covers it otherwise (review case C2 in `doc/design_review.rst`).
 
+During a short precharge the precharge device must lift X against the gates of the inputs
+that were high, which fall with CLK, and refill the nodes that they discharged. So the true
+evaluation before the pulse takes every legal state with as many inputs high as the legal
+rule allows (A to D in ocd_dor4_1, 16 states in ocd_modl4_1), and also the states in which
+CLK to Z is slowest on either edge. On 0.3 pF every input is low in the false evaluation.
+On 1 fF the false evaluation takes each legal state with no output true and as many inputs
+high as allows, and those inputs rise with CLK, which joins the discharged nodes to X
+(A1 and B1 in ocd_dao22_1). Inputs that rise with CLK leave X lower than inputs that rise
+20 to 80 ps later. The width written is the longer of the two searches. For ocd_dor4_1 at
+tt it is 111.3 ps, set by A to D high before the pulse.
+
+A charge-sharing event is not taken on 0.3 pF. There the output is still high when the event
+comes, so the keeper is off, and X can sit near VM for longer than the run watches it,
+whatever the width: after A1 to B2 high, ocd_dao22_1 at ss with A1 and B1 rising with CLK
+still had Z at 0.52 to 0.60 of VDD 8 ns later for every width from 250 to 500 ps (the
+characteriser's low-pulse deck run on its own at 20:03 UTC on 2026-12-21, `tests/misses.md`).
+
 Each setup, hold or pulse width is searched with five offsets side by side in one deck,
 for four rounds. The first round spans -0.5 to 0.5 ns (setup), -0.3 to 0.7 ns (hold) or
 0 to 1 ns (pulse widths), and moves one span over, at most twice, when it misses the
@@ -59,6 +76,15 @@ boundary (the setup of PROP4 in the carry chain lies near -0.45 ns at ss). Each 
 round places five offsets inside the bracket that the last one found, so the last step is
 1.16 ps, and the value written is the working end of the final bracket. Setup and hold are
 taken at the smallest index slew (18.6 ps) on CLK and data and the smallest load (1 fF).
+
+A low-pulse search starts with the sequences after the state in which CLK to Z rises
+slowest. Every other sequence is then run once at the width found, and when any fails, the
+two whose outputs end highest join the search, which runs three more rounds from a
+120 ps span, at most four times. Around the short precharge and the next CLK edge each
+low-pulse run takes a time point at least every 2 ps, once the bracket is narrower than
+60 ps, and the coarse bracket is first widened by 5 ps on each side. A 10 ps step moved the
+width of ocd_dor4_1 at tt and 0.3 pF by 2 ps, and halving the 2 ps step leaves it where it
+is (`tests/test_characterise.py`). The last step of a low-pulse search is 1.44 ps.
 
 Pin capacitance is charge over swing from the pin's own source (CLK low for data pins).
 Leakage is the mean power of all sources, supply and inputs, over the last 5 ns of a
@@ -84,8 +110,8 @@ a remainder of a few per cent of the load's C VDD², so the heavy deck keeps win
 | before the data ramp, where earlier outputs are still rising | input tables | 2 | 6 | 8 plus three slews |
 | CLK high, and after the last edge | side states (64.8 fF) | 1.5 and 1.5 | | 6 and 4 |
 | CLK high | setup and hold | 1.5 | | 3 |
-| the true evaluation before a low pulse | low pulse width | 4 | | 4 |
-| after the judged evaluation | low pulse width | 8 plus three slews | | the same |
+| the true evaluation before a low pulse | low pulse width | 1.5 on 1 fF, 4 on 0.3 pF | | 4 |
+| after the judged evaluation | low pulse width | 3 on 1 fF, 8 plus three slews on 0.3 pF | | 8 plus three slews |
 | after the falling CLK ramp | high pulse width | 1 | | 8 plus three slews after the rise |
 
 `studies/settling_floor` shows the floor of each window, with ocd_modl4_1 and ocd_dao22_1
@@ -193,6 +219,12 @@ slew 96.6 ps).
 | setup and hold | 4.0 | the peak or the end of the CLK high time | none |
 | low and high pulse width | 13.0 and 9.1 | the end of the run, and the peak after the CLK fall | none |
 
+The low pulse now runs after every legal true state with as many inputs high as the legal
+rule allows, with its checks, re-searches and 2 ps steps. `make lib` started at 20:26 UTC on
+2026-12-21 took 52.9 core-minutes on eight workers (9 min 11 s), against 40.2 (6 min 8 s)
+for the characteriser before it at 19:28 UTC, and 13.9 of those core-minutes were low-pulse
+runs, 8.7 of them for ocd_modl4_1.
+
 ### Before and after, side by side
 
 The old characteriser (commit fb29d08) and the new one (commit 71702d4) were run one after
@@ -296,19 +328,20 @@ ngspice's own INTEG for the energy) and compares them with `lib/ocdom_tt.lib`, w
 
 | Figure | Second simulation | Liberty |
 |---|---|---|
-| setup_rising of A | -50.1 ps | -49.5 ps |
-| hold_rising of A | 61.2 ps | 60.7 ps |
-| rise_power of Z from CLK, 18.6 ps, 1 fF | 5.05 fJ | 5.03 fJ |
-| min_pulse_width_low of CLK, 0.3 pF | 66.3 ps | 66.1 ps |
-| min_pulse_width_high of CLK, 1 fF | 72.9 ps | 72.6 ps |
+| setup_rising of A | -37.5 ps | -37.0 ps |
+| hold_rising of A | 43.7 ps | 43.8 ps |
+| rise_power of Z from CLK, 18.6 ps, 1 fF | 6.16 fJ | 6.13 fJ |
+| min_pulse_width_low of CLK, 0.3 pF | 89.6 ps | 89.8 ps |
+| min_pulse_width_high of CLK, 1 fF | 45.5 ps | 45.1 ps |
 
-The first three are from `tests/test_second_simulation.py`, the pulse widths from
-`tests/test_second_pulse.py` (bisection on its own decks `tests/second/pulse_*.sp`), both
-run on 2026-12-20 against the Liberty of the same day. signoff does not simulate
-`min_pulse_width` either. The two widths of ocd_dbuf_1 lie only 6.6 ps apart, inside the
-comparison's tolerance, so the pulse test also runs each deck 2 ps above and 2 ps below
-the Liberty value, where the cell must work and fail. A copy of the Liberty with low and
-high exchanged failed that test.
+The first three are from `tests/second/second_simulation.py`, the pulse widths from
+`tests/second/second_pulse.py` (bisection on its own decks `tests/second/pulse_*.sp`), both
+run at 20:39 UTC on 2026-12-21 against the Liberty of that day. signoff does not simulate
+`min_pulse_width` either. The pulse test also runs each deck 2 ps above and 2 ps below
+the Liberty value, where the cell must work and fail, so a Liberty with low and high
+exchanged fails it. `tests/test_pulse_sequence.py` runs ocd_dor4_1 at tt at the Liberty's
+low width after a true evaluation with A to D high, and Z must end the false evaluation
+below 10 % of VDD after 27 ns, on 1 fF and on 0.3 pF.
 
 ## Speed beside the kit
 

@@ -28,7 +28,7 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 76 ps (tt) and 123 ps (ss), minimum CLK low 84 ps (tt) and 149 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 76 ps (tt) and 123 ps (ss), minimum CLK low 111 ps (tt) and 196 ps (ss).
 
 ## Pins
 

@@ -29,7 +29,7 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Legal inputs: `!(GEN1 & PROP1) & !(GEN2 & PROP2) & !(GEN3 & PROP3) & !(GEN4 & PROP4)`. PROPk must be Ak xor Bk, never Ak or Bk, so that GENk and PROPk are never high together. Minimum CLK high 272 ps (tt) and 454 ps (ss), minimum CLK low 110 ps (tt) and 194 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Legal inputs: `!(GEN1 & PROP1) & !(GEN2 & PROP2) & !(GEN3 & PROP3) & !(GEN4 & PROP4)`. PROPk must be Ak xor Bk, never Ak or Bk, so that GENk and PROPk are never high together. Minimum CLK high 272 ps (tt) and 454 ps (ss), minimum CLK low 111 ps (tt) and 198 ps (ss).
 
 ## Pins
 
