@@ -139,3 +139,91 @@ def energy(path, cell, pin_name, related, slew, load, edge="rise_power"):
     if len(rows) != 1 or len(columns) != 1:
         raise LibertyError(f"{edge} of {cell}/{pin_name} has no point at {slew} ns, {load} pF")
     return values[rows[0]][columns[0]]
+
+
+# constraint and transition tables
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+
+def timings(path, cell, pin_name, related, timing_type):
+    """Bodies of the timing groups of one pin with this related pin and timing type."""
+    return [body for _, body in groups(pin(path, cell, pin_name), "timing")
+            if attribute(body, "related_pin") == related
+            and attribute(body, "timing_type") == timing_type]
+
+
+def only_timing_type(path, cell, pin_name, related, timing_types):
+    """The timing type of the list that exactly one timing group of the pin has towards related."""
+    found = [kind for kind in timing_types for _ in timings(path, cell, pin_name, related, kind)]
+    if len(found) != 1:
+        raise LibertyError(f"{len(found)} timing groups of {' or '.join(timing_types)} related to "
+                           f"{related} in {cell}/{pin_name}, expected 1")
+    return found[0]
+
+
+def lookup_table(path, body, edge, variables, description):
+    """Indices and rows of the table edge in body, read against its template.
+
+    A scalar gives empty indices and one row of one value. A table's template must have
+    the given variables in that order.
+    """
+    template_name, table = one(groups(body, edge), f"{edge} in {description}")
+    rows = numbers(table, "values")
+    if template_name == "scalar":
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise LibertyError(f"{edge} of {description} is not scalar")
+        return [], [], rows
+
+    template = one([found for _, found in groups(read(path), "lu_table_template", template_name)],
+                   f"lu_table_template ({template_name})")
+    if (attribute(template, "variable_1"), attribute(template, "variable_2")) != variables:
+        raise LibertyError(f"lu_table_template ({template_name}) is not {variables[0]} "
+                           f"by {variables[1]}")
+    first = index(table, template, "index_1")
+    second = index(table, template, "index_2")
+    if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+        raise LibertyError(f"{edge} of {description} does not match its indices")
+    return first, second, rows
+
+
+def point_value(first, second, rows, at_first, at_second, description):
+    """The entry of a table at exactly one point of each index."""
+    row = [number for number, value in enumerate(first) if abs(value - at_first) <= 1e-9]
+    column = [number for number, value in enumerate(second) if abs(value - at_second) <= 1e-9]
+    if len(row) != 1 or len(column) != 1:
+        raise LibertyError(f"{description} has no point at {at_first}, {at_second}")
+    return rows[row[0]][column[0]]
+
+
+def constraint_table(path, cell, pin_name, related, timing_type, edge="fall_constraint"):
+    """Indices (constrained slew, related slew) and rows of one constraint, scalar or table."""
+    description = f"{timing_type} related to {related} in {cell}/{pin_name}"
+    timing = one(timings(path, cell, pin_name, related, timing_type), f"timing {description}")
+    return lookup_table(path, timing, edge, CONSTRAINT_VARIABLES, description)
+
+
+def largest_constraint(path, cell, pin_name, related, timing_type, edge="fall_constraint"):
+    """The largest value of one constraint, scalar or table."""
+    _, _, rows = constraint_table(path, cell, pin_name, related, timing_type, edge)
+    return max(max(row) for row in rows)
+
+
+def constraint_at(path, cell, pin_name, related, timing_type, constrained_slew, related_slew,
+                  edge="fall_constraint"):
+    """One constraint at a constrained and a related slew. A scalar holds at every slew."""
+    first, second, rows = constraint_table(path, cell, pin_name, related, timing_type, edge)
+    if not first:
+        return rows[0][0]
+    return point_value(first, second, rows, constrained_slew, related_slew,
+                       f"{edge} of {timing_type} related to {related} in {cell}/{pin_name}")
+
+
+def delay_at(path, cell, pin_name, related, timing_type, slew, load, edge):
+    """One delay or transition table of a timing group at an input slew and a load."""
+    description = f"{timing_type} related to {related} in {cell}/{pin_name}"
+    timing = one(timings(path, cell, pin_name, related, timing_type), f"timing {description}")
+    first, second, rows = lookup_table(path, timing, edge, DELAY_VARIABLES, description)
+    if not first:
+        raise LibertyError(f"{edge} of {description} is scalar, expected a table")
+    return point_value(first, second, rows, slew, load, f"{edge} of {description}")

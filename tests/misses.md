@@ -22,3 +22,6 @@ fail CI.
 | min_pulse_width_low at 300 fF (R40) | `lib/`, `studies/settling_floor` | The low pulse width of ocd_modl4_1 at ss read 214 ps when its false evaluation was watched for 8 ns and 152 ps after 32 ns, with one true state before it (the settling study's run), because G1 to G3 decay slowly after a short precharge and the criterion (every output ends below 10 % of VDD) counts that. The true evaluation before it (4 ns) is 4.6 % short of settled. The windows were kept, and the criterion needs a change. |
 | Charge sharing after a short precharge on 0.3 pF | `doc/characterisation.md`, `ocdom/characterise.py` | The low pulse is searched with charge-sharing false evaluations on 1 fF only. On 0.3 pF the output is still high when the event comes, so the keeper is off and X sits near VM: after A1 to B2 high, ocd_dao22_1 at ss with A1 and B1 rising with CLK had Z at 0.52 to 0.60 of VDD 8 ns later for every low phase from 250 to 500 ps (the characteriser's low-pulse deck run on its own at 20:03 UTC on 2026-12-21), so no width decides it within the watch. |
 | Liberty reader leniency | `ocdom/liberty.py` | Found while the comparison tool was written. A stray quote or other unreadable text, a binary file, a scalar `values : 12;`, non-finite numbers and rows of unequal length now fail (`tests/test_characterise.py`). Not fixed: a missing semicolon after a simple attribute is read without a word, a repeated attribute keeps the last simple or the first complex value, and a template with missing or non-numeric indices raises Python's own error in `index_values`, because the kit's Liberty has not been checked against a stricter reader. |
+| hold of ocd_dand2_1 at 96.6 ps | `tests/test_constraint_cases.py` (xfail) | At tt with 96.6 ps ramps on CLK and A, B high and 1 fF, A falling 62.3 ps after the CLK rise (the Liberty's scalar `hold_rising`) leaves Z at 0.00 of VDD where CLK starts to fall. A bisection on `tests/second/hold_slow.sp` found that A must stay high 122.2 ps after the CLK rise. The characteriser takes setup and hold at 18.6 ps edges only. |
+| setup of GEN2 in ocd_modl4_1 at ss | `tests/test_constraint_cases.py` (xfail) | With CI = GEN1 = 0 and PROP3 = PROP4 = 1 at ss, 18.6 ps ramps and 1 fF on G1 to G4, GEN2 falling 69.4 ps after the CLK rise (the Liberty's `setup_rising` of -0.0694444 ns) lifts G2 to 0.30 of VDD. The latest fall that keeps G2 to G4 below 10 % of VDD is 58.7 ps after the CLK rise (bisection on `tests/second/setup_carry.sp`). The characteriser takes a setup in the side state of the pin's slowest arc only. |
+| rise_transition of ocd_dbuf_1 from A | `tests/test_constraint_cases.py` (xfail) | At tt, 18.6 ps and 1 fF the Liberty holds 16.96 ps for the A to Z rise transition, and `tests/second/transition.sp` gives 14.72 ps at a 1 ps maximum step (14.71 ps at 0.5 ps). They are 2.24 ps apart, outside the 2 ps or 5 % that signoff allows. |
