@@ -44,17 +44,17 @@ rows stay in ``signoff/pending``.
    * - R4
      - A hold on the falling CLK edge has no failing side, so no search finds a boundary.
      - serious
-     - The hold is ``hold_rising`` with a fall constraint.
-     - signoff liberty and arcs on ocd_dbuf_1 and ocd_dor4_1 at tt and ss (signoff notes
-       that it does not simulate these constraints), and
-       ``tests/test_second_simulation.py``, which compares one hold and one setup with a
-       second simulation.
+     - The hold is the monotonic rule itself, ``hold_falling`` of 0 on every data pin, which
+       needs no search (R42).
+     - signoff liberty and arcs on every cell at tt and ss (signoff notes that it does not
+       simulate these constraints), and ``tests/test_constraint_cases.py``, in which an
+       input falls at the rule's earliest time with 96.6 ps edges.
    * - R5
      - 85 arcs at 49 points and two corners with bisected constraint tables do not fit
        CI's time.
      - serious
-     - Seven loads in one deck, scalar constraints with several offsets per deck and a
-       fixed number of rounds, a 10 ps step, budgets in core-minutes.
+     - Seven loads in one deck, constraints with several offsets per deck and a bounded
+       number of rounds, a 10 ps step, budgets in core-minutes.
      - ``doc/characterisation.md``: one whole ocd_modl4_1 corner (223 runs) took 20.7
        core-minutes, the five built cells at both corners 49.4, and a whole ``.ci/run``
        pinned to two cores (``taskset -c 0,1``) 29 min 8 s (runs of 2026-12-20). The ten
@@ -451,3 +451,10 @@ the carry cell's redraw, the static twin and the parallel carry halves.
      - serious
      - Searched after every maximal legal true state and worst false evaluation, 2 ps step.
      - ``tests/test_pulse_sequence.py``
+   * - R42
+     - Constraints at 18.6 ps only: holds optimistic at slower edges, and GEN2's ss setup
+       missed its worst side state.
+     - serious
+     - Hold is the monotonic rule, ``hold_falling`` 0, and setup a 4 by 4 table over the side
+       states.
+     - ``tests/test_constraint_cases.py``

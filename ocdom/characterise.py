@@ -31,13 +31,18 @@ HIGH_OK = 0.9
 SEARCH_OFFSETS = 5
 SEARCH_ROUNDS = 4
 SETUP_RANGE = (-0.5e-9, 0.5e-9)
-HOLD_RANGE = (-0.3e-9, 0.7e-9)
+SETUP_RELATIVE = 0.025
+SETUP_MARGIN = 50e-12
+STATES_TOGETHER = 4
+SETUP_ROUNDS = 6
 PULSE_RANGE = (0.0, 1.0e-9)
 SPAN_MOVES = 2
 STATE_COPIES = 20
 SEQUENCE_ROUNDS = 4
 SEQUENCE_ADDED = 2
 SEQUENCE_SPAN = 0.12e-9
+SEQUENCE_MARGIN = 5e-12
+CHECK_MARGIN = 0.01
 SEQUENCE_SEARCH_ROUNDS = 3
 
 # Around the short precharge of the low pulse and its next CLK edge every run takes a time
@@ -66,6 +71,14 @@ LONG_WINDOWS = {"clock": 8e-9, "clock_tail": 8e-9, "input": 8e-9, "early": 6e-9}
 # A 1 fF output follows X within a few hundred picoseconds, so the low pulse's light runs
 # need neither the long true evaluation nor the long watch of the 0.3 pF runs.
 LIGHT_PULSE_WINDOWS = {"pulse_first": 1.5e-9, "pulse_low_tail": 3e-9}
+
+# A 1 fF output's edge takes 15 to 35 ps up to 640.8 ps of input slew, and a 10 ps step read
+# its transition up to 2.3 ps long. The light table decks take a time point at least every
+# TABLE_STEP from a quarter into each such input ramp until TABLE_TAIL after it, which reads
+# it within 0.05 ps of a 1 ps step. Past that slew the 10 ps step is within 1.2 ps.
+TABLE_STEP = 3e-12
+TABLE_TAIL = 0.2e-9
+TABLE_FINE_SLEW = 0.7e-9
 LOAD_GROUPS = ((0, 1, 2, 3), (4, 5, 6))
 
 
@@ -114,6 +127,31 @@ def read_kit_indices(path=KIT_LIBERTY):
     if len(slews) != 7 or len(loads) != 7:
         raise CharacterisationError(f"{path}: expected 7 by 7 indices")
     return [value * 1e-9 for value in slews], [value * 1e-12 for value in loads]
+
+
+def read_constraint_indices(path=KIT_LIBERTY):
+    """Data and CLK transitions of the kit's constraint tables, in seconds."""
+    text = pathlib.Path(path).read_text()
+    match = re.search(r"lu_table_template\s*\(\s*CONSTRAINT_4x4\s*\)\s*\{(.*?)\}", text, re.S)
+    if not match:
+        raise CharacterisationError(f"{path}: no template CONSTRAINT_4x4")
+    body = match.group(1)
+    variables = re.findall(r"variable_\d\s*:\s*(\w+)\s*;", body)
+    if variables != ["constrained_pin_transition", "related_pin_transition"]:
+        raise CharacterisationError(f"{path}: CONSTRAINT_4x4 has variables {variables}")
+    indices = []
+    for key in ("index_1", "index_2"):
+        found = re.search(key + r'\s*\(\s*"([^"]*)"\s*\)', body)
+        if not found:
+            raise CharacterisationError(f"{path}: CONSTRAINT_4x4 has no {key}")
+        try:
+            values = [float(value) * 1e-9 for value in found.group(1).split(",")]
+        except ValueError:
+            raise CharacterisationError(f"{path}: CONSTRAINT_4x4 {key} is not a list of numbers") from None
+        if len(values) != 4 or values != sorted(values):
+            raise CharacterisationError(f"{path}: CONSTRAINT_4x4 {key} is not four rising values")
+        indices.append(values)
+    return indices[0], indices[1]
 
 
 # cells and functions
@@ -220,6 +258,25 @@ def slowest(candidates):
     return slowest_entry(candidates)[0]
 
 
+def setup_search(data_slew, clock_slew, first=None):
+    """Slews, first span and stopping rule of a setup search at one point of the table.
+
+    A slowly rising CLK keeps the precharge device on while the foot turns on, so the setup
+    falls below the first point's by up to about half the extra ramp time: at 2.5 ns on both
+    pins the input of ocd_dor4_1 may fall 1.9 ns after CLK at ss, 1.8 ns later than at 18.6 ps.
+    A search stops once its bracket is within SETUP_RELATIVE of its value, or after
+    SETUP_ROUNDS rounds.
+    """
+    search = {"data_slew": data_slew, "clock_slew": clock_slew, "relative": SETUP_RELATIVE, "rounds": SETUP_ROUNDS}
+    if first is None:
+        search["bracket"] = SETUP_RANGE
+    else:
+        value, data_first, clock_first = first
+        extra = (ramp_time(data_slew) - ramp_time(data_first) + ramp_time(clock_slew) - ramp_time(clock_first)) / 2
+        search["bracket"] = (value - extra / 2 - SETUP_MARGIN, value + SETUP_MARGIN)
+    return search
+
+
 def maximal_states(states, cell):
     """The states of the list in which no low input can be raised to reach another state of it."""
     keys = {tuple(sorted(state.items())) for state in states}
@@ -274,8 +331,8 @@ def extreme_states(cell):
 def deck_text(title, cell, corner, netlist, copies, tstop, columns, options="", fine=()):
     """copies: list of (pins, load) where pins maps each input to a list of (time, level).
 
-    fine: (start, stop) windows in which the run takes a time point every FINE_STEP, forced by
-    the corners of a source that drives nothing but its own resistor.
+    fine: (start, stop, step) windows in which the run takes a time point at least every step,
+    forced by the corners of a source that drives nothing but its own resistor.
     """
     vdd = corner["vdd"]
     ports = subckt_ports(netlist, cell["name"])
@@ -297,8 +354,11 @@ def deck_text(title, cell, corner, netlist, copies, tstop, columns, options="", 
         lines.append(f"X{index} {' '.join(nets[port] for port in ports)} {cell['name']}")
     if fine:
         corners = [(0, 0)]
-        for start, stop in fine:
-            count = math.ceil((stop - start) / FINE_STEP)
+        for start, stop, step in sorted(fine):
+            start = max(start, corners[-1][0] + step)
+            if stop <= start:
+                continue
+            count = math.ceil((stop - start) / step)
             corners += [(start + (stop - start) * k / count, 0) for k in range(count + 1)]
         text = pwl(corners, 1)[4:-1].split(" ")
         pairs = [" ".join(text[k:k + 16]) for k in range(0, len(text), 16)]
@@ -365,6 +425,14 @@ def fall_energy(times, current, vdd, start, stop, leak):
     return vdd * (-integral(times, current, start, stop) - leak * (stop - start))
 
 
+def edge_windows(job, starts):
+    """Fine windows of a light table deck around input ramps that start at the given times."""
+    if job.get("long") or job["slew"] > TABLE_FINE_SLEW:
+        return []
+    full = ramp_time(job["slew"])
+    return [(start + full / 4, start + full + TABLE_TAIL, TABLE_STEP) for start in starts]
+
+
 def output_columns(outputs, count):
     return [f"v({output.lower()}{k})" for output in outputs for k in range(count)]
 
@@ -388,7 +456,8 @@ def job_clock(job):
     columns = ["v(clk0)"] + output_columns(cell["outputs"], len(copies)) + \
               [f"i(vdd{k})" for k in range(len(copies))]
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} CLK arcs", cell, corner,
-                                                   job["netlist"], copies, tstop, columns))
+                                                   job["netlist"], copies, tstop, columns,
+                                                   fine=edge_windows(job, (start, fall_start))))
     times, clock = waves["time"], waves["v(clk0)"]
     rows = {output: [] for output in outputs}
     for k, load in enumerate(job["loads"]):
@@ -439,7 +508,8 @@ def job_input(job):
     columns = [f"v({pin.lower()}0)"] + output_columns(cell["outputs"], len(copies)) + \
               [f"i(vdd{k})" for k in range(len(copies))]
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {pin} arc", cell, corner,
-                                                   job["netlist"], copies, tstop, columns))
+                                                   job["netlist"], copies, tstop, columns,
+                                                   fine=edge_windows(job, (start,))))
     times, data = waves["time"], waves[f"v({pin.lower()}0)"]
     rows = {output: [] for output in outputs}
     for k, load in enumerate(job["loads"]):
@@ -501,46 +571,55 @@ def job_states(job):
     return result
 
 
-def constraint_works(kind, times, z, vdd, clock_fall_start):
-    window = [value for time, value in zip(times, z) if time <= clock_fall_start]
-    if kind == "setup":
-        return max(window) < LOW_OK * vdd
-    return window[-1] > HIGH_OK * vdd
+def setup_runs(job):
+    """Setup offsets side by side, CLK 50 % minus data 50 %, in every side state of the job.
 
-
-def job_constraint(job):
-    """Offsets side by side: setup offset = CLK 50 % minus data 50 %, hold the reverse.
-
-    The other inputs sit at the side state that the search chose, and every output in
-    job["outputs"] must pass in a copy for that copy to work.
+    The pin falls before CLK rises, and every output that it switches in a copy's side state
+    must stay below 10 % of VDD until CLK falls. Gives (offset, state number, works, highest
+    output level) for every copy.
     """
-    cell, corner, kind, pin = job["cell"], job["corner"], job["kind"], job["pin"]
-    vdd = corner["vdd"]
-    slew, load = job["slew"], job["load"]
-    clock_start = 1.0e-9
-    clock_rise = ramp(0, 1, clock_start, slew)
-    clock_mid = clock_start + ramp_time(slew) * DELAY_LEVEL
+    cell, corner, pin = job["cell"], job["corner"], job["pin"]
+    vdd, load = corner["vdd"], job["load"]
+    data_ramp, clock_ramp = ramp_time(job["data_slew"]), ramp_time(job["clock_slew"])
+
+    # CLK rises late enough for the earliest data ramp to start after 0.3 ns
+    clock_mid = max(1.0e-9 + clock_ramp / 2, 0.3e-9 + data_ramp / 2 + max(job["offsets"]))
+    clock_rise = ramp(0, 1, clock_mid - clock_ramp / 2, job["clock_slew"])
     clock_fall_start = clock_rise[-1][0] + window(job, "constraint")
-    clock_fall = ramp(1, 0, clock_fall_start, slew)
 
     # judged up to the CLK fall, where the run stops
-    tstop = clock_fall_start
-    copies = []
+    copies, labels = [], []
     for offset in job["offsets"]:
-        data_mid = clock_mid - offset if kind == "setup" else clock_mid + offset
-        data_start = data_mid - ramp_time(slew) * DELAY_LEVEL
-        pins = {"CLK": [(0, 0)] + clock_rise + clock_fall}
-        for name in cell["data"]:
-            pins[name] = [(0, job["state"].get(name, 0))]
-        pins[pin] = [(0, 1)] + ramp(1, 0, data_start, slew)
-        copies.append((pins, load))
-    outputs = job["outputs"]
-    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {kind} of {pin}", cell, corner,
-                                                   job["netlist"], copies, tstop,
-                                                   output_columns(outputs, len(copies))))
-    return [all(constraint_works(kind, waves["time"], waves[f"v({output.lower()}{k})"], vdd, clock_fall_start)
-                for output in outputs)
-            for k in range(len(copies))]
+        for number, state in enumerate(job["states"]):
+            pins = {"CLK": [(0, 0)] + clock_rise + ramp(1, 0, clock_fall_start, job["clock_slew"])}
+            for name in cell["data"]:
+                pins[name] = [(0, state.get(name, 0))]
+            pins[pin] = [(0, 1)] + ramp(1, 0, clock_mid - offset - data_ramp / 2, job["data_slew"])
+            copies.append((pins, load))
+            labels.append((offset, number, switched_outputs(cell, pin, state)))
+    waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} setup of {pin}", cell, corner,
+                                                   job["netlist"], copies, clock_fall_start,
+                                                   output_columns(cell["outputs"], len(copies))))
+    times = waves["time"]
+    result = []
+    for k, (offset, number, outputs) in enumerate(labels):
+        level = max(max(value for time, value in zip(times, waves[f"v({output.lower()}{k})"])
+                        if time <= clock_fall_start) for output in outputs) / vdd
+        result.append((offset, number, level < LOW_OK, level))
+    return result
+
+
+def job_setup(job):
+    """Whether the cell works at each offset, in every side state at that offset."""
+    runs = setup_runs(job)
+    return [all(good for offset, _, good, _ in runs if offset == wanted) for wanted in job["offsets"]]
+
+
+def job_setup_check(job):
+    """Whether each side state works at the one offset of the job, and its highest output level."""
+    if len(job["offsets"]) != 1:
+        raise CharacterisationError("a side-state check runs one offset")
+    return [(good, level) for _, _, good, level in setup_runs(job)]
 
 
 def pulse_runs(job):
@@ -585,7 +664,8 @@ def pulse_runs(job):
     low = kind != "pulse_high"
     tstop = max(last_edges) + window(job, "pulse_low_tail" if low else "pulse_high_tail")
     outputs = cell["outputs"] if low else true_outputs(cell, job["state"])
-    windows = [(min(start for start, _ in fine), max(stop for _, stop in fine))] if fine and job.get("fine") else []
+    windows = [(min(start for start, _ in fine), max(stop for _, stop in fine), FINE_STEP)] \
+        if fine and job.get("fine") else []
     waves = run_ngspice(run_folder(job), deck_text(f"{cell['name']} {kind}", cell, corner,
                                                    job["netlist"], copies, tstop,
                                                    output_columns(outputs, len(copies)), fine=windows))
@@ -726,7 +806,7 @@ def job_leakage(job):
 # planning and running
 
 JOBS = {"clock": job_clock, "input": job_input, "states": job_states,
-        "setup": job_constraint, "hold": job_constraint,
+        "setup": job_setup, "setup_check": job_setup_check,
         "pulse_low": job_pulse, "pulse_high": job_pulse, "pulse_check": job_pulse_check,
         "capacitance": job_capacitance, "leakage": job_leakage}
 
@@ -745,8 +825,12 @@ def job_arc(job):
         return f"{job['pin']} to {', '.join(outputs)} at slew {job['slew'] * 1e12:.1f} ps"
     if kind == "states":
         return f"side states of {job['pin'] or 'CLK'}"
-    if kind in ("setup", "hold"):
-        return f"{kind} of {job['pin']}"
+    if kind == "setup":
+        return (f"setup of {job['pin']} at {job['data_slew'] * 1e12:.1f} ps on it and "
+                f"{job['clock_slew'] * 1e12:.1f} ps on CLK")
+    if kind == "setup_check":
+        return (f"setup of {job['pin']} at {job['data_slew'] * 1e12:.1f} ps on it and "
+                f"{job['clock_slew'] * 1e12:.1f} ps on CLK, every side state at {job['offsets'][0] * 1e12:.1f} ps")
     if kind == "pulse_high":
         return "min_pulse_width_high of CLK"
     if kind == "pulse_low":
@@ -865,7 +949,7 @@ def search_rounds(searches, run_all, progress):
     bracket is narrower than FINE_BELOW.
     """
     for search in searches:
-        search.update(round=0, moves=0)
+        search.update(round=0, moves=0, moved=None)
         search.setdefault("runs", 0)
     pending = list(searches)
     while pending:
@@ -883,20 +967,40 @@ def search_rounds(searches, run_all, progress):
             try:
                 if search["round"] == 0:
                     span = moved_span(job["offsets"], works, 0.0 if search["pin"] == "CLK" else None)
-                    if span is not None:
+                    if span is not None and span[1] <= job["offsets"][0] and search.get("moved") == "up" or \
+                            span is not None and span[0] >= job["offsets"][-1] and search.get("moved") == "down":
+                        # Back over the edge that the last move crossed: the boundary lies within the
+                        # step of that edge, where two decks read the same offset either way.
+                        edge = job["offsets"][0] if span[1] <= job["offsets"][0] else job["offsets"][-1]
+                        step = job["offsets"][1] - job["offsets"][0]
+                        search["bracket"] = (edge - step, edge + step)
+                    elif span is not None:
                         if search["moves"] == SPAN_MOVES:
                             raise CharacterisationError(
                                 f"no boundary between {job['offsets'][0] * 1e12:.1f} and "
                                 f"{job['offsets'][-1] * 1e12:.1f} ps after {SPAN_MOVES} moves")
+                        search["moved"] = "down" if span[1] <= job["offsets"][0] else "up"
                         search["bracket"], search["moves"] = span, search["moves"] + 1
                         continue
-                    search["bracket"] = first_bracket(job["offsets"], works)
+                    else:
+                        search["bracket"] = first_bracket(job["offsets"], works)
                 else:
                     search["bracket"] = narrow(*search["bracket"], job["offsets"], works)
             except CharacterisationError as error:
                 raise CharacterisationError(f"{job_context(job)}: {error}") from None
             search["round"] += 1
-        pending = [search for search in pending if search["round"] < search.get("rounds", SEARCH_ROUNDS)]
+        pending = [search for search in pending
+                   if search["round"] < search.get("rounds", SEARCH_ROUNDS) and not settled(search)]
+
+
+def settled(search):
+    """Whether a search with a relative stop has its bracket within that share of its value,
+    or within the last step of a fixed search, whichever is wider."""
+    if "relative" not in search or search["round"] < 2:
+        return False
+    low, high = search["bracket"]
+    resolution = (SETUP_RANGE[1] - SETUP_RANGE[0]) / (4 * 6 ** (SEARCH_ROUNDS - 1))
+    return high - low <= max(resolution, search["relative"] * max(abs(low), abs(high)))
 
 
 def first_sequences(sequences, state):
@@ -907,41 +1011,58 @@ def first_sequences(sequences, state):
     return first
 
 
-def widen_low_pulses(searches, run_all, progress):
-    """Checks every sequence at each low pulse width found, and searches again from there
-    with the failing sequences added, at most SEQUENCE_ROUNDS times.
+# each searched kind that is checked in all of its members, the check's kind and the members' key
+CHECKS = {"pulse_low": ("pulse_check", "sequences"), "setup": ("setup_check", "states")}
 
-    The failing sequences whose outputs end highest go first, at most SEQUENCE_ADDED a
-    round, because a search's decks grow with the sequences it carries.
+
+def widen(searches, run_all, progress):
+    """Checks every member (low-pulse sequence or side state) of each search at the value it
+    found, and searches again from there with the members that fare worse added, at most
+    SEQUENCE_ROUNDS times.
+
+    Each check deck also carries the members searched so far, and a member fares worse when
+    it fails there and its outputs end higher than theirs by CHECK_MARGIN of VDD. At the
+    boundary the searched members sit at the pass level itself, and two decks with other
+    copies read them either side of it. The worst go first, at most SEQUENCE_ADDED a round,
+    because a search's decks grow with the members it carries.
     """
-    pending = [search for search in searches if search["kind"] == "pulse_low"]
+    pending = [search for search in searches
+               if search["kind"] in CHECKS and "all_" + CHECKS[search["kind"]][1] in search]
     for attempt in range(SEQUENCE_ROUNDS + 1):
         checks = []
         for search in pending:
-            for number, part in enumerate(in_decks(search["all_sequences"])):
-                checks.append((search, part, {**search, "kind": "pulse_check", "offsets": [search["bracket"][1]],
-                                              "sequences": part, "fine": True,
-                                              "tag": (search["name"], "check", search["runs"], number)}))
+            kind, key = CHECKS[search["kind"]]
+            for number, part in enumerate(in_decks(search["all_" + key])):
+                members = part + [member for member in search[key] if member not in part]
+                checks.append((search, members, {**search, "kind": kind, "offsets": [search["bracket"][1]],
+                                                 key: members, "fine": True,
+                                                 "tag": (search.get("name", search["pin"]), "check", search["runs"],
+                                                         number)}))
         progress.planned += len(checks)
-        failing = {}
-        for (search, part, _), answer in zip(checks, run_all([job for _, _, job in checks])):
-            failing.setdefault(id(search), []).extend(
-                (level, sequence) for sequence, (good, level) in zip(part, answer) if not good)
-        again = []
-        for search in pending:
-            if not failing.get(id(search)):
-                continue
-            ranked = [sequence for _, sequence in sorted(failing[id(search)], key=lambda entry: -entry[0])]
-            added = [sequence for sequence in ranked if sequence not in search["sequences"]][:SEQUENCE_ADDED]
-            search["sequences"] = search["sequences"] + added
-            low = search["bracket"][0]
-            search.update(bracket=(low, low + SEQUENCE_SPAN), fine=False, rounds=SEQUENCE_SEARCH_ROUNDS)
-            again.append(search)
+        worse = {}
+        for (search, members, _), answer in zip(checks, run_all([job for _, _, job in checks])):
+            key = CHECKS[search["kind"]][1]
+            reference = max(level for member, (_, level) in zip(members, answer) if member in search[key])
+            worse.setdefault(id(search), []).extend(
+                (level, member) for member, (good, level) in zip(members, answer)
+                if not good and level > reference + CHECK_MARGIN)
+        again = [search for search in pending if worse.get(id(search))]
         if not again:
             return
         if attempt == SEQUENCE_ROUNDS:
-            raise CharacterisationError(f"{job_context(again[0])}: sequences still fail after "
+            raise CharacterisationError(f"{job_context(again[0])}: checked members still fare worse after "
                                         f"{SEQUENCE_ROUNDS} searches")
+        for search in again:
+            key = CHECKS[search["kind"]][1]
+            added = []
+            for _, member in sorted(worse[id(search)], key=lambda entry: -entry[0]):
+                if member not in search[key] and member not in added:
+                    added.append(member)
+            search[key] = search[key] + added[:SEQUENCE_ADDED]
+            low = search["bracket"][0] - SEQUENCE_MARGIN
+            search.update(bracket=(low, low + SEQUENCE_SPAN), rounds=SEQUENCE_SEARCH_ROUNDS)
+            if "fine" in search:
+                search["fine"] = False
         progress.planned += len(again) * SEQUENCE_SEARCH_ROUNDS
         search_rounds(again, run_all, progress)
         pending = again
@@ -950,11 +1071,10 @@ def widen_low_pulses(searches, run_all, progress):
 def choose_states(cell, clock_answer, input_answers):
     """Side states of every arc, constraint and pulse width, from the state runs.
 
-    Each arc takes its slowest legal state. Setup and hold of a pin take the state of the
-    pin's slowest arc and are judged on every output that the pin switches there, because
-    the nearest output is the first to glitch when the pin falls late and the furthest is
-    the last to finish when it falls early. The pulse widths take the state in which CLK
-    is slowest to any output, and the low pulse also the state whose precharge is slowest.
+    Each arc takes its slowest legal state. A setup search of a pin with many side states
+    starts from the state of the pin's slowest arc. The pulse widths take the state in
+    which CLK is slowest to any output, and the low pulse also the state whose precharge is
+    slowest.
     """
     choice = {"rise": {}, "fall": {}, "arcs": {}, "constraints": {}}
     for output in cell["outputs"]:
@@ -1117,17 +1237,22 @@ def characterise(cell_names, corner_names, workers, extracted=None, work=None):
                 parts = entry.setdefault("tables", {}).setdefault(job["group"], {})
                 parts.setdefault(slews.index(job["slew"]), {})[job["part"]] = answer
 
-        # constraints, searched in rounds
+        # setup at the sharpest slews in every side state, and the CLK pulse widths
+        data_slews, clock_slews = read_constraint_indices()
         searches = []
         for cell, corner in contexts:
             entry = results[(cell["name"], corner["name"])]
             base = {"cell": cell, "corner": corner, "netlist": str(netlists[cell["name"]]), "work": work,
                     "slew": slews[0]}
             for pin in cell["data"]:
-                state, outputs = entry["choice"]["constraints"][pin]
-                for kind, span in (("setup", SETUP_RANGE), ("hold", HOLD_RANGE)):
-                    searches.append({**base, "kind": kind, "pin": pin, "load": loads[0], "state": state,
-                                     "outputs": outputs, "bracket": span})
+                states = input_candidates(cell, pin)
+                search = {**base, "kind": "setup", "pin": pin, "load": loads[0], "point": (0, 0),
+                          "name": f"{pin}_0_0", **setup_search(data_slews[0], clock_slews[0])}
+                if len(states) <= STATES_TOGETHER:
+                    search["states"] = states
+                else:
+                    search.update(states=[entry["choice"]["constraints"][pin][0]], all_states=states)
+                searches.append(search)
             require_legal(cell, entry["choice"]["pulse"], "the pulse-width state")
             searches.append({**base, "kind": "pulse_high", "pin": "CLK", "load": loads[0],
                              "state": entry["choice"]["pulse"], "bracket": PULSE_RANGE})
@@ -1139,13 +1264,34 @@ def characterise(cell_names, corner_names, workers, extracted=None, work=None):
                                      "windows": windows, "bracket": PULSE_RANGE, "fine": False,
                                      "all_sequences": sequences, "sequences": first_sequences(sequences, slowest[0])})
         search_rounds(searches, run_all, progress)
-        widen_low_pulses(searches, run_all, progress)
-        for search in searches:
+        widen(searches, run_all, progress)
+
+        # the rest of each setup table, in the side state that binds at its first point
+        firsts = [search for search in searches if search["kind"] == "setup"]
+        ranks = [{**search, "kind": "setup_check", "offsets": [search["bracket"][1]],
+                  "tag": (search["name"], "rank")} for search in firsts]
+        progress.planned += len(ranks)
+        rest = []
+        for search, answer in zip(firsts, run_all(ranks)):
+            binding = max(zip(search["states"], answer), key=lambda entry: entry[1][1])[0]
+            first = (search["bracket"][1], data_slews[0], clock_slews[0])
+            for row, data_slew in enumerate(data_slews):
+                for column, clock_slew in enumerate(clock_slews):
+                    if (row, column) != (0, 0):
+                        rest.append({key: search[key] for key in ("cell", "corner", "netlist", "work", "kind", "pin",
+                                                                  "load")}
+                                    | {"states": [binding], "point": (row, column),
+                                       "name": f"{search['pin']}_{row}_{column}",
+                                       **setup_search(data_slew, clock_slew, first)})
+        progress.planned += len(rest) * SEARCH_ROUNDS
+        search_rounds(rest, run_all, progress)
+
+        for search in searches + rest:
             entry = results[(search["cell"]["name"], search["corner"]["name"])]
             if search["pin"] == "CLK":
                 entry[search["kind"]] = max(entry.get(search["kind"], 0.0), search["bracket"][1])
             else:
-                entry.setdefault("constraints", {}).setdefault(search["pin"], {})[search["kind"]] = \
+                entry.setdefault("constraints", {}).setdefault(search["pin"], {})[search["point"]] = \
                     search["bracket"][1]
 
     write_costs(work / "runs.tsv", costs)
@@ -1176,7 +1322,8 @@ def main(argv=None):
         results, slews, loads = characterise(args.cells, args.corners, args.workers, args.extracted, args.work)
         for corner in args.corners:
             entries = [results[(name, corner)] for name in args.cells]
-            liberty.write(pathlib.Path(args.out) / f"ocdom_{corner}.lib", corner, entries, slews, loads)
+            liberty.write(pathlib.Path(args.out) / f"ocdom_{corner}.lib", corner, entries, slews, loads,
+                          read_constraint_indices())
     except (CharacterisationError, SpiceError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1

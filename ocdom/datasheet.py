@@ -275,25 +275,32 @@ def build_page(name, libraries, kits, values, run):
 
     # pins, constraints and energy
     page.heading("Pins")
-    pin_rows = []
+    pin_rows, holds = [], set()
     for pin in cell["inputs"] + cell["outputs"]:
         groups = {corner: ours[corner].one("pin", pin) for corner in CORNERS}
         direction = groups["tt"].attributes.get("direction", "")
         line = [pin, direction]
         if direction == "input":
             line += [ff(attribute(groups[c], "capacitance", f"{where[c]}, pin {pin}")) for c in CORNERS]
-            for kind in ("setup_rising", "hold_rising"):
-                line += [ps(constraint(groups[c], kind, f"{where[c]}, pin {pin}")) if pin != "CLK" else ""
-                         for c in CORNERS]
+            line += [ps(setup_at(libraries[c], groups[c], f"{where[c]}, pin {pin}")) if pin != "CLK" else ""
+                     for c in CORNERS]
             line += [f"{energy(libraries[c], ours[c], output, pin, 'rise_power', where[c])[0] * 1000:.2f}"
                      for c in CORNERS]
-        pin_rows.append(line + [""] * (10 - len(line)))
+            if pin != "CLK":
+                holds.update(ps(constraint(groups[c], "hold_falling", f"{where[c]}, pin {pin}")) for c in CORNERS)
+        pin_rows.append(line + [""] * (8 - len(line)))
     page.table(["Pin", "Direction", "Capacitance tt (fF)", "Capacitance ss (fF)", "Setup tt (ps)", "Setup ss (ps)",
-                "Hold tt (ps)", "Hold ss (ps)", "Energy tt (fJ)", "Energy ss (fJ)"], pin_rows)
+                "Energy tt (fJ)", "Energy ss (fJ)"], pin_rows)
+    if len(holds) != 1:
+        raise DatasheetError(f"{where['tt']}: the data pins hold for {sorted(holds)} ps after CLK falls")
+    hold = holds.pop()
     precharge = [energy(libraries[c], ours[c], output, "CLK", "fall_power", where[c]) for c in CORNERS]
-    point = f"{precharge[0][1] * 1000:.1f} ps and {precharge[0][2] * 1000:.1f} fF"
+    slew = f"{precharge[0][1] * 1000:.1f} ps"
+    point = f"{slew} and {precharge[0][2] * 1000:.1f} fF"
     leakage = [attribute(ours[c], "cell_leakage_power", where[c]) / 1000 for c in CORNERS]
-    page.text(f"Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal "
+    page.text(f"Setup is taken to CLK rising with the data pin falling, read from the Liberty's table at "
+              f"{slew} on the pin and on CLK. A data pin that is high when CLK rises must stay "
+              f"high until CLK falls, a hold of {hold} ps to the falling edge. The energy of a pin is the internal "
               f"energy when it rises and {output} rises, at {point} in the slowest state. A precharge "
               f"(CLK falls, {output} falls) takes {precharge[0][0] * 1000:.2f} fJ at tt and "
               f"{precharge[1][0] * 1000:.2f} fJ at ss. The "
@@ -347,6 +354,19 @@ def build_page(name, libraries, kits, values, run):
         bench_rows.append(line)
     page.table(["Bench figure on the extracted cell", "tt", "ss"], bench_rows)
     return page
+
+
+def setup_at(library, pin, where):
+    """The pin's setup to CLK rising, from its table at the speed row's slew on the pin and on CLK."""
+    tables = [table for timing in pin.find("timing") if timing.attributes.get("timing_type") == "setup_rising"
+              for table in timing.find("fall_constraint")]
+    if len(tables) != 1:
+        raise DatasheetError(f"{where}: {len(tables)} setup_rising tables, expected 1")
+    try:
+        slew = liberty.index_values(library, "delay_7x7")[0][ROW_SLEW]
+        return liberty.interpolate(liberty.values(tables[0]), *liberty.table_grid(library, tables[0]), slew, slew)
+    except (liberty.LibertyError, IndexError, KeyError, ValueError) as error:
+        raise DatasheetError(f"{where}, setup_rising: {error}") from None
 
 
 def constraint(pin, kind, where):

@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import pathlib
 
@@ -357,7 +358,8 @@ def carry_entry(cell, slews, loads):
             "capacitance": {pin: (1e-15, 1e-15) for pin in cell["inputs"]},
             "leakage": [({"CLK": 0, **low}, 1e-11), ({"CLK": 1, **high}, 2e-11)],
             "pulse_low": 7e-11, "pulse_high": 8e-11,
-            "constraints": {pin: {"setup": -5e-11, "hold": 6e-11} for pin in cell["data"]},
+            "constraints": {pin: {(row, column): -5e-11 - 1e-11 * row - 2e-11 * column
+                                  for row in range(4) for column in range(4)} for pin in cell["data"]},
             "outputs": {output: {"clock": table,
                                  "inputs": {pin: table for pin in cell["data"] if output in ch.reached(cell, pin)}}
                         for output in cell["outputs"]}}
@@ -367,7 +369,7 @@ def test_liberty_of_the_carry_has_every_arc_once(tmp_path):
     cell = ch.load_cell("ocd_modl4_1")
     slews, loads = ch.read_kit_indices()
     path = tmp_path / "ocdom_tt.lib"
-    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads)
+    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads, ch.read_constraint_indices())
     group = liberty.read(path).one("cell", "ocd_modl4_1")
     arcs = 0
     for output in cell["outputs"]:
@@ -392,8 +394,35 @@ def test_liberty_writer_fails_on_a_missing_output(tmp_path):
     entry = carry_entry(cell, slews, loads)
     del entry["outputs"]["G3"]
     with pytest.raises(liberty.LibertyError, match="no tables for output G3"):
-        liberty.write(tmp_path / "ocdom_tt.lib", "tt", [entry], slews, loads)
+        liberty.write(tmp_path / "ocdom_tt.lib", "tt", [entry], slews, loads, ch.read_constraint_indices())
     assert not (tmp_path / "ocdom_tt.lib").exists()
+
+
+def test_setup_table_rows_follow_the_pin_and_columns_clk(tmp_path):
+    cell = ch.load_cell("ocd_modl4_1")
+    slews, loads = ch.read_kit_indices()
+    path = tmp_path / "ocdom_tt.lib"
+    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads, ch.read_constraint_indices())
+    library = liberty.read(path)
+    group = library.one("cell", "ocd_modl4_1")
+    timings = {timing.attributes["timing_type"]: timing for timing in group.one("pin", "GEN2").find("timing")}
+    assert sorted(timings) == ["hold_falling", "setup_rising"]
+    setup = timings["setup_rising"].one("fall_constraint")
+    data, clock = liberty.table_grid(library, setup)
+    assert data == clock == pytest.approx([0.0186, 0.51636, 1.263, 2.5074])
+    assert liberty.values(setup)[1][2] == pytest.approx(-0.06 - 0.04)
+    assert library.one("lu_table_template", "constraint_4x4").attributes["variable_1"] == \
+        "constrained_pin_transition"
+    assert liberty.values(timings["hold_falling"].one("fall_constraint")) == [[0.0]]
+
+
+def test_liberty_writer_fails_on_a_short_setup_table(tmp_path):
+    cell = ch.load_cell("ocd_modl4_1")
+    slews, loads = ch.read_kit_indices()
+    entry = carry_entry(cell, slews, loads)
+    del entry["constraints"]["CI"][(3, 3)]
+    with pytest.raises(liberty.LibertyError, match="setup of CI is not a 4 by 4 table"):
+        liberty.write(tmp_path / "ocdom_tt.lib", "tt", [entry], slews, loads, ch.read_constraint_indices())
 
 
 def test_state_decks_split_past_the_copy_limit():
@@ -429,7 +458,8 @@ def test_moved_span_needs_matching_results():
 
 def fake_search(kind, pin, boundary, bracket):
     return {"cell": {"name": "ocd_small"}, "corner": {"name": "tt"}, "work": pathlib.Path("/nonexistent"),
-            "kind": kind, "pin": pin, "bracket": bracket, "boundary": boundary, "load": 0.3e-12}
+            "kind": kind, "pin": pin, "bracket": bracket, "boundary": boundary, "load": 0.3e-12,
+            "data_slew": 18.6e-12, "clock_slew": 18.6e-12}
 
 
 def fake_runs(jobs):
@@ -440,7 +470,7 @@ def fake_runs(jobs):
 def test_search_rounds_narrow_to_the_boundary_inside_and_beyond_the_span():
     searches = [fake_search("setup", "A", -0.0501e-9, ch.SETUP_RANGE),
                 fake_search("setup", "B", -0.6e-9, ch.SETUP_RANGE),
-                fake_search("hold", "A", 1.9e-9, ch.HOLD_RANGE),
+                fake_search("setup", "C", 1.9e-9, (-0.3e-9, 0.7e-9)),
                 fake_search("pulse_high", "CLK", 0.3e-9, ch.PULSE_RANGE)]
     progress = ch.Progress(0)
     ch.search_rounds(searches, fake_runs, progress)
@@ -452,9 +482,25 @@ def test_search_rounds_narrow_to_the_boundary_inside_and_beyond_the_span():
     assert progress.planned == 3
 
 
+def test_search_rounds_stop_moving_at_an_edge_that_two_decks_read_either_way():
+    # the boundary sits on the first span's low end: the first deck works there, the next fails
+    search = fake_search("setup", "A", 0.0, (0.0, 100e-12))
+    calls = []
+
+    def runs(jobs):
+        calls.append(len(calls))
+        return [[offset >= 0.0 if len(calls) == 1 else offset > 0.0 for offset in job["offsets"]] for job in jobs]
+
+    ch.search_rounds([search], runs, ch.Progress(0))
+    low, high = search["bracket"]
+    assert low <= 0.0 <= high and high - low < 1.2e-12
+    assert search["runs"] == 5
+
+
 def test_search_rounds_fail_past_the_last_move():
-    searches = [fake_search("hold", "A", 2.8e-9, ch.HOLD_RANGE)]
-    with pytest.raises(ch.CharacterisationError, match="hold of A, .*: no boundary between"):
+    searches = [fake_search("setup", "A", 2.8e-9, (-0.3e-9, 0.7e-9))]
+    message = "setup of A at 18.6 ps on it and 18.6 ps on CLK, .*: no boundary"
+    with pytest.raises(ch.CharacterisationError, match=message):
         ch.search_rounds(searches, fake_runs, ch.Progress(0))
     searches = [fake_search("pulse_low", "CLK", -1e-9, ch.PULSE_RANGE)]
     with pytest.raises(ch.CharacterisationError, match="works already"):
@@ -465,7 +511,7 @@ def test_carry_arcs_name_their_side_state(tmp_path):
     cell = ch.load_cell("ocd_modl4_1")
     slews, loads = ch.read_kit_indices()
     path = tmp_path / "ocdom_tt.lib"
-    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads)
+    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads, ch.read_constraint_indices())
     group = liberty.read(path).one("cell", "ocd_modl4_1")
     rise = liberty.arc(group, "G3", "CLK", "rising_edge")
     assert rise.attributes["when"] == "CI&!GEN1&!GEN2&!GEN3&!GEN4&PROP1&PROP2&PROP3&PROP4"
@@ -493,7 +539,8 @@ def test_error_names_cell_corner_arc_and_run_folder(tmp_path):
 def test_search_error_names_its_run(tmp_path):
     search = fake_search("setup", "A", 2e-9, (0.0, 0.3e-9))
     search["work"] = tmp_path
-    message = r"ocd_small at tt, setup of A, run folder .*tt_ocd_small_setup_A_2: no boundary"
+    message = (r"ocd_small at tt, setup of A at 18.6 ps on it and 18.6 ps on CLK, "
+               r"run folder .*tt_ocd_small_setup_A_2: no boundary")
     with pytest.raises(ch.CharacterisationError, match=message):
         ch.search_rounds([search], fake_runs, ch.Progress(0))
 
@@ -562,14 +609,19 @@ def sequence_search(boundaries):
     return search
 
 
+def level_at(boundary, offset):
+    """Output level as a share of VDD: 10 % at the boundary, 1 % of VDD more for each 0.1 ps below it."""
+    return 0.1 + (boundary - offset) * 1e11
+
+
 def sequence_runs(jobs):
-    """Each sequence works from its own boundary up, and a check ranks a failing sequence by
-    how far its boundary lies above the width; a search works where all its sequences do."""
+    """Each sequence works from its own boundary up, and a check gives its output level; a
+    search works where all its sequences do."""
     answers = []
     for job in jobs:
         if job["kind"] == "pulse_check":
             width = job["offsets"][0]
-            answers.append([(width >= job["boundaries"][number], job["boundaries"][number] - width)
+            answers.append([(width >= job["boundaries"][number], level_at(job["boundaries"][number], width))
                             for number in job["sequences"]])
         else:
             answers.append([all(offset >= job["boundaries"][number] for number in job["sequences"])
@@ -583,7 +635,7 @@ def test_low_pulse_takes_the_worst_sequence_in_any_order(boundaries):
     search = sequence_search(boundaries)
     progress = ch.Progress(0)
     ch.search_rounds([search], sequence_runs, progress)
-    ch.widen_low_pulses([search], sequence_runs, progress)
+    ch.widen([search], sequence_runs, progress)
     low, high = search["bracket"]
     assert low < max(boundaries) <= high and high - low < 1.5e-12
 
@@ -608,24 +660,43 @@ def test_fine_rounds_find_a_boundary_that_the_coarse_step_moved(shift):
 def test_low_pulse_adds_the_worst_failing_sequences_first():
     search = sequence_search([90e-12, 100e-12, 130e-12, 110e-12])
     ch.search_rounds([search], sequence_runs, ch.Progress(0))
-    ch.widen_low_pulses([search], sequence_runs, ch.Progress(0))
+    ch.widen([search], sequence_runs, ch.Progress(0))
     assert search["sequences"] == [0, 2, 3]
 
 
-def test_low_pulse_fails_when_sequences_keep_failing():
-    search = sequence_search([90e-12, 140e-12])
+@pytest.mark.parametrize("noise, added", [(0.0099, False), (0.0101, True)])
+def test_check_adds_only_members_that_fare_worse_than_the_searched_ones(noise, added):
+    # In the check deck the searched sequence reads the pass level itself, and the second one
+    # that level and some noise.
+    search = sequence_search([100e-12, 100e-12])
 
-    def flaky(jobs):
-        # the check never passes the second sequence, whatever the search found
+    def noisy(jobs):
         answers = sequence_runs(jobs)
         for job, answer in zip(jobs, answers):
             if job["kind"] == "pulse_check":
-                answer[:] = [(good and number != 1, level) for number, (good, level) in zip(job["sequences"], answer)]
+                answer[:] = [(False, 0.1) if number == 0 else (False, 0.1 + noise) for number in job["sequences"]]
+        return answers
+
+    ch.search_rounds([search], noisy, ch.Progress(0))
+    ch.widen([search], noisy, ch.Progress(0))
+    assert search["sequences"] == ([0, 1] if added else [0])
+
+
+def test_low_pulse_fails_when_sequences_keep_faring_worse():
+    # every sequence not yet searched reads worse than the searched ones in each check
+    search = sequence_search([90e-12] * 12)
+
+    def flaky(jobs):
+        answers = sequence_runs(jobs)
+        for job, answer in zip(jobs, answers):
+            if job["kind"] == "pulse_check":
+                answer[:] = [(False, 0.1 if number in search["sequences"] else 0.5) for number in job["sequences"]]
         return answers
 
     ch.search_rounds([search], flaky, ch.Progress(0))
-    with pytest.raises(ch.CharacterisationError, match="still fail after 4 searches"):
-        ch.widen_low_pulses([search], flaky, ch.Progress(0))
+    with pytest.raises(ch.CharacterisationError, match="still fare worse after 4 searches"):
+        ch.widen([search], flaky, ch.Progress(0))
+    assert len(search["sequences"]) == 1 + 4 * ch.SEQUENCE_ADDED
 
 
 def test_fine_window_places_a_corner_every_step():
@@ -634,13 +705,37 @@ def test_fine_window_places_a_corner_every_step():
     copies = [({"CLK": [(0, 0)], "A": [(0, 0)]}, 1e-15)]
     plain = ch.deck_text("plain", cell, corner, netlist, copies, 1e-9, ["v(z0)"])
     assert "Vfine" not in plain
-    text = ch.deck_text("fine", cell, corner, netlist, copies, 1e-9, ["v(z0)"], fine=[(0.2e-9, 0.3e-9)])
+    text = ch.deck_text("fine", cell, corner, netlist, copies, 1e-9, ["v(z0)"],
+                        fine=[(0.2e-9, 0.3e-9, ch.FINE_STEP)])
     source = text[text.index("Vfine"):text.index("Rfine")].replace("\n+", " ")
     numbers = [float(value) for value in source[source.index("PWL(") + 4:source.index(")")].split()]
     times = numbers[0::2]
     assert times[0] == 0 and times[1] == pytest.approx(0.2e-9) and times[-1] == pytest.approx(0.3e-9)
     steps = [right - left for left, right in zip(times[1:], times[2:])]
     assert max(steps) <= ch.FINE_STEP * (1 + 1e-6) and len(steps) == 50
+
+
+def test_fine_windows_that_overlap_keep_their_corners_rising():
+    cell, corner = ch.load_cell("ocd_dbuf_1"), ch.read_corners()["tt"]
+    netlist = ROOT / "build" / "extracted" / "ocd_dbuf_1.spice"
+    copies = [({"CLK": [(0, 0)], "A": [(0, 0)]}, 1e-15)]
+    fine = [(0.25e-9, 0.4e-9, 3e-12), (0.2e-9, 0.3e-9, 3e-12)]
+    text = ch.deck_text("fine", cell, corner, netlist, copies, 1e-9, ["v(z0)"], fine=fine)
+    source = text[text.index("Vfine"):text.index("Rfine")].replace("\n+", " ")
+    times = [float(value) for value in source[source.index("PWL(") + 4:source.index(")")].split()][0::2]
+    assert all(right > left for left, right in zip(times, times[1:]))
+    assert times[1] == pytest.approx(0.2e-9) and times[-1] == pytest.approx(0.4e-9)
+    assert max(right - left for left, right in zip(times[1:], times[2:])) <= 3e-12 * (1 + 1e-6)
+
+
+@pytest.mark.parametrize("slew, long, count", [(18.6e-12, False, 1), (640.8e-12, False, 1), (1263e-12, False, 0),
+                                               (18.6e-12, True, 0)])
+def test_light_table_decks_take_the_fine_step_up_to_640_ps(slew, long, count):
+    windows = ch.edge_windows({"slew": slew, "long": long}, (1e-9,))
+    assert len(windows) == count
+    for start, stop, step in windows:
+        assert start == pytest.approx(1e-9 + spice.ramp_time(slew) / 4)
+        assert stop == pytest.approx(1e-9 + spice.ramp_time(slew) + ch.TABLE_TAIL) and step == ch.TABLE_STEP
 
 
 def low_pulse_width(fine_step, work, monkeypatch):
@@ -657,7 +752,7 @@ def low_pulse_width(fine_step, work, monkeypatch):
         return [ch.run_job(job)[0] for job in jobs]
 
     ch.search_rounds([search], run_all, ch.Progress(0))
-    ch.widen_low_pulses([search], run_all, ch.Progress(0))
+    ch.widen([search], run_all, ch.Progress(0))
     return search["bracket"][1]
 
 
@@ -666,6 +761,141 @@ def test_halving_the_fine_step_leaves_the_low_pulse(tmp_path, monkeypatch):
     width = low_pulse_width(ch.FINE_STEP, tmp_path / "step", monkeypatch)
     halved = low_pulse_width(ch.FINE_STEP / 2, tmp_path / "half", monkeypatch)
     assert halved == width
+
+
+# setup tables
+
+KIT_TEMPLATE = """  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+"""
+
+
+def test_constraint_indices_come_from_the_kit():
+    data, clock = ch.read_constraint_indices()
+    assert data == clock == pytest.approx([18.6e-12, 516.36e-12, 1263e-12, 2507.4e-12])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("CONSTRAINT_4x4", "CONSTRAINT_3x3", "no template"),
+    ("variable_1 : constrained_pin_transition", "variable_1 : related_pin_transition", "variables"),
+    ('index_1 ("0.0186, 0.51636, 1.263, 2.5074");', "", "no index_1"),
+    ('index_2 ("0.0186, 0.51636, 1.263, 2.5074");', 'index_2 ("0.0186, 0.51636, 1.263");', "four rising"),
+    ('index_1 ("0.0186, 0.51636, 1.263, 2.5074");', 'index_1 ("0.0186, 1.263, 0.51636, 2.5074");', "four rising"),
+    ('index_1 ("0.0186, 0.51636, 1.263, 2.5074");', 'index_1 ("0.0186, fast, 1.263, 2.5074");', "numbers"),
+])
+def test_garbled_constraint_template_fails(tmp_path, old, new, message):
+    path = tmp_path / "kit.lib"
+    assert old in KIT_TEMPLATE
+    path.write_text(KIT_TEMPLATE.replace(old, new))
+    with pytest.raises(ch.CharacterisationError, match=message):
+        ch.read_constraint_indices(path)
+
+
+def test_setup_span_reaches_below_the_first_point_by_half_the_extra_ramps():
+    assert ch.setup_search(18.6e-12, 18.6e-12)["bracket"] == ch.SETUP_RANGE
+    first = (-50e-12, 18.6e-12, 18.6e-12)
+    slow_data = ch.setup_search(2507.4e-12, 18.6e-12, first)["bracket"]
+    slow_clock = ch.setup_search(18.6e-12, 2507.4e-12, first)["bracket"]
+    assert slow_data == pytest.approx(slow_clock)
+    assert slow_data == pytest.approx((-50e-12 - (4179e-12 - 31e-12) / 4 - 50e-12, 0.0), abs=1e-13)
+
+
+@pytest.mark.parametrize("bracket, done", [
+    ((-1.0e-9, -0.9751e-9), True), ((-1.0e-9, -0.9749e-9), False),
+    ((-10.0e-12, -8.85e-12), True), ((-10.0e-12, -8.80e-12), False),
+])
+def test_setup_search_stops_within_its_share_or_the_last_step(bracket, done):
+    search = {"relative": ch.SETUP_RELATIVE, "round": 2, "bracket": bracket}
+    assert ch.settled(search) is done
+    assert not ch.settled({**search, "round": 1})
+    assert not ch.settled({"round": 3, "bracket": bracket})
+
+
+def setup_search_of(states, boundaries):
+    search = fake_search("setup", "A", None, (-0.531e-9, 0.5e-9))
+    search.update(states=[states[0]], all_states=states, boundaries=boundaries, data_slew=18.6e-12,
+                  clock_slew=18.6e-12, relative=ch.SETUP_RELATIVE, rounds=ch.SETUP_ROUNDS, name="A_0_0")
+    return search
+
+
+def setup_fake_runs(jobs):
+    """Each side state works from its own boundary up, and a check ranks a failing state by
+    how far its boundary lies above the offset."""
+    answers = []
+    for job in jobs:
+        limits = [job["boundaries"][state] for state in job["states"]]
+        if job["kind"] == "setup_check":
+            answers.append([(job["offsets"][0] >= limit, level_at(limit, job["offsets"][0])) for limit in limits])
+        else:
+            answers.append([all(offset >= limit for limit in limits) for offset in job["offsets"]])
+    return answers
+
+
+@pytest.mark.parametrize("boundaries", [{"s0": -69e-12, "s1": -58e-12, "s2": -64e-12},
+                                        {"s0": -58e-12, "s1": -69e-12, "s2": -64e-12}])
+def test_setup_takes_the_worst_side_state_in_either_order(boundaries):
+    search = setup_search_of(list(boundaries), boundaries)
+    ch.search_rounds([search], setup_fake_runs, ch.Progress(0))
+    ch.widen([search], setup_fake_runs, ch.Progress(0))
+    low, high = search["bracket"]
+    assert low < -58e-12 <= high and high - low < 1.2e-12
+    assert max(boundaries, key=boundaries.get) in search["states"]
+
+
+def setup_table(step, work, monkeypatch):
+    """Every point of the setup table of A of ocd_dbuf_1 at tt with this time step, searched
+    as the characteriser does: the first point, then the rest from it."""
+    monkeypatch.setattr(ch, "STEP", step)
+    cell, corner = ch.load_cell("ocd_dbuf_1"), ch.read_corners()["tt"]
+    data_slews, clock_slews = ch.read_constraint_indices()
+    base = {"cell": cell, "corner": corner, "netlist": str(ROOT / "build" / "extracted" / "ocd_dbuf_1.spice"),
+            "work": work, "kind": "setup", "pin": "A", "load": 1e-15, "states": [{}]}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=4) as pool:
+        def run_all(jobs):
+            return [future.result()[0] for future in [pool.submit(ch.run_job, job) for job in jobs]]
+
+        first = {**base, "name": "A_0_0", **ch.setup_search(data_slews[0], clock_slews[0])}
+        ch.search_rounds([first], run_all, ch.Progress(0))
+        start = (first["bracket"][1], data_slews[0], clock_slews[0])
+        rest = [{**base, "name": f"A_{row}_{column}", **ch.setup_search(data_slew, clock_slew, start)}
+                for row, data_slew in enumerate(data_slews) for column, clock_slew in enumerate(clock_slews)
+                if (row, column) != (0, 0)]
+        ch.search_rounds(rest, run_all, ch.Progress(0))
+    return [search["bracket"][1] for search in [first] + rest]
+
+
+def test_halving_the_step_moves_no_setup_beyond_the_rule(tmp_path, monkeypatch):
+    # signoff's rule for tables: 5 % or 2 ps, whichever is larger
+    table = setup_table(ch.STEP, tmp_path / "step", monkeypatch)
+    halved = setup_table(ch.STEP / 2, tmp_path / "half", monkeypatch)
+    for value, other in zip(table, halved):
+        assert abs(value - other) <= max(0.05 * abs(other), 2e-12), (value, other)
+
+
+def light_rows(step, work, monkeypatch):
+    """Delays and transitions of ocd_dbuf_1's light A to Z decks at tt up to 640.8 ps."""
+    monkeypatch.setattr(ch, "TABLE_STEP", step)
+    cell, corner = ch.load_cell("ocd_dbuf_1"), ch.read_corners()["tt"]
+    slews, loads = ch.read_kit_indices()
+    rows = []
+    for index, slew in enumerate(slews[:5]):
+        job = {"kind": "input", "cell": cell, "corner": corner, "work": work, "slew": slew, "pin": "A",
+               "clock_slew": slews[0], "state": {}, "loads": [loads[member] for member in ch.LOAD_GROUPS[0]],
+               "long": False, "tag": (index,), "netlist": str(ROOT / "build" / "extracted" / "ocd_dbuf_1.spice")}
+        rows += [(row["rise_delay"], row["rise_slew"]) for row in ch.run_job(job)[0]["Z"]]
+    return rows
+
+
+def test_halving_the_table_step_moves_no_light_delay_or_transition_beyond_the_rule(tmp_path, monkeypatch):
+    rows = light_rows(ch.TABLE_STEP, tmp_path / "step", monkeypatch)
+    halved = light_rows(ch.TABLE_STEP / 2, tmp_path / "half", monkeypatch)
+    for row, other in zip(rows, halved):
+        for value, reference in zip(row, other):
+            assert abs(value - reference) <= max(0.05 * reference, 2e-12), (row, other)
 
 
 # run costs

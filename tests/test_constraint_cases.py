@@ -197,8 +197,6 @@ def steps_agree(one, other):
 
 
 # the Liberty against the decks
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="tests/misses.md: hold of ocd_dand2_1 at 96.6 ps")
 def test_hold_at_slow_edges():
     check_connections(HOLD_DECK, extracted(HOLD_CELL), HOLD_CELL, HOLD_NETS)
     kind, value = liberty_hold(TYPICAL)
@@ -207,8 +205,6 @@ def test_hold_at_slow_edges():
         f"{kind} = {value} ns: Z ends the evaluation at {figures['z_end']:.3f} of VDD"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="tests/misses.md: setup of GEN2 in ocd_modl4_1 at ss")
 def test_carry_setup_in_worst_side_state():
     check_connections(SETUP_DECK, extracted(SETUP_CELL), SETUP_CELL, SETUP_NETS)
     value = liberty_setup(SLOW)
@@ -217,8 +213,6 @@ def test_carry_setup_in_worst_side_state():
         f"setup_rising = {value} ns: G2 to G4 reach {highest_output(figures):.3f} of VDD"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="tests/misses.md: rise_transition of ocd_dbuf_1 from A")
 def test_transition_matches_liberty():
     check_connections(TRANSITION_DECK, extracted(TRANSITION_CELL), TRANSITION_CELL, TRANSITION_NETS)
     liberty = liberty_transition(TYPICAL)

@@ -49,7 +49,20 @@ def energy(cell, related, kind):
 def constraint(cell, pin, kind):
     groups = [group for group in cell.one("pin", pin).find("timing") if group.attributes["timing_type"] == kind]
     assert len(groups) == 1, (pin, kind)
-    return liberty.values(groups[0].one("fall_constraint"))[0][0]
+    return liberty.values(groups[0].one("fall_constraint"))
+
+
+def setup_at_row_slew(library, cell, pin):
+    """The setup table read by hand at the row's slew on the pin and on CLK, between the
+    first two index points of the table, where 96.6 ps lies."""
+    rows = constraint(cell, pin, "setup_rising")
+    index = [float(value) for value in library.one("lu_table_template", "constraint_4x4").attributes["index_1"][0]
+             .split(",")]
+    slew = float(library.one("lu_table_template", "delay_7x7").attributes["index_1"][0].split(",")[SLEW])
+    share = (slew - index[0]) / (index[1] - index[0])
+    near = rows[0][0] + (rows[0][1] - rows[0][0]) * share
+    far = rows[1][0] + (rows[1][1] - rows[1][0]) * share
+    return near + (far - near) * share
 
 
 def agrees(printed, expected):
@@ -161,8 +174,10 @@ def test_dand2_page_agrees_with_the_liberty(libraries):
             assert agrees(pins[pin][f"Capacitance {corner} (fF)"], capacitance), (corner, pin)
             assert agrees(pins[pin][f"Energy {corner} (fJ)"], energy(cell, pin, "rise_power") * 1000), (corner, pin)
         for pin in ("A", "B"):
-            for kind, label in (("setup_rising", "Setup"), ("hold_rising", "Hold")):
-                assert agrees(pins[pin][f"{label} {corner} (ps)"], constraint(cell, pin, kind) * 1000), (corner, pin)
+            setup = setup_at_row_slew(libraries[corner], cell, pin) * 1000
+            assert agrees(pins[pin][f"Setup {corner} (ps)"], setup), (corner, pin)
+            assert constraint(cell, pin, "hold_falling") == [[0.0]], (corner, pin)
+    assert "must stay high until CLK falls, a hold of 0 ps to the falling edge" in text
 
     # pulse widths and precharge energy in the text
     pulses = re.search(r"Minimum CLK high (\d+) ps \(tt\) and (\d+) ps \(ss\), "

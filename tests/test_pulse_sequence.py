@@ -1,4 +1,4 @@
-# The low CLK pulse of ocd_dor4_1 at tt after a true evaluation with every input high
+# The CLK pulse widths of the Liberty against the worst sequences and slower CLK edges
 
 import sys
 from pathlib import Path
@@ -16,6 +16,8 @@ import second_pulse  # noqa: E402
 from second_simulation import SimulationError, run_deck  # noqa: E402
 
 DECK = second_pulse.SECOND / "pulse_sequence.sp"
+SLOW_DECK = second_pulse.SECOND / "pulse_high_slow.sp"
+SLOW_CELL = "ocd_dand2_1"
 
 
 def run(width, netlist=NETLIST):
@@ -56,3 +58,19 @@ def test_missing_figure_fails(missing):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="signoff extract"):
         run(0.1, tmp_path / f"{CELL}.spice")
+
+
+# The Liberty's high width is taken with 18.6 ps edges. With 96.6 ps edges the same width
+# between CLK's 50 % crossings is a pulse that does not reach VDD, and A and B high must
+# still lift Z past 90 % of VDD.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="tests/misses.md: min_pulse_width_high at 96.6 ps")
+def test_liberty_high_width_holds_at_slower_clk_edges():
+    width = second_liberty.min_pulse_width(LIBERTY, SLOW_CELL, "CLK", "high")
+    figures = run_deck(SLOW_DECK, REPO / "build" / "extracted" / f"{SLOW_CELL}.spice", {"width": width})
+    assert second_pulse.high_works(figures, width, SLOW_DECK.name), \
+        f"min_pulse_width_high = {width} ns: Z reaches {figures['z_peak']:.3f} of VDD"
+
+
+def test_slow_high_deck_works_with_a_long_pulse():
+    figures = run_deck(SLOW_DECK, REPO / "build" / "extracted" / f"{SLOW_CELL}.spice", {"width": 0.3})
+    assert second_pulse.high_works(figures, 0.3, SLOW_DECK.name)

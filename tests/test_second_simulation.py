@@ -1,4 +1,4 @@
-# Second simulation of the setup, hold and energy of ocd_dbuf_1 against lib/ocdom_tt.lib
+# Second simulation of the setup and energy of ocd_dbuf_1 against lib/ocdom_tt.lib
 
 import functools
 import os
@@ -33,11 +33,8 @@ def energy_agrees(liberty, simulated):
 
 
 def liberty_setup(path):
-    return second_liberty.constraint(path, CELL, "A", "CLK", "setup_rising")
-
-
-def liberty_hold(path):
-    return second_liberty.constraint(path, CELL, "A", "CLK", "hold_rising")
+    # the table's first point, 18.6 ps on A and on CLK, where the deck's edges are
+    return second_liberty.constraint_at(path, CELL, "A", "CLK", "setup_rising", SLEW, SLEW)
 
 
 def liberty_energy(path):
@@ -57,13 +54,6 @@ def test_setup_matches_liberty():
     liberty = liberty_setup(LIBERTY)
     assert constraint_agrees(liberty, simulated["setup"]), \
         f"setup: liberty {liberty} ns, simulated {simulated['setup']:.5f} ns"
-
-
-def test_hold_matches_liberty():
-    simulated = simulation()
-    liberty = liberty_hold(LIBERTY)
-    assert constraint_agrees(liberty, simulated["hold"]), \
-        f"hold: liberty {liberty} ns, simulated {simulated['hold']:.5f} ns"
 
 
 def test_heavy_energy_matches_liberty():
@@ -106,23 +96,19 @@ def test_energy_tolerance_limits():
 
 def test_factor_of_two_fails():
     simulated = simulation()
-    for name in ("setup", "hold"):
-        value = simulated[name]
-        assert constraint_agrees(value, value)
-        assert not constraint_agrees(2 * value, value), name
-        assert not constraint_agrees(value / 2, value), name
+    value = simulated["setup"]
+    assert constraint_agrees(value, value)
+    assert not constraint_agrees(2 * value, value)
+    assert not constraint_agrees(value / 2, value)
     energy = simulated["rise_energy"]
     assert not energy_agrees(2 * energy, energy)
     assert not energy_agrees(energy / 2, energy)
 
 
-def test_swapped_setup_and_hold_fail():
-    simulated = simulation()
-    setup, hold = simulated["setup"], simulated["hold"]
-    assert abs(setup - hold) > max(0.15 * abs(hold), 0.15 * abs(setup), 0.005), \
-        f"setup {setup} and hold {hold} are too close for a swap to show"
-    assert not constraint_agrees(setup, hold)
-    assert not constraint_agrees(hold, setup)
+def test_setup_of_the_other_sense_fails():
+    # a setup with its sign turned, as when data and CLK are swapped in the offset
+    setup = simulation()["setup"]
+    assert not constraint_agrees(-setup, setup)
 
 
 # search and pass criteria
@@ -141,8 +127,8 @@ def test_search_rejects_a_range_without_a_change(passes):
 def test_pass_criteria_limits():
     assert second_simulation.setup_works(0.0999)
     assert not second_simulation.setup_works(0.1001)
-    assert second_simulation.hold_works(0.9001)
-    assert not second_simulation.hold_works(0.8999)
+    assert second_simulation.rose(0.9001)
+    assert not second_simulation.rose(0.8999)
 
 
 # missing tool, netlist or figure
@@ -156,7 +142,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(second_simulation.SimulationError, match="not on PATH"):
-        second_simulation.hold(second_simulation.NETLIST)
+        second_simulation.setup(second_simulation.NETLIST)
 
 
 def test_failing_deck_fails(tmp_path):
@@ -175,7 +161,6 @@ def test_deck_without_parameter_fails():
 # liberty reader
 def test_reader_reads_case():
     assert liberty_setup(CASE) == -0.048
-    assert liberty_hold(CASE) == 0.063
     assert liberty_energy(CASE) == 0.005
     assert second_liberty.energy(CASE, CELL, "Z", "CLK", 0.0966, 0.039) == 0.0071
     assert second_liberty.energy(CASE, CELL, "Z", "CLK", SLEW, LOAD, "fall_power") == 0.002
@@ -189,7 +174,6 @@ def test_reader_follows_timing_type(tmp_path):
     path = tmp_path / "swapped.lib"
     path.write_text(swapped)
     assert liberty_setup(path) == 0.063
-    assert liberty_hold(path) == -0.048
 
 
 def test_reader_reads_kit_liberty():
@@ -199,7 +183,7 @@ def test_reader_reads_kit_liberty():
 
 
 def test_missing_liberty_fails(tmp_path):
-    for reading in (liberty_setup, liberty_hold, liberty_energy):
+    for reading in (liberty_setup, liberty_energy):
         with pytest.raises(FileNotFoundError):
             reading(tmp_path / "ocdom_tt.lib")
 
@@ -212,12 +196,10 @@ SETUP_GROUP = 'setup_rising;\n        fall_constraint (scalar) {\n          valu
     ("pin (A)", "pin (B)", liberty_setup),
     ("pin (Z)", "pin (Y)", liberty_energy),
     ("timing_type : setup_rising", "timing_type : setup_falling", liberty_setup),
-    ("timing_type : hold_rising", "timing_type : hold_falling", liberty_hold),
     (SETUP_GROUP, SETUP_GROUP.replace("fall_", "rise_"), liberty_setup),
     ('related_pin : "CLK";\n        rise', 'related_pin : "A";\n        rise', liberty_energy),
     ('"-0.0480"', '"-0.04x80"', liberty_setup),
-    ('"0.0630"', '""', liberty_hold),
-    ('"0.0630"', '"0.0630, 0.0640"', liberty_hold),
+    ('"-0.0480"', '""', liberty_setup),
     ('"0.0050, 0.0060', '"0.0050, 0.00.60', liberty_energy),
     ('"0.0050, 0.0060, ', '"0.0060, ', liberty_energy),
     ('index_2 ("0.001, ', 'index_2 ("0.002, ', liberty_energy),

@@ -19,11 +19,13 @@ module ocd_dand2_1 (Z, CLK, A, B);
 	// Timing
 
 	specify
-		(CLK => Z) = (0.149, 0.331);
+		(CLK => Z) = (0.148, 0.331);
 		(A => Z) = (0.141, 0.141);
 		(B => Z) = (0.146, 0.146);
-		$setuphold(posedge CLK, negedge A, -0.0509259, 0.0622685);
-		$setuphold(posedge CLK, negedge B, -0.0462963, 0.0553241);
+		$setup(negedge A, posedge CLK, -0.0921);
+		$hold(negedge CLK, negedge A, 0);
+		$setup(negedge B, posedge CLK, -0.0851);
+		$hold(negedge CLK, negedge B, 0);
 		$width(posedge CLK, 0.0636574);
 		$width(negedge CLK, 0.101296);
 	endspecify

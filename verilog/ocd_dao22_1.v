@@ -26,12 +26,16 @@ module ocd_dao22_1 (Z, CLK, A1, A2, B1, B2);
 		(A2 => Z) = (0.162, 0.162);
 		(B1 => Z) = (0.158, 0.158);
 		(B2 => Z) = (0.162, 0.162);
-		$setuphold(posedge CLK, negedge A1, -0.0578704, 0.0726852);
-		$setuphold(posedge CLK, negedge A2, -0.0520833, 0.0668981);
-		$setuphold(posedge CLK, negedge B1, -0.0578704, 0.0726852);
-		$setuphold(posedge CLK, negedge B2, -0.0532407, 0.0668981);
+		$setup(negedge A1, posedge CLK, -0.0995);
+		$hold(negedge CLK, negedge A1, 0);
+		$setup(negedge A2, posedge CLK, -0.0920);
+		$hold(negedge CLK, negedge A2, 0);
+		$setup(negedge B1, posedge CLK, -0.0996);
+		$hold(negedge CLK, negedge B1, 0);
+		$setup(negedge B2, posedge CLK, -0.0931);
+		$hold(negedge CLK, negedge B2, 0);
 		$width(posedge CLK, 0.0752315);
-		$width(negedge CLK, 0.127963);
+		$width(negedge CLK, 0.127407);
 	endspecify
 
 endmodule

@@ -20,7 +20,8 @@ module ocd_dbuf_1 (Z, CLK, A);
 	specify
 		(CLK => Z) = (0.125, 0.311);
 		(A => Z) = (0.123, 0.123);
-		$setuphold(posedge CLK, negedge A, -0.037037, 0.04375);
+		$setup(negedge A, posedge CLK, -0.0739);
+		$hold(negedge CLK, negedge A, 0);
 		$width(posedge CLK, 0.0451389);
 		$width(negedge CLK, 0.0898148);
 	endspecify

@@ -26,12 +26,16 @@ module ocd_dor4_1 (Z, CLK, A, B, C, D);
 		(B => Z) = (0.196, 0.196);
 		(C => Z) = (0.196, 0.196);
 		(D => Z) = (0.196, 0.196);
-		$setuphold(posedge CLK, negedge A, -0.0578704, 0.069213);
-		$setuphold(posedge CLK, negedge B, -0.0590278, 0.069213);
-		$setuphold(posedge CLK, negedge C, -0.0578704, 0.069213);
-		$setuphold(posedge CLK, negedge D, -0.0590278, 0.069213);
+		$setup(negedge A, posedge CLK, -0.1117);
+		$hold(negedge CLK, negedge A, 0);
+		$setup(negedge B, posedge CLK, -0.1128);
+		$hold(negedge CLK, negedge B, 0);
+		$setup(negedge C, posedge CLK, -0.1117);
+		$hold(negedge CLK, negedge C, 0);
+		$setup(negedge D, posedge CLK, -0.1128);
+		$hold(negedge CLK, negedge D, 0);
 		$width(posedge CLK, 0.0763889);
-		$width(negedge CLK, 0.111296);
+		$width(negedge CLK, 0.110741);
 	endspecify
 
 endmodule

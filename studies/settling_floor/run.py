@@ -76,7 +76,7 @@ def high_pins(state):
 def cases():
     """Every deck of the study as (job, deck, windows that it reads).
 
-    A job is one table or side-state deck, or one search (setup, hold and the pulse widths),
+    A job is one table or side-state deck, or one search (setup and the pulse widths),
     built as characterise() builds it, without the windows.
     """
     corner = ch.read_corners()[CORNER]
@@ -120,13 +120,11 @@ def cases():
     result.append(({**side, "pin": None, "states": clock_states, "tag": ("clock",)}, "states", {"state"}))
     result.append(({**side, "pin": "PROP4", "states": prop_states, "tag": ("PROP4",)}, "states", {"state"}))
 
-    # setup and hold on the outputs the characteriser judges, and the two CLK pulse widths
+    # setup at the table's first point, and the two CLK pulse widths
     for pin in ("PROP4", "CI"):
-        others = state(carry, chain, pin)
-        for kind, span in (("setup", ch.SETUP_RANGE), ("hold", ch.HOLD_RANGE)):
-            result.append(({**base(carry), "kind": kind, "pin": pin, "slew": slews[0], "load": loads[0],
-                            "state": others, "outputs": ch.switched_outputs(carry, pin, others),
-                            "bracket": span}, "searches", {"constraint"}))
+        result.append(({**base(carry), "kind": "setup", "pin": pin, "slew": slews[0], "load": loads[0],
+                        "states": [state(carry, chain, pin)], **ch.setup_search(slews[0], slews[0])},
+                       "searches", {"constraint"}))
     low = state(carry, ())
     result.append(({**base(carry), "kind": "pulse_low", "pin": "CLK", "slew": slews[0], "load": loads[-1],
                     "sequences": [(state(carry, chain), low)], "bracket": ch.PULSE_RANGE},

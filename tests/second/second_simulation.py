@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Second simulation of one setup, one hold and one energy value of ocd_dbuf_1 at tt.
+"""Second simulation of one setup and one energy value of ocd_dbuf_1 at tt.
 
 Each deck in this folder holds a single copy of the cell and is run by ngspice in its
-own temporary folder. The setup and hold are found by bisection over the offset of A's
-fall from the CLK rise for a fixed number of steps, and the energy comes from the
-deck's own INTEG measure of the supply current.
+own temporary folder. The setup is found by bisection over the offset of A's fall from
+the CLK rise for a fixed number of steps, and the energy comes from the deck's own INTEG
+measure of the supply current.
 """
 
 import os
@@ -29,7 +29,7 @@ STEPS = 12
 
 # pass criteria, as fractions of VDD
 SETUP_Z_LIMIT = 0.1
-HOLD_Z_LIMIT = 0.9
+RISE_Z_LIMIT = 0.9
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -126,8 +126,8 @@ def setup_works(z_peak):
     return z_peak < SETUP_Z_LIMIT
 
 
-def hold_works(z_end):
-    return z_end > HOLD_Z_LIMIT
+def rose(z_end):
+    return z_end > RISE_Z_LIMIT
 
 
 # measurements
@@ -141,21 +141,11 @@ def setup(netlist=NETLIST):
     return least_passing(passes, OFFSET_LOW, OFFSET_HIGH, STEPS)
 
 
-def hold(netlist=NETLIST):
-    deck = SECOND / "hold.sp"
-
-    def passes(offset):
-        figures = run_deck(deck, netlist, {"hold": offset})
-        return hold_works(figure(figures, "z_end", deck))
-
-    return least_passing(passes, OFFSET_LOW, OFFSET_HIGH, STEPS)
-
-
 def rise_energy(netlist=NETLIST):
     """Internal energy of the CLK rise with Z rising, in pJ."""
     deck = SECOND / "energy.sp"
     figures = run_deck(deck, netlist)
-    if not hold_works(figure(figures, "z_end", deck)):
+    if not rose(figure(figures, "z_end", deck)):
         raise SimulationError(f"Z did not rise in {deck}")
     return figure(figures, "rise_energy", deck) * 1e12
 
@@ -164,16 +154,16 @@ def heavy_rise_energy(netlist=REPO / "build" / "extracted" / "ocd_dor4_1.spice")
     """Internal energy of ocd_dor4_1's CLK rise into 300 fF at ss after 29 ns, in pJ."""
     deck = SECOND / "energy_heavy.sp"
     figures = run_deck(deck, netlist)
-    if not hold_works(figure(figures, "z_end", deck)):
+    if not rose(figure(figures, "z_end", deck)):
         raise SimulationError(f"Z did not rise in {deck}")
     return figure(figures, "rise_energy", deck) * 1e12
 
 
 def simulate(netlist=NETLIST):
-    """Setup and hold in ns and rise energy in pJ, the three run side by side."""
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    """Setup in ns and rise energy in pJ, the two run side by side."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(function, netlist)
-                for name, function in (("setup", setup), ("hold", hold),
+                for name, function in (("setup", setup),
                                        ("rise_energy", rise_energy))}
         return {name: job.result() for name, job in jobs.items()}
 
@@ -181,5 +171,4 @@ def simulate(netlist=NETLIST):
 if __name__ == "__main__":
     values = simulate(Path(sys.argv[1]) if len(sys.argv) > 1 else NETLIST)
     print(f"setup_ns = {values['setup']:.5f}")
-    print(f"hold_ns = {values['hold']:.5f}")
     print(f"rise_energy_pj = {values['rise_energy']:.6g}")

@@ -78,7 +78,7 @@ ocd_dand2_1 two sites wider than sg13g2_and2_1, so both miss their stretch area 
 (`tests/misses.md`).
 
 Each cell has a one-page datasheet in `doc/datasheets/<cell>.md`: function, layout and
-devices, the phases and input conditions, pins with capacitance, setup, hold and energy,
+devices, the phases and input conditions, pins with capacitance, setup and energy, the hold rule,
 delays at three slews and three loads beside the static equivalent, and the charge-sharing,
 keeper and hold figures, at tt and ss. The pages are written by `make pages` from the committed
 Liberty and the spec figures of the last `signoff run`, and `.ci/run` writes them again

@@ -84,7 +84,7 @@ it, lifted during CTS only, because CTS stops on a dont-touch instance (ODB-0370
 
 The capture is a race on the falling edge. The results start to fall with the precharge arc
 while the registers capture them. At that edge the routed tree brings CLK to the domino CLK
-pins and to the registers within 12 ps of each other at tt (0.344 and 0.332 ns of latency,
+pins and to the registers within 20 ps of each other at tt (0.349 and 0.329 ns of latency,
 u_zero_join against u_zero_reg), so the hold slack of the result registers is the precharge
 delay less the register's hold time, and no inverter tap from the register tree is needed.
 The resizer added 19 hold buffers (sg13g2_dlygate4sd3_1), all on the input ports, none on a
@@ -94,6 +94,9 @@ The clock plan takes a long evaluate phase and the shortest precharge phase that
 works: a 2.0 ns period with CLK high for 1.67 ns (83.5 %). The precharge phase must cover the
 operand registers' clock to Q, the static PROP, the domino inputs' setup to the rising edge
 (an input must have fallen before evaluation starts) and every CLK pin's minimum low pulse.
+A domino input's hold is checked on the falling edge: an input that is high when CLK rises
+must not fall before CLK falls, which the operands, launched by the falling edge, and the
+domino outputs, which fall with the precharge, meet by their clock to Q and precharge delay.
 `block/constraint.sdc` holds the plan, and ports are constrained 0.2 ns against the falling
 edge.
 
@@ -103,12 +106,12 @@ OpenSTA reads the kit's Liberty and ours together at each corner (`ocdom/timing.
 routed block is timed with propagated clocks and the parasitics that OpenROAD's extraction
 wrote (6_final.spef, one RC corner at both process corners), the structural netlist with
 ideal clocks. Every figure below is from `make block` and `python3 -m ocdom.timing` at
-20:37 UTC on 2026-12-21.
+22:02 UTC on 2026-12-21.
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Result registers' hold slack (ns) | Pulse-width violations |
 |---|---|---|---|---|
-| tt, 2.0 ns with 1.67 ns high | 0.145 | 0.093 | 0.249 (u_zero_reg) | 0 |
-| ss, 2.0 ns with 1.67 ns high | 0.028 | 0.051 | 0.409 (u_zero_reg) | 0 |
+| tt, 2.0 ns with 1.67 ns high | 0.156 | 0.106 | 0.251 (u_zero_reg) | 0 |
+| ss, 2.0 ns with 1.67 ns high | 0.028 | 0.074 | 0.413 (u_zero_reg) | 0 |
 
 The shortest period comes from two searches of ten halvings each between 0 and 4 ns (3.9 ps
 resolution): the shortest high phase with a 4 ns low phase, then the shortest low phase with
@@ -116,9 +119,9 @@ that high phase. A period at a 50 % duty cycle is searched the same way.
 
 | Netlist | Corner | Shortest high (ns) | Shortest low (ns) | Shortest period (ns) | Duty | Shortest period at 50 % (ns) |
 |---|---|---|---|---|---|---|
-| routed | tt | 0.984 | 0.188 | 1.172 | 84.0 % | 1.969 |
-| routed | ss | 1.645 | 0.301 | 1.945 | 84.5 % | 3.289 |
-| structural, ideal clocks | tt | 0.828 | 0.566 | 1.395 | 59.4 % | 1.656 |
+| routed | tt | 0.984 | 0.176 | 1.160 | 84.8 % | 1.969 |
+| routed | ss | 1.645 | 0.262 | 1.906 | 86.3 % | 3.289 |
+| structural, ideal clocks | tt | 0.832 | 0.566 | 1.398 | 59.5 % | 1.664 |
 | structural, ideal clocks | ss | 1.379 | 0.816 | 2.195 | 62.8 % | 2.758 |
 
 The critical path is the evaluation from CLK through ocd_dbuf_1, ocd_dao22_1 and both
@@ -126,12 +129,12 @@ ocd_modl4_1 to the register of G8. At ss with the plan's clock it reads, from th
 
 | Pin | Arrival (ns) |
 |---|---|
-| u_ci_buf/CLK (ocd_dbuf_1) | 0.659 |
-| u_ci_buf/Z | 0.757 |
-| u_ci_sel/Z (ocd_dao22_1) | 0.886 |
-| u_carry_0/G4 (ocd_modl4_1) | 1.432 |
-| u_carry_1/G4 (ocd_modl4_1) | 1.939 |
-| u_g_reg_8/D | 1.939 |
+| u_ci_buf/CLK (ocd_dbuf_1) | 0.662 |
+| u_ci_buf/Z | 0.759 |
+| u_ci_sel/Z (ocd_dao22_1) | 0.888 |
+| u_carry_0/G4 (ocd_modl4_1) | 1.431 |
+| u_carry_1/G4 (ocd_modl4_1) | 1.932 |
+| u_g_reg_8/D | 1.932 |
 
 `tests/test_block_path.py` compares this path at tt, from u_ci_buf/CLK to u_carry_1/G4, with
 an ngspice run of the four extracted cells in series, each net loaded with its routed
@@ -140,12 +143,12 @@ gave 772.1 ps and ngspice 794.5 ps (2.9 % slower) in the run of 2026-12-21, and 
 allows 8 %, which a deck with every load doubled (13.5 % slower) exceeds. Wire resistance
 and the skew between the four CLK pins are left out.
 
-At tt the same path has 0.69 ns of slack, and the worst setup path is the precharge of
-u_carry_0's G4 into CI of u_carry_1, which must fall before the next evaluation. In the
+At tt the worst setup path at the plan is an operand register's Q through u_prop_0 into
+PROP1 of u_carry_0, an input that must fall before the next evaluation. In the
 structural netlist the one inverter drives all 28 register clocks, and its slow edge makes
 the registers' minimum pulse width set the low phase, which CTS removes. The evaluation gets
 only the high phase, so at a 50 % duty cycle the block needs 1.97 ns at tt and 3.29 ns at ss,
-and the long high phase of the plan brings that to 1.17 and 1.94 ns.
+and the long high phase of the plan brings that to 1.16 and 1.91 ns.
 
 ## Size and routing
 

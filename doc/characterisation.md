@@ -16,8 +16,8 @@ OpenSTA session. Input edges are straight ramps.
 | CLK to Z rising | `rising_edge`, cell_rise and rise_transition | the slowest data state with the function true, found in a first run with one copy per state |
 | CLK to Z falling | `falling_edge`, cell_fall and fall_transition | the slowest such state for the falling edge |
 | input to Z rising | `combinational`, positive unate, rise tables only | CLK high, the slowest sensitising state of the other inputs |
-| input to CLK | `setup_rising`, fall constraint, scalar | the input falls before CLK rises, and Z must stay below 10 % of VDD through the evaluate phase |
-| input to CLK | `hold_rising`, fall constraint, scalar | the input is high when CLK rises, and Z must end the evaluate phase above 90 % of VDD |
+| input to CLK | `setup_rising`, fall constraint, a 4 by 4 table of the input's and CLK's transitions | the input falls before CLK rises, and every output that it switches must stay below 10 % of VDD until CLK falls, in the worst legal side state |
+| input to CLK | `hold_falling`, fall constraint, 0 | an input that is high when CLK rises stays high until CLK falls (not searched) |
 | CLK low | `min_pulse_width_low` | a true evaluation, a precharge of that width during which the data fall, then a false evaluation whose outputs must all end below 10 % of VDD, on 0.3 pF and on 1 fF (below) |
 | CLK high | `min_pulse_width_high` | a true evaluation of that width whose Z must pass 90 % of VDD, on the smallest load (1 fF) |
 
@@ -45,9 +45,29 @@ clock can. The speed rows time the evaluation after 10 ns of precharge, which is
 | tt | 162.2 | 164.2 | 166.1 | 167.9 | 169.9 |
 | ss | 243.3 | 248.6 | 252.4 | 255.7 | 257.9 |
 
-In the setup and hold runs the other inputs sit at the pin's slowest sensitising state,
-so that the function follows the pin under test (B high while A is searched in
-ocd_dand2_1). The high pulse is taken on the smallest load because on a larger one it
+The setup table has the kit's constraint index, 18.6, 516.36, 1263 and 2507.4 ps on the
+input (index_1) and on CLK (index_2), as the registers of sg13g2_stdcell carry it. A slowly
+rising CLK keeps the precharge device on while the foot turns on, so an input may fall
+later the slower the ramps are: at 2.5 ns on both the input of ocd_dor4_1 may fall 1.9 ns
+after CLK at ss. The other inputs sit in a legal state in which the pin switches an output,
+and the setup is judged on the outputs that it switches there (B high while A is searched
+in ocd_dand2_1). At the table's first point (18.6 ps on both) every such state is searched:
+a pin with at most four, every pin of the single-height cells, in all of them side by side,
+and a pin of ocd_modl4_1, which has 27 or 54, from the state of its slowest arc, after which
+every state is checked at the value found and the two that fare worst join the search, at
+most four times. The state whose outputs come closest to 10 % of VDD there binds, and the
+other fifteen points are searched in it alone, because searching them in every state would
+cost several times the rest of the characteriser. The binding state is the one in which no
+other path conducts, since other paths share the foot and slow the glitch.
+
+The hold is not searched. An input that is high when CLK rises must stay high until CLK
+falls, the monotonic rule of the datasheets, and the Liberty gives every data pin a
+`hold_falling` of 0, which OpenSTA checks against the falling CLK edge. A hold against the
+rising edge would grow with both edges, because the evaluation it must wait for does (A of
+ocd_dand2_1 at tt must stay high 122 ps after CLK at 96.6 ps edges, against 62 ps at 18.6 ps,
+`tests/test_constraint_cases.py`).
+
+The high pulse is taken on the smallest load because on a larger one it
 would only repeat the CLK to Z delay, which timing analysis already holds against the
 capturing register. The low pulse is what a false evaluation after a true one needs, and
 no timing check covers it otherwise (review case C2 in `doc/design_review.rst`).
@@ -69,13 +89,19 @@ whatever the width: after A1 to B2 high, ocd_dao22_1 at ss with A1 and B1 rising
 still had Z at 0.52 to 0.60 of VDD 8 ns later for every width from 250 to 500 ps (the
 characteriser's low-pulse deck run on its own at 20:03 UTC on 2026-12-21, `tests/misses.md`).
 
-Each setup, hold or pulse width is searched with five offsets side by side in one deck,
-for four rounds. The first round spans -0.5 to 0.5 ns (setup), -0.3 to 0.7 ns (hold) or
-0 to 1 ns (pulse widths), and moves one span over, at most twice, when it misses the
-boundary (the setup of PROP4 in the carry chain lies near -0.45 ns at ss). Each later
-round places five offsets inside the bracket that the last one found, so the last step is
-1.16 ps, and the value written is the working end of the final bracket. Setup and hold are
-taken at the smallest index slew (18.6 ps) on CLK and data and the smallest load (1 fF).
+Each setup or pulse width is searched with five offsets side by side in one deck. The first
+round spans -0.5 to 0.5 ns (setup at the first point) or 0 to 1 ns (pulse widths),
+and moves one span over, at most twice, when it misses the boundary. Each later round places
+five offsets inside the bracket that the last one found, and the value written is the working
+end of the final bracket. A pulse width takes four rounds, so its last step is 1.16 ps. A
+setup stops once its bracket is within 2.5 % of its value or 1.16 ps, whichever is wider,
+after at most six rounds, and a point past the first starts from the first point's value,
+spanning 50 ps above it and half the extra ramp time and 50 ps below. Setups are taken on
+the smallest load (1 fF). At a 10 ps step no setup
+of the table of ocd_dbuf_1 moves beyond the 5 % or 2 ps of signoff's rule against a 5 ps step
+(`tests/test_characterise.py`), and at the first point the setups of ocd_dand2_1 A, ocd_dbuf_1
+A and ocd_modl4_1 GEN2 (ss) moved by at most 1.2 ps between steps of 10, 5 and 2 ps (a run at
+20:41 UTC on 2026-12-21).
 
 A low-pulse search starts with the sequences after the state in which CLK to Z rises
 slowest. Every other sequence is then run once at the width found, and when any fails, the
@@ -109,7 +135,7 @@ a remainder of a few per cent of the load's C VDD², so the heavy deck keeps win
 | after the data ramp | input tables | 3.25 | 8 | 8 plus three slews |
 | before the data ramp, where earlier outputs are still rising | input tables | 2 | 6 | 8 plus three slews |
 | CLK high, and after the last edge | side states (64.8 fF) | 1.5 and 1.5 | | 6 and 4 |
-| CLK high | setup and hold | 1.5 | | 3 |
+| CLK high | setup | 1.5 | | 3 |
 | the true evaluation before a low pulse | low pulse width | 1.5 on 1 fF, 4 on 0.3 pF | | 4 |
 | after the judged evaluation | low pulse width | 3 on 1 fF, 8 plus three slews on 0.3 pF | | 8 plus three slews |
 | after the falling CLK ramp | high pulse width | 1 | | 8 plus three slews after the rise |
@@ -223,7 +249,9 @@ The low pulse now runs after every legal true state with as many inputs high as 
 rule allows, with its checks, re-searches and 2 ps steps. `make lib` started at 20:26 UTC on
 2026-12-21 took 52.9 core-minutes on eight workers (9 min 11 s), against 40.2 (6 min 8 s)
 for the characteriser before it at 19:28 UTC, and 13.9 of those core-minutes were low-pulse
-runs, 8.7 of them for ocd_modl4_1.
+runs, 8.7 of them for ocd_modl4_1. The setup tables and the 3 ps step at the light table
+decks' edges then took `make lib` started at 21:47 UTC to 72.7 core-minutes (11 min 9 s),
+37.1 of them in setup runs. Without the finer step it took 69.2 (started at 21:31 UTC).
 
 ### Before and after, side by side
 
@@ -292,11 +320,11 @@ fourth deck (the keeper ratio, one operating point). A whole `signoff run` of th
 cells took 2 min 56 s on 8 cores at 02:21 UTC on 2026-12-21 (14.6 core-minutes, with the
 speed benches, DRC, LVS and extraction).
 
-Per cell and corner the count is the state runs (decks of at most 20 copies), 7 table runs
-for each trigger pin and side state (arcs that share both share their decks), 8 search
-runs for the two pulse widths and 8 for the setup and hold of each data input, plus one
-capacitance and one leakage run. ocd_modl4_1 takes 29 state runs, 112 to 126 table runs
-for its 32 arcs in 16 to 18 shared groups, and 80 search runs a corner.
+In those runs the count per cell and corner was the state runs (decks of at most 20 copies),
+7 table runs for each trigger pin and side state (arcs that share both share their decks), 8
+search runs for the two pulse widths and 8 for the scalar setup and hold of each data input,
+plus one capacitance and one leakage run. ocd_modl4_1 took 29 state runs, 112 to 126 table
+runs for its 32 arcs in 16 to 18 shared groups, and 80 search runs a corner.
 
 Projected onto the locked cell list, the five built cells take 49 core-minutes and the
 five release 2 cells about 32 more (7 for ocd_dand2_2 and ocd_dor4_2, 11 for ocd_dor8_1,
@@ -321,15 +349,18 @@ budget asks for before the tenth cell is therefore due now (`tests/misses.md`).
 
 signoff does not simulate the setup and hold of these precharge cells (its note: no
 allowed input sequence shows them), and it holds energy only within a factor of 1.35.
-`tests/test_second_simulation.py` therefore simulates one setup, one hold and one energy
-of ocd_dbuf_1 at tt with its own decks in `tests/second/` (bisection on a single copy, and
-ngspice's own INTEG for the energy) and compares them with `lib/ocdom_tt.lib`, within
-15 % or 5 ps for the constraints and 15 % for the energy.
+`tests/test_second_simulation.py` therefore simulates one setup and one energy of ocd_dbuf_1
+at tt with its own decks in `tests/second/` (bisection on a single copy, and ngspice's own
+INTEG for the energy) and compares them with `lib/ocdom_tt.lib`, within 15 % or 5 ps for the
+setup and 15 % for the energy. `tests/test_constraint_cases.py` runs three of the cases
+that the scalar constraints missed: A of ocd_dand2_1 falling at the hold's earliest time
+with 96.6 ps edges, GEN2 of ocd_modl4_1 at ss falling at its setup in the side state with
+CI = GEN1 = 0 and PROP3 = PROP4 = 1, and the A to Z rise transition of ocd_dbuf_1 at
+18.6 ps and 1 fF against a 1 ps step.
 
 | Figure | Second simulation | Liberty |
 |---|---|---|
-| setup_rising of A | -37.5 ps | -37.0 ps |
-| hold_rising of A | 43.7 ps | 43.8 ps |
+| setup_rising of A, 18.6 ps on A and CLK | -37.5 ps | -37.0 ps |
 | rise_power of Z from CLK, 18.6 ps, 1 fF | 6.16 fJ | 6.13 fJ |
 | min_pulse_width_low of CLK, 0.3 pF | 89.6 ps | 89.8 ps |
 | min_pulse_width_high of CLK, 1 fF | 45.5 ps | 45.1 ps |

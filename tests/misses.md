@@ -16,12 +16,11 @@ fail CI.
 | Metal2 under the wide front | lef/ocd_dbuf_1.lef, lef/ocd_dand2_1.lef, lef/ocd_dao22_1.lef | The keeper gate of the three cells reaches Z over a Metal2 jumper, 1.68 by 0.20 um near the top of the cell, given in each LEF as an obstruction. A vertical Metal2 route cannot cross these cells there. The routed block, with eight ocd_dand2_1, one ocd_dbuf_1 and one ocd_dao22_1 at 43 % utilisation, routed with no violation (`doc/block.md`), so what the obstruction costs in a denser block is still not measured. On Metal1 the VDD strap between the inverter and the precharge leaves no path that keeps off the output PMOS (`doc/design_review.rst`, R17). |
 | keeper_too_strong (`tests/faults/keeper_too_strong.patch`) | signoff, every gate | The keeper of ocd_dand2_1 at L = 0.13 um instead of 0.24 um, in the schematic and cell.toml alike, so LVS matches. The release 1 review planted it with the views rebuilt, and no gate caught it. The speed bench on a patched extraction gave 92.6 % of sg13g2_and2_1 at tt and 93.6 % at ss, under the 100 % bound, against 85.3 and 86.1 %. The hold bench's keeper ratio on the same extraction is 40.3 % at tt and 41.4 % at ss, against 23.8 and 25.1 % for the real cell and at most 27.5 % for every drawn cell, but no bound is set on it yet (`doc/charge_and_hold.md`). |
 | Two-core CI time | `.ci/run` | A clean clone's `.ci/run` of commit 1961271 with an empty HOME, pinned to two cores (`taskset -c 0,1`) while two other clean-clone runs loaded cores 2 to 7 one after the other, took 43 min 25 s and 81.2 core-minutes on 2026-12-21, 61.3 of them characterising. It failed at its end, on signoff's rebuilt check and then the pages check, because that commit's Liberty views listed the cells in another order than `make` writes them (values identical, fixed in commit c56ce7f), so it does not count as a pass. Before the cut, `.ci/run` of commit 866b2c5 took 61 min 56 s (117 core-minutes). The ten-cell projection (138 to 150 core-minutes at the noisy day's rates) is still past the 60 minutes on two cores. No two-core run with nothing else on the machine was made. |
-| Characteriser at 0.4 of its cost | `doc/characterisation.md`, `make lib` | The new characteriser took 0.64 of the old one's core-minutes (67.2 against 104.7, each pinned to the same two cores with nothing else running, on 2026-12-21), not 0.4, and only one pair of runs was made. The heavy table decks (108 to 300 fF) keep 8 ns windows, because a 300 fF output at ss is still rising 4 ns after the edge and its internal energy is a few per cent of its C VDD² (R39), and they are now the largest share of the cost (38 % of the runs' core-seconds in the run of 09:00 UTC on 2026-12-21). The low pulse, now searched after every legal true state with as many inputs high as the legal rule allows and with 2 ps steps at the pulse, took `make lib` from 40.2 to 52.9 core-minutes on eight workers (runs started at 19:28 and 20:26 UTC on 2026-12-21, summed from `runs.tsv`), 13.9 of them in the low-pulse runs, most in ocd_modl4_1. |
+| Characteriser at 0.4 of its cost | `doc/characterisation.md`, `make lib` | The new characteriser took 0.64 of the old one's core-minutes (67.2 against 104.7, each pinned to the same two cores with nothing else running, on 2026-12-21), not 0.4, and only one pair of runs was made. The heavy table decks (108 to 300 fF) keep 8 ns windows, because a 300 fF output at ss is still rising 4 ns after the edge and its internal energy is a few per cent of its C VDD² (R39), and they are now the largest share of the cost (38 % of the runs' core-seconds in the run of 09:00 UTC on 2026-12-21). The low pulse, now searched after every legal true state with as many inputs high as the legal rule allows and with 2 ps steps at the pulse, took `make lib` from 40.2 to 52.9 core-minutes on eight workers (runs started at 19:28 and 20:26 UTC on 2026-12-21, summed from `runs.tsv`), 13.9 of them in the low-pulse runs, most in ocd_modl4_1. The setup tables (16 points a pin, the first in every side state) and the 3 ps step at the light table decks' edges then took it to 72.7 core-minutes (11 min 9 s on eight workers, run started at 21:47 UTC), of which 37.1 are setup runs and 3.5 the finer step, which was 69.2 core-minutes without it (run started at 21:31 UTC). |
 | Ten-cell CI within 110 core-minutes at the noisy day's rates | `doc/characterisation.md` | At the ratio of 0.64 the ten-cell two-core CI projects to 138 to 150 core-minutes at the noisy day's rates, past the 110 allowed. 110 needs a ratio of at most 0.38 to 0.46 (`doc/characterisation.md`). |
 | Precharge energy to 1 % | `studies/settling_floor` | The precharge energy grows by about 1 % each time the window doubles (ocd_dao22_1 at 1 fF and ss: 10.36, 10.43, 10.60 and 10.81 fJ after 2, 3, 8 and 32 ns), because the tree nodes creep up in weak inversion for microseconds. No window settles it to 1 % of a 32 ns reference, and the light decks' 3 ns tail reads 3.5 % below that reference. |
 | min_pulse_width_low at 300 fF (R40) | `lib/`, `studies/settling_floor` | The low pulse width of ocd_modl4_1 at ss read 214 ps when its false evaluation was watched for 8 ns and 152 ps after 32 ns, with one true state before it (the settling study's run), because G1 to G3 decay slowly after a short precharge and the criterion (every output ends below 10 % of VDD) counts that. The true evaluation before it (4 ns) is 4.6 % short of settled. The windows were kept, and the criterion needs a change. |
 | Charge sharing after a short precharge on 0.3 pF | `doc/characterisation.md`, `ocdom/characterise.py` | The low pulse is searched with charge-sharing false evaluations on 1 fF only. On 0.3 pF the output is still high when the event comes, so the keeper is off and X sits near VM: after A1 to B2 high, ocd_dao22_1 at ss with A1 and B1 rising with CLK had Z at 0.52 to 0.60 of VDD 8 ns later for every low phase from 250 to 500 ps (the characteriser's low-pulse deck run on its own at 20:03 UTC on 2026-12-21), so no width decides it within the watch. |
 | Liberty reader leniency | `ocdom/liberty.py` | Found while the comparison tool was written. A stray quote or other unreadable text, a binary file, a scalar `values : 12;`, non-finite numbers and rows of unequal length now fail (`tests/test_characterise.py`). Not fixed: a missing semicolon after a simple attribute is read without a word, a repeated attribute keeps the last simple or the first complex value, and a template with missing or non-numeric indices raises Python's own error in `index_values`, because the kit's Liberty has not been checked against a stricter reader. |
-| hold of ocd_dand2_1 at 96.6 ps | `tests/test_constraint_cases.py` (xfail) | At tt with 96.6 ps ramps on CLK and A, B high and 1 fF, A falling 62.3 ps after the CLK rise (the Liberty's scalar `hold_rising`) leaves Z at 0.00 of VDD where CLK starts to fall. A bisection on `tests/second/hold_slow.sp` found that A must stay high 122.2 ps after the CLK rise. The characteriser takes setup and hold at 18.6 ps edges only. |
-| setup of GEN2 in ocd_modl4_1 at ss | `tests/test_constraint_cases.py` (xfail) | With CI = GEN1 = 0 and PROP3 = PROP4 = 1 at ss, 18.6 ps ramps and 1 fF on G1 to G4, GEN2 falling 69.4 ps after the CLK rise (the Liberty's `setup_rising` of -0.0694444 ns) lifts G2 to 0.30 of VDD. The latest fall that keeps G2 to G4 below 10 % of VDD is 58.7 ps after the CLK rise (bisection on `tests/second/setup_carry.sp`). The characteriser takes a setup in the side state of the pin's slowest arc only. |
-| rise_transition of ocd_dbuf_1 from A | `tests/test_constraint_cases.py` (xfail) | At tt, 18.6 ps and 1 fF the Liberty holds 16.96 ps for the A to Z rise transition, and `tests/second/transition.sp` gives 14.72 ps at a 1 ps maximum step (14.71 ps at 0.5 ps). They are 2.24 ps apart, outside the 2 ps or 5 % that signoff allows. |
+| min_pulse_width_high at 96.6 ps | `tests/test_pulse_sequence.py` (xfail) | The high pulse width is a scalar taken with 18.6 ps CLK edges. With 96.6 ps edges a CLK high of the Liberty's 63.7 ps between its 50 % crossings lifts Z of ocd_dand2_1 at tt to 0.01 of VDD, and it takes 100 to 110 ps (`tests/second/pulse_high_slow.sp`). An input that is high at the CLK rise may fall as CLK falls, so this width is also what that input's evaluation gets. A table over the CLK transition, as the kit's `mpw_CONSTRAINT_4x4`, would hold it. |
+| Setup side states past the table's first point | `ocdom/characterise.py`, `doc/characterisation.md` | Every legal side state is searched at the first point (18.6 ps on the pin and CLK). The other fifteen points are searched in the state that binds there, because searching ocd_modl4_1 in its 27 or 54 states at every point cost 111 core-minutes (run started at 21:05 UTC on 2026-12-21). No run has checked the other states at the other points. |

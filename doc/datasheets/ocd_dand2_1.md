@@ -32,23 +32,23 @@ Data inputs must be monotonic while CLK is high: each may rise once and must not
 
 ## Pins
 
-| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
-| CLK | input | 1.91 | 1.83 |  |  |  |  | 7.87 | 6.25 |
-| A | input | 1.08 | 1.08 | -51 | -76 | 62 | 94 | 8.59 | 6.63 |
-| B | input | 1.06 | 1.04 | -46 | -69 | 55 | 83 | 8.45 | 6.63 |
-| Z | output |  |  |  |  |  |  |  |  |
+| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
+|---|---|---|---|---|---|---|---|
+| CLK | input | 1.91 | 1.83 |  |  | 7.87 | 6.25 |
+| A | input | 1.08 | 1.08 | -92 | -129 | 8.59 | 6.63 |
+| B | input | 1.06 | 1.04 | -85 | -120 | 8.45 | 6.63 |
+| Z | output |  |  |  |  |  |  |
 
-Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 11.33 fJ at tt and 9.11 fJ at ss. The leakage, the mean over states, is 0.134 nW at tt and 0.690 nW at ss.
+Setup is taken to CLK rising with the data pin falling, read from the Liberty's table at 96.6 ps on the pin and on CLK. A data pin that is high when CLK rises must stay high until CLK falls, a hold of 0 ps to the falling edge. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 11.33 fJ at tt and 9.11 fJ at ss. The leakage, the mean over states, is 0.134 nW at tt and 0.690 nW at ss.
 
 ## Delays to Z (ps)
 
 | Slew (ps) | Load (fF) | CLK rise tt | CLK fall tt | Slowest input tt | Static tt | CLK rise ss | CLK fall ss | Slowest input ss | Static ss |
 |---|---|---|---|---|---|---|---|---|---|
-| 18.6 | 23.4 | 121 | 297 | 116 (B) | 140 | 191 | 489 | 183 (B) | 217 |
-| 18.6 | 64.8 | 198 | 528 | 194 (B) | 255 | 313 | 882 | 305 (B) | 397 |
+| 18.6 | 23.4 | 121 | 298 | 116 (B) | 140 | 191 | 490 | 184 (B) | 217 |
+| 18.6 | 64.8 | 199 | 529 | 194 (B) | 255 | 313 | 883 | 306 (B) | 397 |
 | 18.6 | 180.0 | 412 | 1162 | 407 (B) | 574 | 648 | 1966 | 641 (B) | 896 |
-| 96.6 | 23.4 | 149 | 331 | 146 (B) | 171 | 222 | 523 | 216 (B) | 255 |
+| 96.6 | 23.4 | 148 | 331 | 146 (B) | 171 | 222 | 523 | 215 (B) | 255 |
 | 96.6 | 64.8 | 226 | 561 | 224 (B) | 287 | 344 | 916 | 338 (B) | 435 |
 | 96.6 | 180.0 | 440 | 1196 | 438 (B) | 606 | 680 | 2000 | 673 (B) | 935 |
 | 329.4 | 23.4 | 212 | 436 | 222 (A) | 227 | 303 | 633 | 306 (B) | 334 |

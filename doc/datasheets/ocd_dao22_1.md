@@ -28,32 +28,32 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 75 ps (tt) and 120 ps (ss), minimum CLK low 128 ps (tt) and 236 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 75 ps (tt) and 120 ps (ss), minimum CLK low 127 ps (tt) and 236 ps (ss).
 
 ## Pins
 
-| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
-| CLK | input | 1.92 | 1.84 |  |  |  |  | 8.30 | 6.67 |
-| A1 | input | 1.15 | 1.14 | -58 | -88 | 73 | 112 | 9.06 | 7.04 |
-| A2 | input | 1.20 | 1.18 | -52 | -81 | 67 | 103 | 8.90 | 7.04 |
-| B1 | input | 1.03 | 1.02 | -58 | -88 | 73 | 112 | 9.17 | 7.14 |
-| B2 | input | 1.17 | 1.14 | -53 | -81 | 67 | 103 | 8.89 | 7.03 |
-| Z | output |  |  |  |  |  |  |  |  |
+| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
+|---|---|---|---|---|---|---|---|
+| CLK | input | 1.92 | 1.84 |  |  | 8.30 | 6.67 |
+| A1 | input | 1.15 | 1.14 | -100 | -140 | 9.06 | 7.04 |
+| A2 | input | 1.20 | 1.18 | -92 | -132 | 8.90 | 7.03 |
+| B1 | input | 1.03 | 1.02 | -100 | -141 | 9.17 | 7.14 |
+| B2 | input | 1.17 | 1.14 | -93 | -132 | 8.89 | 7.03 |
+| Z | output |  |  |  |  |  |  |
 
-Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 15.12 fJ at tt and 12.08 fJ at ss. The leakage, the mean over states, is 0.152 nW at tt and 0.700 nW at ss.
+Setup is taken to CLK rising with the data pin falling, read from the Liberty's table at 96.6 ps on the pin and on CLK. A data pin that is high when CLK rises must stay high until CLK falls, a hold of 0 ps to the falling edge. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 15.12 fJ at tt and 12.08 fJ at ss. The leakage, the mean over states, is 0.152 nW at tt and 0.700 nW at ss.
 
 ## Delays to Z (ps)
 
 | Slew (ps) | Load (fF) | CLK rise tt | CLK fall tt | Slowest input tt | Static tt | CLK rise ss | CLK fall ss | Slowest input ss | Static ss |
 |---|---|---|---|---|---|---|---|---|---|
-| 18.6 | 23.4 | 140 | 345 | 132 (B2) | 167 | 224 | 564 | 211 (B2) | 263 |
-| 18.6 | 64.8 | 219 | 577 | 211 (B2) | 270 | 349 | 960 | 335 (B2) | 422 |
+| 18.6 | 23.4 | 140 | 346 | 133 (B2) | 167 | 225 | 565 | 211 (B2) | 263 |
+| 18.6 | 64.8 | 220 | 578 | 212 (B2) | 270 | 349 | 961 | 336 (B2) | 422 |
 | 18.6 | 180.0 | 433 | 1213 | 426 (B2) | 589 | 685 | 2046 | 672 (B2) | 921 |
 | 96.6 | 23.4 | 170 | 378 | 162 (A2) | 204 | 258 | 598 | 243 (A2) | 300 |
-| 96.6 | 64.8 | 249 | 610 | 242 (A2) | 306 | 382 | 993 | 367 (A2) | 462 |
+| 96.6 | 64.8 | 249 | 610 | 242 (A2) | 306 | 382 | 994 | 367 (A2) | 462 |
 | 96.6 | 180.0 | 463 | 1246 | 456 (A2) | 625 | 719 | 2079 | 704 (A2) | 961 |
-| 329.4 | 23.4 | 239 | 484 | 247 (A1) | 279 | 342 | 707 | 336 (A2) | 398 |
+| 329.4 | 23.4 | 238 | 484 | 247 (A1) | 279 | 342 | 707 | 336 (A2) | 398 |
 | 329.4 | 64.8 | 319 | 716 | 329 (A1) | 381 | 467 | 1103 | 461 (A2) | 558 |
 | 329.4 | 180.0 | 534 | 1352 | 544 (A1) | 701 | 804 | 2189 | 798 (A2) | 1058 |
 

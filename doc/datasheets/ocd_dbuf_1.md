@@ -32,23 +32,23 @@ Data inputs must be monotonic while CLK is high: each may rise once and must not
 
 ## Pins
 
-| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
-| CLK | input | 1.92 | 1.84 |  |  |  |  | 7.51 | 5.84 |
-| A | input | 1.04 | 1.03 | -37 | -52 | 44 | 62 | 8.15 | 6.23 |
-| Z | output |  |  |  |  |  |  |  |  |
+| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
+|---|---|---|---|---|---|---|---|
+| CLK | input | 1.92 | 1.84 |  |  | 7.51 | 5.84 |
+| A | input | 1.04 | 1.03 | -74 | -100 | 8.15 | 6.23 |
+| Z | output |  |  |  |  |  |  |
 
-Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 9.72 fJ at tt and 7.85 fJ at ss. The leakage, the mean over states, is 0.132 nW at tt and 0.731 nW at ss.
+Setup is taken to CLK rising with the data pin falling, read from the Liberty's table at 96.6 ps on the pin and on CLK. A data pin that is high when CLK rises must stay high until CLK falls, a hold of 0 ps to the falling edge. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 9.72 fJ at tt and 7.85 fJ at ss. The leakage, the mean over states, is 0.132 nW at tt and 0.731 nW at ss.
 
 ## Delays to Z (ps)
 
 | Slew (ps) | Load (fF) | CLK rise tt | CLK fall tt | Slowest input tt | Static tt | CLK rise ss | CLK fall ss | Slowest input ss | Static ss |
 |---|---|---|---|---|---|---|---|---|---|
-| 18.6 | 23.4 | 95 | 278 | 90 (A) | 115 | 147 | 458 | 139 (A) | 177 |
-| 18.6 | 64.8 | 170 | 507 | 165 (A) | 231 | 265 | 850 | 256 (A) | 357 |
+| 18.6 | 23.4 | 95 | 278 | 90 (A) | 115 | 148 | 459 | 140 (A) | 177 |
+| 18.6 | 64.8 | 170 | 508 | 165 (A) | 231 | 265 | 851 | 257 (A) | 357 |
 | 18.6 | 180.0 | 377 | 1141 | 372 (A) | 551 | 590 | 1932 | 581 (A) | 857 |
 | 96.6 | 23.4 | 125 | 311 | 123 (A) | 149 | 181 | 492 | 174 (A) | 218 |
-| 96.6 | 64.8 | 200 | 541 | 198 (A) | 265 | 298 | 884 | 291 (A) | 399 |
+| 96.6 | 64.8 | 200 | 541 | 198 (A) | 265 | 298 | 884 | 292 (A) | 399 |
 | 96.6 | 180.0 | 407 | 1175 | 405 (A) | 585 | 623 | 1966 | 616 (A) | 899 |
 | 329.4 | 23.4 | 190 | 414 | 193 (A) | 203 | 265 | 602 | 265 (A) | 295 |
 | 329.4 | 64.8 | 266 | 644 | 270 (A) | 318 | 383 | 994 | 383 (A) | 476 |

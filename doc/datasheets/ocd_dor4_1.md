@@ -28,29 +28,29 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 76 ps (tt) and 123 ps (ss), minimum CLK low 111 ps (tt) and 196 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Minimum CLK high 76 ps (tt) and 123 ps (ss), minimum CLK low 111 ps (tt) and 195 ps (ss).
 
 ## Pins
 
-| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
-| CLK | input | 1.48 | 1.42 |  |  |  |  | 7.52 | 6.03 |
-| A | input | 0.87 | 0.87 | -58 | -90 | 69 | 107 | 8.16 | 6.37 |
-| B | input | 0.91 | 0.91 | -59 | -90 | 69 | 107 | 8.12 | 6.33 |
-| C | input | 0.86 | 0.86 | -58 | -90 | 69 | 107 | 8.19 | 6.40 |
-| D | input | 0.87 | 0.87 | -59 | -90 | 69 | 107 | 8.14 | 6.35 |
-| Z | output |  |  |  |  |  |  |  |  |
+| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
+|---|---|---|---|---|---|---|---|
+| CLK | input | 1.48 | 1.42 |  |  | 7.51 | 6.03 |
+| A | input | 0.87 | 0.87 | -112 | -156 | 8.16 | 6.37 |
+| B | input | 0.91 | 0.91 | -113 | -156 | 8.12 | 6.33 |
+| C | input | 0.86 | 0.86 | -112 | -156 | 8.19 | 6.39 |
+| D | input | 0.87 | 0.87 | -113 | -156 | 8.14 | 6.35 |
+| Z | output |  |  |  |  |  |  |
 
-Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 12.26 fJ at tt and 9.87 fJ at ss. The leakage, the mean over states, is 0.107 nW at tt and 0.490 nW at ss.
+Setup is taken to CLK rising with the data pin falling, read from the Liberty's table at 96.6 ps on the pin and on CLK. A data pin that is high when CLK rises must stay high until CLK falls, a hold of 0 ps to the falling edge. The energy of a pin is the internal energy when it rises and Z rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, Z falls) takes 12.26 fJ at tt and 9.87 fJ at ss. The leakage, the mean over states, is 0.107 nW at tt and 0.490 nW at ss.
 
 ## Delays to Z (ps)
 
 | Slew (ps) | Load (fF) | CLK rise tt | CLK fall tt | Slowest input tt | Static tt | CLK rise ss | CLK fall ss | Slowest input ss | Static ss |
 |---|---|---|---|---|---|---|---|---|---|
-| 18.6 | 23.4 | 173 | 299 | 161 (C) | 273 | 277 | 493 | 256 (C) | 425 |
-| 18.6 | 64.8 | 327 | 529 | 315 (C) | 377 | 519 | 884 | 498 (C) | 594 |
+| 18.6 | 23.4 | 174 | 300 | 161 (C) | 273 | 278 | 493 | 256 (C) | 425 |
+| 18.6 | 64.8 | 328 | 529 | 315 (C) | 377 | 520 | 885 | 499 (C) | 594 |
 | 18.6 | 180.0 | 755 | 1163 | 742 (C) | 636 | 1191 | 1967 | 1170 (C) | 1024 |
-| 96.6 | 23.4 | 207 | 333 | 196 (C) | 299 | 314 | 527 | 291 (C) | 456 |
+| 96.6 | 23.4 | 207 | 333 | 196 (C) | 299 | 313 | 527 | 291 (C) | 456 |
 | 96.6 | 64.8 | 361 | 563 | 351 (C) | 403 | 556 | 919 | 534 (C) | 624 |
 | 96.6 | 180.0 | 789 | 1197 | 778 (C) | 662 | 1227 | 2002 | 1205 (C) | 1054 |
 | 329.4 | 23.4 | 294 | 439 | 294 (C) | 349 | 415 | 637 | 404 (C) | 527 |

@@ -29,41 +29,41 @@ Figures are read from `lib/ocdom_tt.lib` and `lib/ocdom_ss.lib`, the kit's sg13g
 | Precharge | low | charged to VDD | low |
 | Evaluate | high | falls if the function is true, else held by the keeper | rises with the function and stays high until CLK falls |
 
-Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Legal inputs: `!(GEN1 & PROP1) & !(GEN2 & PROP2) & !(GEN3 & PROP3) & !(GEN4 & PROP4)`. PROPk must be Ak xor Bk, never Ak or Bk, so that GENk and PROPk are never high together. Minimum CLK high 272 ps (tt) and 454 ps (ss), minimum CLK low 111 ps (tt) and 198 ps (ss).
+Data inputs must be monotonic while CLK is high: each may rise once and must not fall before CLK falls. Legal inputs: `!(GEN1 & PROP1) & !(GEN2 & PROP2) & !(GEN3 & PROP3) & !(GEN4 & PROP4)`. PROPk must be Ak xor Bk, never Ak or Bk, so that GENk and PROPk are never high together. Minimum CLK high 272 ps (tt) and 454 ps (ss), minimum CLK low 111 ps (tt) and 199 ps (ss).
 
 ## Pins
 
-| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Hold tt (ps) | Hold ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
-| CLK | input | 6.12 | 5.86 |  |  |  |  | 32.66 | 26.51 |
-| CI | input | 2.66 | 2.64 | -36 | -53 | 179 | 296 | 35.15 | 28.39 |
-| GEN1 | input | 1.10 | 1.09 | -44 | -64 | 175 | 287 | 33.82 | 27.12 |
-| GEN2 | input | 1.10 | 1.09 | -44 | -69 | 113 | 193 | 23.54 | 18.61 |
-| GEN3 | input | 1.10 | 1.09 | -39 | -67 | 68 | 120 | 14.64 | 11.37 |
-| GEN4 | input | 0.99 | 0.99 | -37 | -60 | 41 | 69 | 7.01 | 5.30 |
-| PROP1 | input | 1.15 | 1.14 | -51 | -75 | 202 | 333 | 35.10 | 28.22 |
-| PROP2 | input | 1.15 | 1.13 | -93 | -146 | 219 | 359 | 26.80 | 21.61 |
-| PROP3 | input | 1.15 | 1.13 | -159 | -255 | 238 | 388 | 17.38 | 14.01 |
-| PROP4 | input | 1.15 | 1.14 | -233 | -380 | 254 | 412 | 7.70 | 6.05 |
-| G1 | output |  |  |  |  |  |  |  |  |
-| G2 | output |  |  |  |  |  |  |  |  |
-| G3 | output |  |  |  |  |  |  |  |  |
-| G4 | output |  |  |  |  |  |  |  |  |
+| Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Setup tt (ps) | Setup ss (ps) | Energy tt (fJ) | Energy ss (fJ) |
+|---|---|---|---|---|---|---|---|
+| CLK | input | 6.12 | 5.86 |  |  | 32.65 | 26.52 |
+| CI | input | 2.66 | 2.64 | -56 | -86 | 35.14 | 28.39 |
+| GEN1 | input | 1.10 | 1.09 | -67 | -96 | 33.81 | 27.12 |
+| GEN2 | input | 1.10 | 1.09 | -67 | -95 | 23.53 | 18.61 |
+| GEN3 | input | 1.10 | 1.09 | -66 | -96 | 14.62 | 11.37 |
+| GEN4 | input | 0.99 | 0.99 | -64 | -92 | 7.00 | 5.30 |
+| PROP1 | input | 1.15 | 1.14 | -81 | -117 | 35.09 | 28.22 |
+| PROP2 | input | 1.15 | 1.13 | -110 | -161 | 26.80 | 21.61 |
+| PROP3 | input | 1.15 | 1.13 | -109 | -162 | 17.38 | 14.01 |
+| PROP4 | input | 1.15 | 1.14 | -104 | -153 | 7.70 | 6.05 |
+| G1 | output |  |  |  |  |  |  |
+| G2 | output |  |  |  |  |  |  |
+| G3 | output |  |  |  |  |  |  |
+| G4 | output |  |  |  |  |  |  |
 
-Setup and hold are taken to CLK rising, the data pin falling. The energy of a pin is the internal energy when it rises and G4 rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, G4 falls) takes 51.51 fJ at tt and 41.55 fJ at ss. The leakage, the mean over states, is 0.390 nW at tt and 1.743 nW at ss.
+Setup is taken to CLK rising with the data pin falling, read from the Liberty's table at 96.6 ps on the pin and on CLK. A data pin that is high when CLK rises must stay high until CLK falls, a hold of 0 ps to the falling edge. The energy of a pin is the internal energy when it rises and G4 rises, at 96.6 ps and 23.4 fF in the slowest state. A precharge (CLK falls, G4 falls) takes 51.50 fJ at tt and 41.55 fJ at ss. The leakage, the mean over states, is 0.390 nW at tt and 1.743 nW at ss.
 
 ## Delays to G4 (ps)
 
 | Slew (ps) | Load (fF) | CLK rise tt | CLK fall tt | Slowest input tt | Static tt | CLK rise ss | CLK fall ss | Slowest input ss | Static ss |
 |---|---|---|---|---|---|---|---|---|---|
-| 18.6 | 23.4 | 422 | 354 | 414 (CI) | 523 | 690 | 588 | 677 (CI) | 821 |
-| 18.6 | 64.8 | 635 | 588 | 627 (CI) | 623 | 1031 | 986 | 1018 (CI) | 981 |
+| 18.6 | 23.4 | 422 | 355 | 414 (CI) | 523 | 690 | 589 | 678 (CI) | 821 |
+| 18.6 | 64.8 | 635 | 589 | 628 (CI) | 623 | 1031 | 988 | 1018 (CI) | 981 |
 | 18.6 | 180.0 | 1188 | 1225 | 1181 (CI) | 942 | 1911 | 2075 | 1899 (CI) | 1481 |
 | 96.6 | 23.4 | 450 | 385 | 441 (PROP1) | 554 | 723 | 616 | 705 (CI) | 856 |
-| 96.6 | 64.8 | 664 | 619 | 654 (PROP1) | 660 | 1064 | 1014 | 1046 (CI) | 1020 |
+| 96.6 | 64.8 | 663 | 619 | 654 (PROP1) | 660 | 1064 | 1015 | 1046 (CI) | 1020 |
 | 96.6 | 180.0 | 1217 | 1256 | 1208 (PROP1) | 979 | 1945 | 2103 | 1927 (CI) | 1521 |
-| 329.4 | 23.4 | 505 | 493 | 540 (PROP1) | 610 | 795 | 725 | 806 (PROP1) | 934 |
-| 329.4 | 64.8 | 719 | 726 | 754 (PROP1) | 726 | 1136 | 1123 | 1147 (PROP1) | 1111 |
+| 329.4 | 23.4 | 505 | 493 | 540 (PROP1) | 610 | 794 | 725 | 806 (PROP1) | 934 |
+| 329.4 | 64.8 | 719 | 726 | 754 (PROP1) | 726 | 1135 | 1124 | 1147 (PROP1) | 1111 |
 | 329.4 | 180.0 | 1273 | 1364 | 1309 (PROP1) | 1045 | 2016 | 2212 | 2028 (PROP1) | 1611 |
 
 CLK rise is the evaluation and CLK fall the precharge, CLK to G4 rising and falling in the slowest state of each. The static column is the worst edge of 4 chained sg13g2_a21o_1 from the kit's Liberty, entered at A1 and each intermediate output also driving one sg13g2_xor2_1 input.

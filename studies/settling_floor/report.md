@@ -1,5 +1,7 @@
 # Settling windows of the characteriser's decks
 
+The figures below are from the run of 09:00 UTC on 2026-12-21 with `run.py` of commit 71702d4. The script now builds the characteriser's later job forms (a setup search at the table's first point and no hold search, a low pulse with its sequence and load) and has not been run since.
+
 Every characteriser deck waits a settling window after the ramp that starts an event, before
 the next edge or the end of the run, and the simulated time of the decks is mostly these
 windows. We run each window at a long reference, at the value that the characteriser chooses
