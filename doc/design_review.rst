@@ -458,3 +458,9 @@ the carry cell's redraw, the static twin and the parallel carry halves.
      - Hold is the monotonic rule, ``hold_falling`` 0, and setup a 4 by 4 table over the side
        states.
      - ``tests/test_constraint_cases.py``
+   * - R43
+     - The notes claimed more than the benches ran: holds with every input low only, the carry
+       chain's keeper ratio for X4 alone, share margins at 60 ps edges.
+     - minor
+     - Each condition is now stated beside its figure.
+     - ``doc/charge_and_hold.md``, the datasheets

@@ -22,7 +22,7 @@ import tomllib
 
 from ocdom import liberty
 from ocdom import netlist as nl
-from ocdom.cell import CellError, read_cell, speed_row
+from ocdom.cell import CellError, evaluate, legal_rule, legal_states, read_cell, speed_row
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tech" / "template.toml"
@@ -40,12 +40,12 @@ LOAD_POINTS = (1, 3, 5)
 ROW_SLEW = 1
 ROW_LOAD = 1
 
-BENCH_ROWS = (("share_margin", "Charge-sharing margin", "mV", 1),
+BENCH_ROWS = (("share_margin", "Charge-sharing margin, searched events, 60 ps edges", "mV", 1),
               ("hold_margin", "Hold margin", "mV", 1),
               ("keeper_ratio", "Keeper current over tree current, X at VM", "%", 2),
-              ("thold_calc", "thold, calculated at the leakage at VDD", "ns", 1),
-              ("thold_int", "thold, leakage integrated over the droop", "ns", 1),
-              ("thold_keeperless", "thold, keeperless copy", "ns", 1),
+              ("thold_calc", "thold with every input low, calculated at the leakage at VDD", "ns", 1),
+              ("thold_int", "thold with every input low, leakage integrated over the droop", "ns", 1),
+              ("thold_keeperless", "thold with every input low, keeperless copy", "ns", 1),
               ("speed", "Slowest evaluate delay against the static equivalent", "%", 1))
 
 LEGAL_NOTES = {"ocd_modl4_1": "PROPk must be Ak xor Bk, never Ak or Bk, so that GENk and PROPk are never "
@@ -353,6 +353,22 @@ def build_page(name, libraries, kits, values, run):
             line.append(f"{value / 1000:.{digits}f} us" if unit == "ns" else f"{value:.{digits}f} {unit}")
         bench_rows.append(line)
     page.table(["Bench figure on the extracted cell", "tt", "ss"], bench_rows)
+    several = ", and several inputs pulsing high together late in the precharge," if len(cell["inputs"]) > 2 else ""
+    notes = ["The charge-sharing margin is that of the events the share bench searches, in which one state's "
+             f"inputs rise once on 60 ps ramps and stay high. Sharper input edges{several} leave less margin. "
+             "The thold figures are taken with every input low."]
+    try:
+        false = [state for state in legal_states(cell["inputs"][1:], legal_rule(name))
+                 if not any(evaluate(function, state) for function in cell["functions"].values())]
+    except CellError as error:
+        raise DatasheetError(f"{name}: {error}") from None
+    if len(false) > 1:
+        notes.append("X droops sooner in the other false states, where lower devices of the tree are on.")
+    if any(pin.startswith("PROP") for pin in cell["inputs"]):
+        notes.append(f"The keeper figure counts the keeper of the node of {cell['outputs'][-1]} alone. From CI "
+                     "through every PROP the chain joins the nodes, and all their keepers are on against the tree "
+                     "at once.")
+    page.text(" ".join(notes))
     return page
 
 

@@ -411,3 +411,13 @@ def test_picture_past_the_foot_of_the_page_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="past the foot"):
         datasheet.write_pdf(PAGES / f"{CELL}.md", picture, tmp_path / "tall.pdf")
     assert not (tmp_path / "tall.pdf").exists()
+
+
+def test_pages_say_what_the_bench_figures_hold_for():
+    pages = {name: (PAGES / f"{name}.md").read_text() for name in datasheet.built_cells()}
+    for text in pages.values():
+        assert "60 ps ramps" in text and "taken with every input low" in text
+    stacked = {name for name, text in pages.items() if "droops sooner in the other false states" in text}
+    assert stacked == {"ocd_dand2_1", "ocd_dao22_1", "ocd_modl4_1"}
+    keeper = {name for name, text in pages.items() if "counts the keeper of the node of G4 alone" in text}
+    assert keeper == {"ocd_modl4_1"}

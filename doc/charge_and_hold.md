@@ -23,9 +23,9 @@ python3 -m ocdom.charge equalise --cy-ff 20 --cx-ff 10 --vdd 1.0
 python3 -m ocdom.charge cell --cell ocd_dao22_1 --netlist build/extracted/ocd_dao22_1.spice --corner ss
 ```
 
-The worst event is found from the extracted netlist and the cell's legal rule, never from a
-list of events. The devices give the precharged nodes, the keepers, the foot and the
-n-tree. Every legal input state is tried with CLK high, and the internal nodes that it
+The worst event is searched from the extracted netlist and the cell's legal rule, never
+from a list of events, among events in which the inputs of one legal state rise once and
+stay high. The devices give the precharged nodes, the keepers, the foot and the n-tree. Every legal input state is tried with CLK high, and the internal nodes that it
 joins to X without a path to VSS are the ones that can take charge. A node counts only if
 some legal evaluation pulls it to VSS while X cannot see it, and the state with the fewest
 high inputs that does so is the discharge cycle of the event. The event that draws the
@@ -60,9 +60,10 @@ drain to a node of its own.
 |---|---|---|
 | share | an evaluation of the state that discharges the most nodes, a precharge, the event's discharge cycle, a precharge, then the event (inputs rise 0.2 ns after CLK, or 0.3 ns before it for the skew event) | predicted and simulated droop (real cell and keeperless copy), VM, `margin_mv`, `error_pct` for stacked cells, `receiver_mv` |
 | hold | a transient to CLK high with every input low, and another to an evaluation that discharged X, then the operating points with `.nodeset` X = VDD, Z = 0 (and X = 0, Z = VDD) and rshunt of 1e13 ohm, and one operating point of the keeper against the tree | `hold_margin_mv`, `eval_idd_ua`, `keeper_ratio_pct`, `keeper_ua`, `tree_ua`, VM |
-| leak | operating points of the keeperless copy with X held at nine levels from VDD to VDD - dV, and a 1 ms transient of it after CLK rises | `thold_calc_ns`, `thold_int_ns`, `thold_keeperless_ns`, `applies`, `reached`, the window |
+| leak | with every input low, operating points of the keeperless copy with X held at nine levels from VDD to VDD - dV, and a 1 ms transient of it after CLK rises | `thold_calc_ns`, `thold_int_ns`, `thold_keeperless_ns`, `applies`, `reached`, the window |
 
-VM is the X at which the output inverter's output equals X, in a DC sweep of X in the same
+The share bench drives the inputs and CLK with ramps of 60 ps from 0 to 100 % of VDD. VM is
+the X at which the output inverter's output equals X, in a DC sweep of X in the same
 netlist. The droop is taken from X just before the event to its lowest point in the next
 1.5 ns (0.3 ns for the skew event, which ends as CLK rises). The error of the calculator
 is taken against the keeperless copy, as a share of the larger of its droop and 50 mV.
@@ -77,8 +78,8 @@ ocd_dor4_1 A, which trips at 0.737 and 0.688 V. The bench fails if the receiver'
 rises above 10 % of VDD.
 
 The hold time is thold = Cdyn dV / Ileak, with Cdyn the capacitance of X from the
-calculator's measurement, Ileak the leakage out of X at VDD in the keeperless copy, and
-dV = VDD - VM - 0.1 VDD. We keep 10 % of VDD as the noise allowance, so that coupling and
+calculator's measurement, Ileak the leakage out of X at VDD in the keeperless copy with
+every input low and CLK high, and dV = VDD - VM - 0.1 VDD. We keep 10 % of VDD as the noise allowance, so that coupling and
 supply noise on top of the leakage droop still leave X above VM. The leakage falls as X
 droops (58.9 pA at VDD and 31.0 pA at VDD - dV in ocd_dor4_1 at tt), so this figure is
 short of the keeperless copy by a factor of 1.4 to 3.2. The bench therefore also measures
@@ -87,8 +88,9 @@ integral of dV / Ileak(V), with Ileak straight between neighbouring levels. With
 levels that is Cdyn dV ln(I1 / I2) / (I1 - I2). thold_calc is printed for every cell.
 `applies` is 1 where X leaks down at every level, and where it does not, thold_int and the
 keeperless time do not exist, because X stops before it has drooped dV. That is the case
-in ocd_dand2_1, whose leakage changes sign (11.5 pA at VDD and -2.0 pA at VDD - dV at tt),
-so `reached` is 0 and signoff reports those two stretch rows as not measured.
+in ocd_dand2_1 with A = B = 0, whose leakage then changes sign (11.5 pA at VDD and -2.0 pA
+at VDD - dV at tt), so `reached` is 0 and signoff reports those two stretch rows as not
+measured.
 
 Both figures were checked by hand at one point. For ocd_dor4_1 at tt the leak bench gave
 Cdyn = 4.112 fF, dV = 0.4403 V, Ileak = 58.95 pA at VDD and 31.0 pA at VDD - dV, so
@@ -111,7 +113,8 @@ the same voltages, within 3 %.
 Every figure below comes from `signoff run signoff/ocdom.toml` at 02:21 UTC on
 2026-12-21 (commit f67c3bc), from the share, hold and leak benches on signoff's
 extraction, with every row of the drawn cells met. The worst events are those that
-`python3 -m ocdom.charge cell` printed on build/extracted of the same build. The receiver
+`python3 -m ocdom.charge cell` printed on build/extracted of the same build, and the
+margins hold for its inputs and CLK driven by 60 ps ramps (0 to 100 %). The receiver
 column is the highest output of the receiving ocd_dbuf_1 during the event, against a limit
 of 120 mV at tt and 108 mV at ss.
 
@@ -139,14 +142,16 @@ little more, the droops and margins moved by at most 0.06 mV in the single-heigh
 
 ### Hold time
 
+Every figure here is taken with every input low.
+
 | Cell | Corner | Cdyn (fF) | Ileak at VDD (pA) | Ileak at VDD - dV (pA) | thold calculated (us) | thold integrated (us) | thold keeperless (us) |
 |---|---|---|---|---|---|---|---|
 | ocd_dbuf_1 | tt | 3.84 | 28.3 | 9.7 | 55.5 | 104.3 | 105.8 |
-| ocd_dand2_1 | tt | 3.93 | 11.5 | -2.0 | 139.6 (does not apply) | none | not reached in 1 ms |
+| ocd_dand2_1 | tt | 3.93 | 11.5 | -2.0 | 139.6 (does not apply with A = B = 0) | none | not reached in 1 ms with A = B = 0 |
 | ocd_dao22_1 | tt | 4.45 | 16.5 | 2.1 | 110.3 | 363.6 | 357.1 |
 | ocd_dor4_1 | tt | 4.11 | 58.9 | 31.0 | 30.7 | 44.3 | 46.2 |
 | ocd_dbuf_1 | ss | 3.84 | 164.1 | 71.3 | 8.5 | 13.9 | 14.4 |
-| ocd_dand2_1 | ss | 3.93 | 41.3 | -16.1 | 34.8 (does not apply) | none | not reached in 1 ms |
+| ocd_dand2_1 | ss | 3.93 | 41.3 | -16.1 | 34.8 (does not apply with A = B = 0) | none | not reached in 1 ms with A = B = 0 |
 | ocd_dao22_1 | ss | 4.45 | 80.5 | 19.9 | 20.2 | 48.5 | 48.4 |
 | ocd_dor4_1 | ss | 4.15 | 385.7 | 233.9 | 4.2 | 5.6 | 5.9 |
 
@@ -164,12 +169,12 @@ without its keeper would hold.
 | ocd_dand2_1 | tt | 529 | 0.046 | 30.5 | 128.3 | 23.8 |
 | ocd_dao22_1 | tt | 529 | 0.046 | 30.5 | 128.3 | 23.8 |
 | ocd_dor4_1 | tt | 560 | 0.034 | 31.1 | 120.4 | 25.8 |
-| ocd_modl4_1 | tt | 560 | 0.142 | 21.0 | 80.1 | 26.2 |
+| ocd_modl4_1, keeper of X4 | tt | 560 | 0.142 | 21.0 | 80.1 | 26.2 |
 | ocd_dbuf_1 | ss | 473 | 0.226 | 17.6 | 101.3 | 17.3 |
 | ocd_dand2_1 | ss | 473 | 0.226 | 17.6 | 70.0 | 25.1 |
 | ocd_dao22_1 | ss | 473 | 0.226 | 17.6 | 70.0 | 25.1 |
 | ocd_dor4_1 | ss | 500 | 0.222 | 17.9 | 65.1 | 27.5 |
-| ocd_modl4_1 | ss | 500 | 0.914 | 11.9 | 43.7 | 27.2 |
+| ocd_modl4_1, keeper of X4 | ss | 500 | 0.914 | 11.9 | 43.7 | 27.2 |
 | ocd_dand2_1 with keeper_too_strong | tt | 529 | 0.056 | 51.7 | 128.3 | 40.3 |
 | ocd_dand2_1 with keeper_too_strong | ss | 473 | 0.239 | 29.0 | 70.0 | 41.4 |
 
@@ -182,9 +187,11 @@ settles well below VDD and the keeper fights the tree, and the same bench read 2
 and 3.14 uA at ss in a patched copy, against the 1 uA limit.
 
 Every drawn cell has the same keeper (0.30 um, L 0.24 um), so the ratio follows the weakest
-legal path: the single 0.94 um input of ocd_dbuf_1 gives the lowest, the two-high stacks
-of ocd_dand2_1 and ocd_dao22_1 and the single 0.64 um input of ocd_dor4_1 give 24 to 28 %,
-and the carry chain's weakest path, CI through every PROP, meets a keeper of L 0.40 um.
+legal path: the single 0.94 um input of ocd_dbuf_1 gives the lowest, and the two-high
+stacks of ocd_dand2_1 and ocd_dao22_1 and the single 0.64 um input of ocd_dor4_1 give 24 to
+28 %. The figures of ocd_modl4_1 count the keeper of X4 alone (L 0.40 um). On its weakest
+path, CI through every PROP, X1 to X4 are joined through PROP1 to PROP4, so all four keepers
+are on against the tree at once, and that ratio is not benched.
 The last two rows are the hold bench on a copy of ocd_dand2_1 with the keeper at
 L = 0.13 um (`tests/faults/keeper_too_strong.patch`), drawn and extracted in a copy of the
 project, run outside signoff on 2026-12-21. That keeper is 1.70 times stronger at tt and
@@ -219,9 +226,10 @@ CI and of four GEN devices, so the droop is the largest in the library. Figures 
 
 ## Notes
 
-No margin is under 100 mV. The thinnest share margins are those of ocd_modl4_1 (111 mV at
-ss and 170 mV at tt, at X4) and ocd_dor4_1 and ocd_dao22_1 at ss (401 mV). In the first two
-the foot node takes charge from X under clock skew while the precharge device is still on. In the carry chain
+No margin of the searched events is under 100 mV. The thinnest share margins are those of
+ocd_modl4_1 (111 mV at ss and 170 mV at tt, at X4) and ocd_dor4_1 and ocd_dao22_1 at ss
+(401 mV). In the first two the foot node takes charge from X under clock skew while the
+precharge device is still on. In the carry chain
 F is shared by the three-finger foot, the three CI fingers and four GEN devices, and X4,
 the end of the chain, holds the least charge of the four nodes (3.9 fF against 4.9 fF in
 the leak bench), so it droops furthest.
@@ -234,3 +242,13 @@ within 19 % for ocd_dao22_1, once the start voltages below ground are taken in. 
 of ocd_dao22_1 grew from 10 % when its tree went from 0.64 to 0.94 um, and it gates
 nothing. On ocd_dand2_1 as first drawn, assuming the joined nodes start at 0 V, as the
 plain balance does, gave 2.4 mV at tt against 101 mV simulated.
+
+The searched events have one state's inputs rising once on 60 ps ramps and staying high.
+A sharper input edge joins a low node to X faster than the precharge device or the keeper
+refills it, and several inputs that pulse high together late in the precharge (A to D of
+ocd_dor4_1) join F to X through several devices at once, so both leave less margin than the
+tables give. Neither is searched, and this report has no figure for them.
+
+The hold times are taken with every input low. X droops sooner in false states where the
+lower devices of a stack are on (A2 = B2 = 1 in ocd_dao22_1, B high in ocd_dand2_1, PROP1
+high in ocd_modl4_1), and those states are not benched.

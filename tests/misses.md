@@ -8,7 +8,7 @@ fail CI.
 | area_ocd_dbuf_1 (stretch, bounding box at most 10.536 um2, sg13g2_buf_1) | signoff spec | ocd_dbuf_1 takes 6 sites, a bounding box of 14.7504 um2 in the run of 2026-12-20 (23:00 UTC). On the wide front (two output fingers, the 0.94 um foot, the keeper's gate pad) the tree starts 2.075 um from the left edge, against 1.74 um on the narrow front. On the narrow front it took 5 sites (12.6432 um2) and was 31 to 35 % slower than sg13g2_buf_1. |
 | area_ocd_dand2_1 (stretch, bounding box at most 12.6432 um2, sg13g2_and2_1) | signoff spec | ocd_dand2_1 takes 7 sites, a bounding box of 16.8576 um2 in the run of 2026-12-20 (23:00 UTC). The wide front and a contacted three-device stack need 7. On the narrow front it took 6 sites (14.7504 um2) and was 26 to 31 % slower than sg13g2_and2_1. |
 | Speed aim of 70 % for ocd_dbuf_1, ocd_dand2_1 and ocd_dao22_1 | signoff spec, studies/front_sizing | The speed rows pass their 100 % bound, but at 83.2 and 82.6 % (ocd_dbuf_1), 85.3 and 86.1 % (ocd_dand2_1) and 80.3 and 82.8 % (ocd_dao22_1) at tt and ss they miss the 70 % aim. CLK to Z is the slowest path in each, through a two-finger 1.80 um output PMOS, the most that the P strip holds in two fingers, and a foot and tree at 0.94 um, the whole N region. The trials put even 2.24 um, which does not fit, at 79 to 82 %. |
-| thold_keeperless and thold_int of ocd_dand2_1 (stretch) | signoff spec | Not measured at tt or ss. The leakage out of X changes sign before X has drooped to VM plus the noise allowance, so the keeperless copy never gets there in 1 ms and the integral of dV / Ileak has no end (`doc/charge_and_hold.md`). thold_calc is printed (Cdyn dV over the leakage at VDD) with `applies` = 0. |
+| thold_keeperless and thold_int of ocd_dand2_1 (stretch) | signoff spec | Not measured at tt or ss. With A = B = 0, the state the leak bench takes, the leakage out of X changes sign before X has drooped to VM plus the noise allowance, so the keeperless copy never gets there in 1 ms and the integral of dV / Ileak has no end (`doc/charge_and_hold.md`). thold_calc is printed (Cdyn dV over the leakage at VDD) with `applies` = 0. With B high X leaks faster, and that state is not benched. |
 | calculator on the skew event of ocd_dbuf_1 and ocd_dor4_1 | doc/charge_and_hold.md | The calculator has no precharge term, and in this event the precharge device is still on, so it predicts three to four times the keeperless droop (398.7 against 131.2 mV for ocd_dor4_1 at ss). No error row exists for these cells, and the prediction stands as an upper bound. |
 | area_ocd_modl4_1 (stretch, bounding box at most 61.1088 um2, four sg13g2_a21o_1) | signoff spec | ocd_modl4_1 takes 24 sites, a bounding box of 96.0 um2. One island per bit, 1.92 um apart so that every pin lies on a routing track, and the foot and CI blocks in one N strip make it that wide (`doc/carry_layout.md`). |
 | speed_ocd_modl4_1 against its 70 % aim | signoff spec | 76.5 % at tt and 79.2 % at ss on the extracted cell, under the 100 % gate. The drawn cell has one 0.90 um finger per PROP and a 0.90 um G4 output PMOS, where the sizing study took 1.80 and 3.6 um (53 and 54 % on the schematic). |

@@ -61,10 +61,12 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to Z rising and falli
 
 | Bench figure on the extracted cell | tt | ss |
 |---|---|---|
-| Charge-sharing margin | 492.8 mV | 436.4 mV |
+| Charge-sharing margin, searched events, 60 ps edges | 492.8 mV | 436.4 mV |
 | Hold margin | 528.8 mV | 473.1 mV |
 | Keeper current over tree current, X at VM | 23.75 % | 25.11 % |
-| thold, calculated at the leakage at VDD | 139.6 us | 34.8 us |
-| thold, leakage integrated over the droop | not measured | not measured |
-| thold, keeperless copy | not measured | not measured |
+| thold with every input low, calculated at the leakage at VDD | 139.6 us | 34.8 us |
+| thold with every input low, leakage integrated over the droop | not measured | not measured |
+| thold with every input low, keeperless copy | not measured | not measured |
 | Slowest evaluate delay against the static equivalent | 85.3 % | 86.1 % |
+
+The charge-sharing margin is that of the events the share bench searches, in which one state's inputs rise once on 60 ps ramps and stay high. Sharper input edges, and several inputs pulsing high together late in the precharge, leave less margin. The thold figures are taken with every input low. X droops sooner in the other false states, where lower devices of the tree are on.

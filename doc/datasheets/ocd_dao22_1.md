@@ -63,10 +63,12 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to Z rising and falli
 
 | Bench figure on the extracted cell | tt | ss |
 |---|---|---|
-| Charge-sharing margin | 458.2 mV | 401.0 mV |
+| Charge-sharing margin, searched events, 60 ps edges | 458.2 mV | 401.0 mV |
 | Hold margin | 528.8 mV | 473.1 mV |
 | Keeper current over tree current, X at VM | 23.75 % | 25.11 % |
-| thold, calculated at the leakage at VDD | 110.3 us | 20.2 us |
-| thold, leakage integrated over the droop | 363.6 us | 48.5 us |
-| thold, keeperless copy | 357.1 us | 48.4 us |
+| thold with every input low, calculated at the leakage at VDD | 110.3 us | 20.2 us |
+| thold with every input low, leakage integrated over the droop | 363.6 us | 48.5 us |
+| thold with every input low, keeperless copy | 357.1 us | 48.4 us |
 | Slowest evaluate delay against the static equivalent | 80.3 % | 82.8 % |
+
+The charge-sharing margin is that of the events the share bench searches, in which one state's inputs rise once on 60 ps ramps and stay high. Sharper input edges, and several inputs pulsing high together late in the precharge, leave less margin. The thold figures are taken with every input low. X droops sooner in the other false states, where lower devices of the tree are on.

@@ -60,10 +60,12 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to Z rising and falli
 
 | Bench figure on the extracted cell | tt | ss |
 |---|---|---|
-| Charge-sharing margin | 505.4 mV | 446.3 mV |
+| Charge-sharing margin, searched events, 60 ps edges | 505.4 mV | 446.3 mV |
 | Hold margin | 528.8 mV | 473.1 mV |
 | Keeper current over tree current, X at VM | 16.39 % | 17.35 % |
-| thold, calculated at the leakage at VDD | 55.5 us | 8.5 us |
-| thold, leakage integrated over the droop | 104.3 us | 13.9 us |
-| thold, keeperless copy | 105.8 us | 14.4 us |
+| thold with every input low, calculated at the leakage at VDD | 55.5 us | 8.5 us |
+| thold with every input low, leakage integrated over the droop | 104.3 us | 13.9 us |
+| thold with every input low, keeperless copy | 105.8 us | 14.4 us |
 | Slowest evaluate delay against the static equivalent | 83.2 % | 82.6 % |
+
+The charge-sharing margin is that of the events the share bench searches, in which one state's inputs rise once on 60 ps ramps and stay high. Sharper input edges leave less margin. The thold figures are taken with every input low.

@@ -63,10 +63,12 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to Z rising and falli
 
 | Bench figure on the extracted cell | tt | ss |
 |---|---|---|
-| Charge-sharing margin | 463.4 mV | 400.8 mV |
+| Charge-sharing margin, searched events, 60 ps edges | 463.4 mV | 400.8 mV |
 | Hold margin | 560.3 mV | 500.3 mV |
 | Keeper current over tree current, X at VM | 25.81 % | 27.49 % |
-| thold, calculated at the leakage at VDD | 30.7 us | 4.2 us |
-| thold, leakage integrated over the droop | 44.3 us | 5.6 us |
-| thold, keeperless copy | 46.2 us | 5.9 us |
+| thold with every input low, calculated at the leakage at VDD | 30.7 us | 4.2 us |
+| thold with every input low, leakage integrated over the droop | 44.3 us | 5.6 us |
+| thold with every input low, keeperless copy | 46.2 us | 5.9 us |
 | Slowest evaluate delay against the static equivalent | 68.4 % | 68.0 % |
+
+The charge-sharing margin is that of the events the share bench searches, in which one state's inputs rise once on 60 ps ramps and stay high. Sharper input edges, and several inputs pulsing high together late in the precharge, leave less margin. The thold figures are taken with every input low.

@@ -72,10 +72,12 @@ CLK rise is the evaluation and CLK fall the precharge, CLK to G4 rising and fall
 
 | Bench figure on the extracted cell | tt | ss |
 |---|---|---|
-| Charge-sharing margin | 170.4 mV | 111.1 mV |
+| Charge-sharing margin, searched events, 60 ps edges | 170.4 mV | 111.1 mV |
 | Hold margin | 560.3 mV | 500.3 mV |
 | Keeper current over tree current, X at VM | 26.17 % | 27.16 % |
-| thold, calculated at the leakage at VDD | 62.8 us | 9.9 us |
-| thold, leakage integrated over the droop | 127.7 us | 16.9 us |
-| thold, keeperless copy | 119.4 us | 16.0 us |
+| thold with every input low, calculated at the leakage at VDD | 62.8 us | 9.9 us |
+| thold with every input low, leakage integrated over the droop | 127.7 us | 16.9 us |
+| thold with every input low, keeperless copy | 119.4 us | 16.0 us |
 | Slowest evaluate delay against the static equivalent | 76.5 % | 79.2 % |
+
+The charge-sharing margin is that of the events the share bench searches, in which one state's inputs rise once on 60 ps ramps and stay high. Sharper input edges, and several inputs pulsing high together late in the precharge, leave less margin. The thold figures are taken with every input low. X droops sooner in the other false states, where lower devices of the tree are on. The keeper figure counts the keeper of the node of G4 alone. From CI through every PROP the chain joins the nodes, and all their keepers are on against the tree at once.
