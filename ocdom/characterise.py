@@ -609,17 +609,24 @@ def setup_runs(job):
     return result
 
 
+def by_offset(runs, offsets):
+    """Whether the cell works at each offset, in every copy at that offset."""
+    return [all(good for offset, _, good, _ in runs if offset == wanted) for wanted in offsets]
+
+
+def by_member(runs, offsets):
+    """Whether each copy works at the one offset of a check, and its outputs' highest level."""
+    if len(offsets) != 1:
+        raise CharacterisationError("a check runs one offset")
+    return [(good, level) for _, _, good, level in runs]
+
+
 def job_setup(job):
-    """Whether the cell works at each offset, in every side state at that offset."""
-    runs = setup_runs(job)
-    return [all(good for offset, _, good, _ in runs if offset == wanted) for wanted in job["offsets"]]
+    return by_offset(setup_runs(job), job["offsets"])
 
 
 def job_setup_check(job):
-    """Whether each side state works at the one offset of the job, and its highest output level."""
-    if len(job["offsets"]) != 1:
-        raise CharacterisationError("a side-state check runs one offset")
-    return [(good, level) for _, _, good, level in setup_runs(job)]
+    return by_member(setup_runs(job), job["offsets"])
 
 
 def pulse_runs(job):
@@ -683,16 +690,11 @@ def pulse_runs(job):
 
 
 def job_pulse(job):
-    """Whether the cell works at each width, in every copy at that width."""
-    runs = pulse_runs(job)
-    return [all(good for width, _, good, _ in runs if width == offset) for offset in job["offsets"]]
+    return by_offset(pulse_runs(job), job["offsets"])
 
 
 def job_pulse_check(job):
-    """Whether each sequence works at the one width of the job, and its outputs' highest end level."""
-    if len(job["offsets"]) != 1:
-        raise CharacterisationError("a sequence check runs one width")
-    return [(good, level) for _, _, good, level in pulse_runs(job)]
+    return by_member(pulse_runs(job), job["offsets"])
 
 
 def first_bracket(offsets, works):

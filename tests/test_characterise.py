@@ -942,3 +942,15 @@ def test_run_job_reports_its_cost(tmp_path):
     assert set(answer) == {"CLK", "A"}
     assert cost["spice"] > 0.05
     assert cost["simulated"] == pytest.approx(ch.simulated_time(tmp_path / "tt_ocd_dbuf_1_capacitance" / "deck.sp"))
+
+
+def test_a_check_runs_one_offset():
+    assert ch.by_member([(1e-10, 0, True, 0.02)], [1e-10]) == [(True, 0.02)]
+    with pytest.raises(ch.CharacterisationError, match="a check runs one offset"):
+        ch.by_member([], [1e-10, 2e-10])
+
+
+def test_an_offset_works_only_when_every_copy_at_it_works():
+    runs = [(1e-10, 0, True, 0.0), (1e-10, 1, False, 0.5), (2e-10, 0, True, 0.0), (2e-10, 1, True, 0.0)]
+    assert ch.by_offset(runs, [1e-10, 2e-10]) == [False, True]
+    assert ch.by_offset(runs[::-1], [2e-10, 1e-10]) == [True, False]
