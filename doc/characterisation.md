@@ -26,9 +26,9 @@ arc only to the outputs whose function names the input: 8 CLK arcs and 24 input 
 the carry chain. Every side state obeys the cell's legal rule from
 `signoff/ocdom.limits.toml`, with the pin under test both low and high. Arcs that share a
 trigger pin and a side state share their seven table decks, since one deck measures every
-output that switches in it, and the table decks load every output alike. A setup or hold
-is taken in the side state of the pin's slowest arc and judged on every output the pin
-switches there. Because the outputs of the chain load one another, each arc of such a
+output that switches in it, and the table decks load every output alike. A setup is
+judged on every output that the pin switches in its side state (below). Because the
+outputs of the chain load one another, each arc of such a
 cell carries the `when` of the side state its tables were taken in, and its internal
 energy is the whole event's in that state, both CLK edges taken in the rising edge's
 state.
@@ -58,7 +58,9 @@ every state is checked at the value found and the two that fare worst join the s
 most four times. The state whose outputs come closest to 10 % of VDD there binds, and the
 other fifteen points are searched in it alone, because searching them in every state would
 cost several times the rest of the characteriser. The binding state is the one in which no
-other path conducts, since other paths share the foot and slow the glitch.
+other path conducts, since other paths share the foot and slow the glitch. At the table's
+three other corners no state of ocd_modl4_1 passes the 10 % level by more than 0.002 of VDD at
+the Liberty's values (`studies/setup_side_states`, run of 22:10 UTC on 2026-12-21).
 
 The hold is not searched. An input that is high when CLK rises must stay high until CLK
 falls, the monotonic rule of the datasheets, and the Liberty gives every data pin a
