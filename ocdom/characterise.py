@@ -111,19 +111,27 @@ def read_corners(limits=ROOT / "signoff" / "ocdom.limits.toml"):
     return corners
 
 
-def read_kit_indices(path=KIT_LIBERTY):
+def template(path, name):
+    """Variables and the two indices of one lu_table_template of a Liberty file."""
     text = pathlib.Path(path).read_text()
-    match = re.search(r"lu_table_template\s*\(\s*TIMING_DELAY_7x7ds1\s*\)\s*\{(.*?)\}", text, re.S)
+    match = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", text, re.S)
     if not match:
-        raise CharacterisationError(f"{path}: no template TIMING_DELAY_7x7ds1")
+        raise CharacterisationError(f"{path}: no template {name}")
     body = match.group(1)
     indices = []
     for key in ("index_1", "index_2"):
         found = re.search(key + r'\s*\(\s*"([^"]*)"\s*\)', body)
         if not found:
-            raise CharacterisationError(f"{path}: TIMING_DELAY_7x7ds1 has no {key}")
-        indices.append([float(value) for value in found.group(1).split(",")])
-    slews, loads = indices
+            raise CharacterisationError(f"{path}: {name} has no {key}")
+        try:
+            indices.append([float(value) for value in found.group(1).split(",")])
+        except ValueError:
+            raise CharacterisationError(f"{path}: {name} {key} is not a list of numbers") from None
+    return re.findall(r"variable_\d\s*:\s*(\w+)\s*;", body), indices
+
+
+def read_kit_indices(path=KIT_LIBERTY):
+    _, (slews, loads) = template(path, "TIMING_DELAY_7x7ds1")
     if len(slews) != 7 or len(loads) != 7:
         raise CharacterisationError(f"{path}: expected 7 by 7 indices")
     return [value * 1e-9 for value in slews], [value * 1e-12 for value in loads]
@@ -131,27 +139,13 @@ def read_kit_indices(path=KIT_LIBERTY):
 
 def read_constraint_indices(path=KIT_LIBERTY):
     """Data and CLK transitions of the kit's constraint tables, in seconds."""
-    text = pathlib.Path(path).read_text()
-    match = re.search(r"lu_table_template\s*\(\s*CONSTRAINT_4x4\s*\)\s*\{(.*?)\}", text, re.S)
-    if not match:
-        raise CharacterisationError(f"{path}: no template CONSTRAINT_4x4")
-    body = match.group(1)
-    variables = re.findall(r"variable_\d\s*:\s*(\w+)\s*;", body)
+    variables, indices = template(path, "CONSTRAINT_4x4")
     if variables != ["constrained_pin_transition", "related_pin_transition"]:
         raise CharacterisationError(f"{path}: CONSTRAINT_4x4 has variables {variables}")
-    indices = []
-    for key in ("index_1", "index_2"):
-        found = re.search(key + r'\s*\(\s*"([^"]*)"\s*\)', body)
-        if not found:
-            raise CharacterisationError(f"{path}: CONSTRAINT_4x4 has no {key}")
-        try:
-            values = [float(value) * 1e-9 for value in found.group(1).split(",")]
-        except ValueError:
-            raise CharacterisationError(f"{path}: CONSTRAINT_4x4 {key} is not a list of numbers") from None
+    for key, values in zip(("index_1", "index_2"), indices):
         if len(values) != 4 or values != sorted(values):
             raise CharacterisationError(f"{path}: CONSTRAINT_4x4 {key} is not four rising values")
-        indices.append(values)
-    return indices[0], indices[1]
+    return [value * 1e-9 for value in indices[0]], [value * 1e-9 for value in indices[1]]
 
 
 # cells and functions

@@ -2,8 +2,9 @@
 
 `make test` runs every test here with pytest. Most tests run on their own inputs in
 `cases/`, and a few read what `make` built in `build/` (GDS, extracted netlists).
-`second/` holds the independent decks that one setup, hold, energy and pulse width of the
-Liberty are compared with. `faults/` holds the planted bugs, each a patch that says in its
+`second/` holds the independent decks that one setup, the energies and the pulse widths of
+the Liberty are compared with, and those of the constraint cases (the hold rule at 96.6 ps
+edges, a carry setup in its worst side state and a rise transition at a 1 ps step). `faults/` holds the planted bugs, each a patch that says in its
 first lines that it is a deliberate test bug. Those with a `[[fault]]` entry in
 `signoff/ocdom.toml` are run by signoff, and the others are listed in `misses.md`.
 
