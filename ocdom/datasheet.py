@@ -374,13 +374,9 @@ def build_page(name, libraries, kits, values, run):
 
 def setup_at(library, pin, where):
     """The pin's setup to CLK rising, from its table at the speed row's slew on the pin and on CLK."""
-    tables = [table for timing in pin.find("timing") if timing.attributes.get("timing_type") == "setup_rising"
-              for table in timing.find("fall_constraint")]
-    if len(tables) != 1:
-        raise DatasheetError(f"{where}: {len(tables)} setup_rising tables, expected 1")
     try:
         slew = liberty.index_values(library, "delay_7x7")[0][ROW_SLEW]
-        return liberty.interpolate(liberty.values(tables[0]), *liberty.table_grid(library, tables[0]), slew, slew)
+        return liberty.value_at_slews(library, liberty.constraint(pin, "setup_rising"), slew, slew)
     except (liberty.LibertyError, IndexError, KeyError, ValueError) as error:
         raise DatasheetError(f"{where}, setup_rising: {error}") from None
 

@@ -403,7 +403,21 @@ def arc(cell, output, related, timing_type):
     return found[0]
 
 
+def constraint(pin, timing_type, related="CLK"):
+    """The fall constraint of the pin's one timing group of this type against related."""
+    found = [timing for timing in pin.find("timing")
+             if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == timing_type]
+    if len(found) != 1:
+        raise LibertyError(f"pin {pin.args[0]}: expected one {timing_type} against {related}, found {len(found)}")
+    return found[0].one("fall_constraint")
+
+
 # tables
+
+def value_at_slews(library, table, first, second):
+    """A table read at one value of each index, between or beyond its own grid points."""
+    return interpolate(values(table), *table_grid(library, table), first, second)
+
 
 def index_values(library, template, kind="lu_table_template"):
     group = library.one(kind, template)

@@ -71,15 +71,6 @@ def render_module(cell, specify=(), legal=None):
     return "\n".join(lines)
 
 
-def constraint(group, pin, timing_type):
-    """The fall constraint of the pin's one group of this type against CLK."""
-    found = [timing for timing in group.one("pin", pin).find("timing")
-             if timing.attributes.get("related_pin") == "CLK" and timing.attributes.get("timing_type") == timing_type]
-    if len(found) != 1:
-        raise liberty.LibertyError(f"cell {group.args[0]}: expected one {timing_type} on {pin}, found {len(found)}")
-    return found[0].one("fall_constraint")
-
-
 def specify_lines(cell, library):
     """Path delays at the second slew and load of the typical tables. The setup is the
     table's value at that slew on both the pin and CLK, and the hold is as written."""
@@ -95,9 +86,8 @@ def specify_lines(cell, library):
             delay = liberty.values(liberty.arc(group, output, pin, "combinational").one("cell_rise"))[1][1]
             lines.append(f"\t({pin} => {output}) = ({delay:.3f}, {delay:.3f});")
     for pin in cell["inputs"][1:]:
-        table = constraint(group, pin, "setup_rising")
-        setup = liberty.interpolate(liberty.values(table), *liberty.table_grid(library, table), slew, slew)
-        hold = constraint(group, pin, "hold_falling").attributes["values"][0].strip()
+        setup = liberty.value_at_slews(library, liberty.constraint(group.one("pin", pin), "setup_rising"), slew, slew)
+        hold = liberty.constraint(group.one("pin", pin), "hold_falling").attributes["values"][0].strip()
         lines.append(f"\t$setup(negedge {pin}, posedge CLK, {setup:.4f});")
         lines.append(f"\t$hold(negedge CLK, negedge {pin}, {hold});")
     clock = group.one("pin", "CLK").attributes

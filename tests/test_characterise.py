@@ -416,6 +416,26 @@ def test_setup_table_rows_follow_the_pin_and_columns_clk(tmp_path):
     assert liberty.values(timings["hold_falling"].one("fall_constraint")) == [[0.0]]
 
 
+def test_constraint_reader_needs_exactly_one_group_and_reads_between_points(tmp_path):
+    cell = ch.load_cell("ocd_modl4_1")
+    slews, loads = ch.read_kit_indices()
+    path = tmp_path / "ocdom_tt.lib"
+    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads, ch.read_constraint_indices())
+    library = liberty.read(path)
+    pin = library.one("cell", "ocd_modl4_1").one("pin", "GEN2")
+    setup = liberty.constraint(pin, "setup_rising")
+    # halfway between the first two points on both pins of the writer's -50 - 10 row - 20 column ps
+    middle = (0.0186 + 0.51636) / 2
+    assert liberty.value_at_slews(library, setup, middle, middle) == pytest.approx(-0.05 - 0.005 - 0.01)
+    with pytest.raises(liberty.LibertyError, match="expected one setup_falling"):
+        liberty.constraint(pin, "setup_falling")
+    doubled = path.read_text().replace("timing_type : hold_falling;", "timing_type : setup_rising;")
+    path.write_text(doubled)
+    pin = liberty.read(path).one("cell", "ocd_modl4_1").one("pin", "GEN2")
+    with pytest.raises(liberty.LibertyError, match="found 2"):
+        liberty.constraint(pin, "setup_rising")
+
+
 def test_liberty_writer_fails_on_a_short_setup_table(tmp_path):
     cell = ch.load_cell("ocd_modl4_1")
     slews, loads = ch.read_kit_indices()

@@ -92,19 +92,6 @@ def min_pulse_width(path, cell, pin_name, sense):
     return number(value)
 
 
-def constraint(path, cell, pin_name, related, timing_type, edge="fall_constraint"):
-    """Scalar constraint of one timing group, in the library's time unit."""
-    timings = [body for _, body in groups(pin(path, cell, pin_name), "timing")
-               if attribute(body, "related_pin") == related
-               and attribute(body, "timing_type") == timing_type]
-    timing = one(timings, f"timing {timing_type} related to {related} in {cell}/{pin_name}")
-    _, table = one(groups(timing, edge), f"{edge} in {timing_type} of {cell}/{pin_name}")
-    values = numbers(table, "values")
-    if len(values) != 1 or len(values[0]) != 1:
-        raise LibertyError(f"{edge} of {cell}/{pin_name} {timing_type} is not scalar")
-    return values[0][0]
-
-
 def index(table, template, name):
     """Index name of a table, from the table itself or else from its template."""
     own = re.findall(rf"\b{name}\s*\(", table)
@@ -114,36 +101,10 @@ def index(table, template, name):
     return values[0]
 
 
-def energy(path, cell, pin_name, related, slew, load, edge="rise_power"):
-    """Internal energy at one table point, in the library's energy unit."""
-    powers = [body for _, body in groups(pin(path, cell, pin_name), "internal_power")
-              if attribute(body, "related_pin") == related]
-    power = one(powers, f"internal_power related to {related} in {cell}/{pin_name}")
-    template_name, table = one(groups(power, edge), f"{edge} in {cell}/{pin_name}")
-
-    # the template's variables say which index is the slew
-    template = one([body for _, body in groups(read(path), "power_lut_template", template_name)],
-                   f"power_lut_template ({template_name})")
-    if (attribute(template, "variable_1") != "input_transition_time"
-            or attribute(template, "variable_2") != "total_output_net_capacitance"):
-        raise LibertyError(f"power_lut_template ({template_name}) is not slew by load")
-
-    slews = index(table, template, "index_1")
-    loads = index(table, template, "index_2")
-    values = numbers(table, "values")
-    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
-        raise LibertyError(f"{edge} of {cell}/{pin_name} does not match its indices")
-
-    rows = [number for number, value in enumerate(slews) if abs(value - slew) <= 1e-9]
-    columns = [number for number, value in enumerate(loads) if abs(value - load) <= 1e-9]
-    if len(rows) != 1 or len(columns) != 1:
-        raise LibertyError(f"{edge} of {cell}/{pin_name} has no point at {slew} ns, {load} pF")
-    return values[rows[0]][columns[0]]
-
-
-# constraint and transition tables
+# tables of energy, constraints and transitions
 CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+ENERGY_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
 
 
 def timings(path, cell, pin_name, related, timing_type):
@@ -162,8 +123,8 @@ def only_timing_type(path, cell, pin_name, related, timing_types):
     return found[0]
 
 
-def lookup_table(path, body, edge, variables, description):
-    """Indices and rows of the table edge in body, read against its template.
+def lookup_table(path, body, edge, variables, description, kind="lu_table_template"):
+    """Indices and rows of the table edge in body, read against its template of this kind.
 
     A scalar gives empty indices and one row of one value. A table's template must have
     the given variables in that order.
@@ -175,11 +136,9 @@ def lookup_table(path, body, edge, variables, description):
             raise LibertyError(f"{edge} of {description} is not scalar")
         return [], [], rows
 
-    template = one([found for _, found in groups(read(path), "lu_table_template", template_name)],
-                   f"lu_table_template ({template_name})")
+    template = one([found for _, found in groups(read(path), kind, template_name)], f"{kind} ({template_name})")
     if (attribute(template, "variable_1"), attribute(template, "variable_2")) != variables:
-        raise LibertyError(f"lu_table_template ({template_name}) is not {variables[0]} "
-                           f"by {variables[1]}")
+        raise LibertyError(f"{kind} ({template_name}) is not {variables[0]} by {variables[1]}")
     first = index(table, template, "index_1")
     second = index(table, template, "index_2")
     if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
@@ -224,6 +183,18 @@ def delay_at(path, cell, pin_name, related, timing_type, slew, load, edge):
     description = f"{timing_type} related to {related} in {cell}/{pin_name}"
     timing = one(timings(path, cell, pin_name, related, timing_type), f"timing {description}")
     first, second, rows = lookup_table(path, timing, edge, DELAY_VARIABLES, description)
+    if not first:
+        raise LibertyError(f"{edge} of {description} is scalar, expected a table")
+    return point_value(first, second, rows, slew, load, f"{edge} of {description}")
+
+
+def energy(path, cell, pin_name, related, slew, load, edge="rise_power"):
+    """Internal energy at one table point, in the library's energy unit."""
+    powers = [body for _, body in groups(pin(path, cell, pin_name), "internal_power")
+              if attribute(body, "related_pin") == related]
+    power = one(powers, f"internal_power related to {related} in {cell}/{pin_name}")
+    description = f"internal_power related to {related} in {cell}/{pin_name}"
+    first, second, rows = lookup_table(path, power, edge, ENERGY_VARIABLES, description, "power_lut_template")
     if not first:
         raise LibertyError(f"{edge} of {description} is scalar, expected a table")
     return point_value(first, second, rows, slew, load, f"{edge} of {description}")
