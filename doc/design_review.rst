@@ -464,3 +464,9 @@ the carry cell's redraw, the static twin and the parallel carry halves.
      - minor
      - Each condition is now stated beside its figure.
      - ``doc/charge_and_hold.md``, the datasheets
+   * - R44
+     - The notes said OpenSTA checks the monotonic rule, yet it never reports a rising-edge
+       launch that falls while CLK is high.
+     - minor
+     - The notes and the listed miss say what it checks.
+     - ``tests/misses.md``

@@ -64,9 +64,11 @@ the Liberty's values (`studies/setup_side_states`, run of 22:10 UTC on 2026-12-2
 
 The hold is not searched. An input that is high when CLK rises must stay high until CLK
 falls, the monotonic rule of the datasheets, and the Liberty gives every data pin a
-`hold_falling` of 0, which OpenSTA checks against the falling CLK edge. A hold against the
-rising edge would grow with both edges, because the evaluation it must wait for does (A of
-ocd_dand2_1 at tt must stay high 122 ps after CLK at 96.6 ps edges, against 62 ps at 18.6 ps,
+`hold_falling` of 0. OpenSTA checks it against the CLK fall before the input's launch. It
+reports an input launched by the falling edge that falls too early, but never one launched
+by the rising edge that falls while CLK is high. A hold against the rising edge would grow
+with both edges, because the evaluation it must wait for does (A of ocd_dand2_1 at tt must
+stay high 122 ps after CLK at 96.6 ps edges, against 62 ps at 18.6 ps,
 `tests/test_constraint_cases.py`).
 
 The high pulse is taken on the smallest load because on a larger one it

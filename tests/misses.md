@@ -24,4 +24,4 @@ fail CI.
 | Liberty reader leniency | `ocdom/liberty.py` | Found while the comparison tool was written. A stray quote or other unreadable text, a binary file, a scalar `values : 12;`, non-finite numbers and rows of unequal length now fail (`tests/test_characterise.py`). Not fixed: a missing semicolon after a simple attribute is read without a word, a repeated attribute keeps the last simple or the first complex value, and a template with missing or non-numeric indices raises Python's own error in `index_values`, because the kit's Liberty has not been checked against a stricter reader. |
 | min_pulse_width_high at 96.6 ps | `tests/test_pulse_sequence.py` (xfail) | The high pulse width is a scalar taken with 18.6 ps CLK edges. With 96.6 ps edges a CLK high of the Liberty's 63.7 ps between its 50 % crossings lifts Z of ocd_dand2_1 at tt to 0.01 of VDD, and it takes 100 to 110 ps (`tests/second/pulse_high_slow.sp`). An input that is high at the CLK rise may fall as CLK falls, so this width is also what that input's evaluation gets. A table over the CLK transition, as the kit's `mpw_CONSTRAINT_4x4`, would hold it. |
 | Setup side states past the table's first point | `ocdom/characterise.py`, `studies/setup_side_states` | Every legal side state is searched at the first point (18.6 ps on the pin and CLK). The other fifteen points are searched in the state that binds there, because searching ocd_modl4_1 in its 27 or 54 states at every point cost 111 core-minutes (run started at 21:05 UTC on 2026-12-21). At the table's three other corners every state of ocd_modl4_1 stayed below 10 % of VDD at the Liberty's values but four states of GEN2, GEN3 and PROP1 at tt, which reached 0.100 to 0.102 of VDD (`studies/setup_side_states`). The twelve inner points were not run. |
-| An input that falls while CLK is high, in the Verilog models | `verilog/`, `ocdom/verilog.py` | The Liberty's hold is the monotonic rule, `hold_falling` of 0, which OpenSTA checks. The models carry it as `$hold(negedge CLK, negedge A, 0)`, whose window is empty, so a simulation reports nothing when an input falls while CLK is high, and the model keeps Z at 1 where the cell can lose the evaluation. |
+| An input that falls while CLK is high, in the Verilog models | `verilog/`, `ocdom/verilog.py` | The Liberty's hold is the monotonic rule, `hold_falling` of 0. OpenSTA checks it against the CLK fall before the input's launch. It reports an input launched by the falling edge that falls too early, but never one launched by the rising edge that falls while CLK is high. The models carry it as `$hold(negedge CLK, negedge A, 0)`, whose window is empty, so a simulation reports nothing when an input falls while CLK is high, and the model keeps Z at 1 where the cell can lose the evaluation. |
