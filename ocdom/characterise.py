@@ -963,23 +963,24 @@ def search_rounds(searches, run_all, progress):
             try:
                 if search["round"] == 0:
                     span = moved_span(job["offsets"], works, 0.0 if search["pin"] == "CLK" else None)
-                    if span is not None and span[1] <= job["offsets"][0] and search.get("moved") == "up" or \
-                            span is not None and span[0] >= job["offsets"][-1] and search.get("moved") == "down":
-                        # Back over the edge that the last move crossed: the boundary lies within the
-                        # step of that edge, where two decks read the same offset either way.
-                        edge = job["offsets"][0] if span[1] <= job["offsets"][0] else job["offsets"][-1]
-                        step = job["offsets"][1] - job["offsets"][0]
-                        search["bracket"] = (edge - step, edge + step)
-                    elif span is not None:
-                        if search["moves"] == SPAN_MOVES:
-                            raise CharacterisationError(
-                                f"no boundary between {job['offsets'][0] * 1e12:.1f} and "
-                                f"{job['offsets'][-1] * 1e12:.1f} ps after {SPAN_MOVES} moves")
-                        search["moved"] = "down" if span[1] <= job["offsets"][0] else "up"
-                        search["bracket"], search["moves"] = span, search["moves"] + 1
-                        continue
-                    else:
+                    if span is None:
                         search["bracket"] = first_bracket(job["offsets"], works)
+                    else:
+                        way = "down" if span[1] <= job["offsets"][0] else "up"
+                        if search["moved"] not in (None, way):
+                            # Back over the edge that the last move crossed: the boundary lies within the
+                            # step of that edge, where two decks read the same offset either way.
+                            edge = job["offsets"][0] if way == "down" else job["offsets"][-1]
+                            step = job["offsets"][1] - job["offsets"][0]
+                            search["bracket"] = (edge - step, edge + step)
+                        else:
+                            if search["moves"] == SPAN_MOVES:
+                                raise CharacterisationError(
+                                    f"no boundary between {job['offsets'][0] * 1e12:.1f} and "
+                                    f"{job['offsets'][-1] * 1e12:.1f} ps after {SPAN_MOVES} moves")
+                            search["moved"] = way
+                            search["bracket"], search["moves"] = span, search["moves"] + 1
+                            continue
                 else:
                     search["bracket"] = narrow(*search["bracket"], job["offsets"], works)
             except CharacterisationError as error:

@@ -382,13 +382,12 @@ def setup_at(library, pin, where):
 
 
 def constraint(pin, kind, where):
-    """The binding scalar constraint of one kind on a pin."""
-    found = [constraint_value(table, f"{where}, {kind}")
-             for timing in pin.find("timing") if timing.attributes.get("timing_type") == kind
-             for table in timing.find("fall_constraint")]
-    if not found:
-        raise DatasheetError(f"{where}: no {kind}")
-    return max(found)
+    """The scalar fall constraint of the pin's one timing group of this kind against CLK."""
+    try:
+        table = liberty.constraint(pin, kind)
+    except liberty.LibertyError as error:
+        raise DatasheetError(f"{where}: {error}") from None
+    return constraint_value(table, f"{where}, {kind}")
 
 
 def energy(library, cell, output, related, kind, where):

@@ -365,11 +365,18 @@ def carry_entry(cell, slews, loads):
                         for output in cell["outputs"]}}
 
 
-def test_liberty_of_the_carry_has_every_arc_once(tmp_path):
+def carry_liberty(tmp_path):
+    """The Liberty of carry_entry written at tt, and its path."""
     cell = ch.load_cell("ocd_modl4_1")
     slews, loads = ch.read_kit_indices()
     path = tmp_path / "ocdom_tt.lib"
     liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads, ch.read_constraint_indices())
+    return path
+
+
+def test_liberty_of_the_carry_has_every_arc_once(tmp_path):
+    cell = ch.load_cell("ocd_modl4_1")
+    path = carry_liberty(tmp_path)
     group = liberty.read(path).one("cell", "ocd_modl4_1")
     arcs = 0
     for output in cell["outputs"]:
@@ -399,10 +406,7 @@ def test_liberty_writer_fails_on_a_missing_output(tmp_path):
 
 
 def test_setup_table_rows_follow_the_pin_and_columns_clk(tmp_path):
-    cell = ch.load_cell("ocd_modl4_1")
-    slews, loads = ch.read_kit_indices()
-    path = tmp_path / "ocdom_tt.lib"
-    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads, ch.read_constraint_indices())
+    path = carry_liberty(tmp_path)
     library = liberty.read(path)
     group = library.one("cell", "ocd_modl4_1")
     timings = {timing.attributes["timing_type"]: timing for timing in group.one("pin", "GEN2").find("timing")}
@@ -417,10 +421,7 @@ def test_setup_table_rows_follow_the_pin_and_columns_clk(tmp_path):
 
 
 def test_constraint_reader_needs_exactly_one_group_and_reads_between_points(tmp_path):
-    cell = ch.load_cell("ocd_modl4_1")
-    slews, loads = ch.read_kit_indices()
-    path = tmp_path / "ocdom_tt.lib"
-    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads, ch.read_constraint_indices())
+    path = carry_liberty(tmp_path)
     library = liberty.read(path)
     pin = library.one("cell", "ocd_modl4_1").one("pin", "GEN2")
     setup = liberty.constraint(pin, "setup_rising")
@@ -517,6 +518,23 @@ def test_search_rounds_stop_moving_at_an_edge_that_two_decks_read_either_way():
     assert search["runs"] == 5
 
 
+def test_search_rounds_stop_moving_back_down_over_the_high_edge():
+    # the boundary sits on the first span's high end: the first deck fails there, the next works
+    search = fake_search("setup", "A", 100e-12, (0.0, 100e-12))
+    calls = []
+
+    def runs(jobs):
+        calls.append(len(calls))
+        return [[offset > 100e-12 if len(calls) == 1 else offset >= 100e-12 for offset in job["offsets"]]
+                for job in jobs]
+
+    ch.search_rounds([search], runs, ch.Progress(0))
+    low, high = search["bracket"]
+    assert low <= 100e-12 <= high and high - low < 1.2e-12
+    assert search["moved"] == "up" and search["moves"] == 1
+    assert search["runs"] == 5
+
+
 def test_search_rounds_fail_past_the_last_move():
     searches = [fake_search("setup", "A", 2.8e-9, (-0.3e-9, 0.7e-9))]
     message = "setup of A at 18.6 ps on it and 18.6 ps on CLK, .*: no boundary"
@@ -528,10 +546,7 @@ def test_search_rounds_fail_past_the_last_move():
 
 
 def test_carry_arcs_name_their_side_state(tmp_path):
-    cell = ch.load_cell("ocd_modl4_1")
-    slews, loads = ch.read_kit_indices()
-    path = tmp_path / "ocdom_tt.lib"
-    liberty.write(path, "tt", [carry_entry(cell, slews, loads)], slews, loads, ch.read_constraint_indices())
+    path = carry_liberty(tmp_path)
     group = liberty.read(path).one("cell", "ocd_modl4_1")
     rise = liberty.arc(group, "G3", "CLK", "rising_edge")
     assert rise.attributes["when"] == "CI&!GEN1&!GEN2&!GEN3&!GEN4&PROP1&PROP2&PROP3&PROP4"

@@ -30,11 +30,10 @@ def jobs(corner_name):
     _, loads = ch.read_kit_indices()
     group = liberty.read(ROOT / "lib" / f"ocdom_{corner_name}.lib").one("cell", CELL)
     for pin in cell["data"]:
-        timing = [timing for timing in group.one("pin", pin).find("timing")
-                  if timing.attributes.get("timing_type") == "setup_rising"]
-        if len(timing) != 1:
-            raise SystemExit(f"{CELL} {pin} at {corner_name}: {len(timing)} setup_rising groups")
-        table = liberty.values(timing[0].one("fall_constraint"))
+        try:
+            table = liberty.values(liberty.constraint(group.one("pin", pin), "setup_rising"))
+        except liberty.LibertyError as error:
+            raise SystemExit(f"{CELL} {pin} at {corner_name}: {error}") from None
         states = ch.input_candidates(cell, pin)
         for row, column in POINTS:
             for number, part in enumerate(ch.in_decks(states)):

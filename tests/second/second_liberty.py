@@ -192,8 +192,8 @@ def energy(path, cell, pin_name, related, slew, load, edge="rise_power"):
     """Internal energy at one table point, in the library's energy unit."""
     powers = [body for _, body in groups(pin(path, cell, pin_name), "internal_power")
               if attribute(body, "related_pin") == related]
-    power = one(powers, f"internal_power related to {related} in {cell}/{pin_name}")
     description = f"internal_power related to {related} in {cell}/{pin_name}"
+    power = one(powers, description)
     first, second, rows = lookup_table(path, power, edge, ENERGY_VARIABLES, description, "power_lut_template")
     if not first:
         raise LibertyError(f"{edge} of {description} is scalar, expected a table")
